@@ -1,0 +1,117 @@
+# Phase-noise bench
+
+import math
+import sys
+
+import numpy as np
+
+from colpitts import budget, spice, testbench
+from colpitts.measure import MeasurementError
+
+OFFSET = 1e6
+VTUNE = 0.8
+CODE = 8
+GAIN_STEP = 0.05
+TEMPERATURE = {"tt": 300.15, "ss": 253.15, "ff": 358.15}
+HALVES = ("gatep", "gaten")
+WELLS = ("wellp", "welln")
+
+
+def active_noise(f0):
+    """Differential noise current that the active circuit injects into AC-shorted tank nodes, in A²/Hz.
+
+    Large capacitors to vdd short both tank nodes at the carrier, and 0 V sources
+    in series read the currents. The output is half their difference.
+    """
+    extra = (
+        "Cshortp xvco.tankp shortp 1u\nVshortp shortp vdd 0\n"
+        "Cshortn xvco.tankn shortn 1u\nVshortn shortn vdd 0\n"
+        "Hdiff idiff 0 poly(2) Vshortp Vshortn 0 0.5 -0.5\n"
+    )
+    analysis = f"noise v(idiff) Vtune lin 1 {f0} {f0}\nsetplot noise1\nprint onoise_spectrum"
+    log = spice.run(testbench.vco_deck(analysis, VTUNE, CODE, extra=extra), testbench.run_folder("tank_noise"))
+    return spectrum_value(log) ** 2
+
+
+def control_noise():
+    """Noise density of the varactors' mean control voltage at the offset, in V²/Hz.
+
+    Half A is controlled by its gate less vtune and half B by vvar less its well.
+    The four halves share the tuning equally, so their mean sets the frequency.
+    """
+    bank = "xvco.xcore.xbank"
+    terms = [f"v({bank}.{gate}) - v(vtune)" for gate in HALVES] + [f"v(xvco.vvar) - v({bank}.{well})" for well in WELLS]
+    extra = f"Econtrol control 0 vol = '({' + '.join(f'({term})' for term in terms)}) / 4'\n"
+    analysis = f"noise v(control) Vtune lin 1 {OFFSET} {OFFSET}\nsetplot noise1\nprint onoise_spectrum"
+    log = spice.run(testbench.vco_deck(analysis, VTUNE, CODE, extra=extra), testbench.run_folder("control_noise"))
+    return spectrum_value(log) ** 2
+
+
+def spectrum_value(log):
+    for line in log.splitlines():
+        if line.strip().startswith("onoise_spectrum"):
+            return float(line.split("=")[1])
+    raise spice.SimulationError("noise analysis printed no onoise_spectrum")
+
+
+def passive_tank(bias, f0):
+    """Differential Rp and loaded Q of the tank with the pair off, at the passive resonance."""
+    frequency, impedance = testbench.impedance(
+        lambda analysis: testbench.tank_deck(analysis, VTUNE, CODE, bias, "differential"), "passive", "differential"
+    )
+    resonance, conductance = testbench.resonance(frequency, impedance)
+    parallel = 1 / conductance
+    quality = parallel / (2 * math.pi * resonance * 6.4e-9)
+    return resonance, parallel, quality
+
+
+def main():
+    corner = testbench.corner()
+    temperature = TEMPERATURE[corner]
+
+    print("noise: oscillating run for swing and carrier", flush=True)
+    running = testbench.oscillate("oscillate", VTUNE, CODE, stop=100e-9)
+    f0, swing = running["f_hz"], running["vdiff_pk_v"]
+
+    print("noise: passive tank for Rp and Q", flush=True)
+    bias = testbench.operating_point("bias", VTUNE, CODE)
+    resonance, parallel, quality = passive_tank(bias, f0)
+
+    print("noise: .noise of the active circuit into the shorted tank", flush=True)
+    injected = active_noise(f0)
+    factor = 1 + injected * parallel / (4 * budget.BOLTZMANN * temperature)
+
+    print("noise: two runs for the local gain", flush=True)
+    below = testbench.oscillate("gain_below", VTUNE - GAIN_STEP, CODE, stop=100e-9)["f_hz"]
+    above = testbench.oscillate("gain_above", VTUNE + GAIN_STEP, CODE, stop=100e-9)["f_hz"]
+    gain = abs(above - below) / (2 * GAIN_STEP)
+
+    print("noise: .noise of the varactor control at 1 MHz", flush=True)
+    density = control_noise()
+
+    power = budget.signal_power(swing, parallel)
+    leeson = budget.leeson(OFFSET, f0, quality, 10 * math.log10(factor), power, temperature)
+    fm = budget.fm_noise(OFFSET, gain, density)
+    total = budget.add_dbc(leeson, fm)
+
+    print("noise: pn_1mhz_dbc is a Leeson estimate from .noise and the tank Q, not a periodic noise analysis")
+    print(f"f0_ghz = {f0 / 1e9:.5f}")
+    print(f"vdiff_pk_v = {swing:.4f}")
+    print(f"vcm_pk_v = {running['vcm_pk_v']:.4f}")
+    print(f"tank_f_ghz = {resonance / 1e9:.5f}")
+    print(f"rp_diff_ohm = {parallel:.1f}")
+    print(f"tank_q = {quality:.3f}")
+    print(f"noise_factor_db = {10 * math.log10(factor):.2f}")
+    print(f"local_gain_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"control_noise_nv = {math.sqrt(density) * 1e9:.2f}")
+    print(f"leeson_1mhz_dbc = {leeson:.2f}")
+    print(f"fm_1mhz_dbc = {fm:.2f}")
+    print(f"pn_1mhz_dbc = {total:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasurementError, ValueError) as error:
+        print(f"noise: failed: {error}", file=sys.stderr)
+        sys.exit(1)

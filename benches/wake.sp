@@ -1,0 +1,31 @@
+Wake bench
+
+.param vtune=0.8 b0=0 b1=0 b2=0 b3=1
+.param t_en=150n
+
+* Ramp the supply from zero and start with no operating point
+Vsupply vdd 0 pwl(0 0 100n {vdd})
+.include parts/vco_harness.sp
+.include parts/seed.sp
+.include parts/wake_sequencer_cosim.sp
+
+* Reference clock with 1 ns edges through 50 ohm
+Vclock clock_set 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
+Rclock clock_set clk 50
+
+* Power-on reset, then enable
+Vreset reset_set 0 pwl(0 0 120n 0 121n {vdd})
+Rreset reset_set rst_n 1k
+Ven en_set 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
+Ren en_set en 1k
+
+Xsequencer clk rst_n en bias_en fast ready vdd 0 wake_sequencer_cosim
+
+.options method=trap gminsteps=0
+.control
+tran 1p 3.75u 0 5.7p uic
+let carrier = v(outp) - v(outn)
+let divider = v(divp) - v(divn)
+wrdata wake.txt v(en) v(ready) v(xvco.tankp) v(xvco.tankn) carrier divider
+.endc
+.end

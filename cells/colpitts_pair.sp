@@ -1,0 +1,43 @@
+* Colpitts pair
+
+.subckt colpitts_pair tankp tankn srcp srcn vdd vss
+
+* pair in isolated p-wells, body to source
+XMp tankp gatep srcp srcp sky130_fd_pr__nfet_01v8 W=400 L=0.15 nf=40 ad=58 as=64 pd=12 ps=32
++ $ gm/ID near 18 at 1.25 mA, minimum L for fT, 10 um fingers
+XMn tankn gaten srcn srcn sky130_fd_pr__nfet_01v8 W=400 L=0.15 nf=40 ad=58 as=64 pd=12 ps=32
++ $ matched to XMp
+
+* p-well to deep n-well junctions
+XDp srcp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=360 perim=84
++ $ 30 x 12 um well around the 40 fingers
+XDn srcn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=360 perim=84
++ $ matched to XDp
+
+* capacitive divider
+XC1p tankp srcp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
++ $ 1.25 pF, sets the centre at code 8 and 0.8 V with C2 and Cgs in series
+XC1n tankn srcn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
++ $ matched to XC1p
+XC2p srcp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
++ $ 2.05 pF, n = C1/(C1+C2) near 0.4 keeps the source swing inside the tail headroom
+XC2n srcn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
++ $ matched to XC2p
+
+* cross-coupled gates
+XCcp gatep tankn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
++ $ 0.8 pF, differential loop gain 2.9 at ff and code 15, where 0.3 pF gave 1.6
+XCcn gaten tankp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
++ $ matched to XCcp
+XRgp gatep vdd vss sky130_fd_pr__res_high_po_0p35 l=20
++ $ 21 kohm to vdd, corner near 7 MHz with the coupling MIM and Cgs
+XRgn gaten vdd vss sky130_fd_pr__res_high_po_0p35 l=20
++ $ matched to XRgp
+
+* wire loads
+Cwire_tankp tankp vss 20f
+Cwire_tankn tankn vss 20f
+Cwire_srcp srcp vss 15f
+Cwire_srcn srcn vss 15f
+
+.ends colpitts_pair

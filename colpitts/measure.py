@@ -1,0 +1,238 @@
+"""Waveform measurements"""
+
+import math
+import warnings
+from dataclasses import dataclass
+
+import numpy as np
+
+from colpitts import spice
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Spur:
+    level: float
+    lower: float
+    upper: float
+    carrier: float
+    offset: float
+
+
+def read_waveform(path, names):
+    """Read an ngspice wrdata file of the vectors `names` into time and a dict of arrays."""
+    try:
+        with warnings.catch_warnings():
+            # Silence loadtxt on an empty file, which read_wrdata then rejects
+            warnings.filterwarnings("ignore", message=".*input contained no data")
+            time, vectors = spice.read_wrdata(path, len(names))
+    except spice.SimulationError as error:
+        raise MeasurementError(str(error)) from error
+    for name, vector in zip(names, vectors):
+        time, vector = check_record(time, vector, f"{path}: {name}")
+    return time, dict(zip(names, vectors))
+
+
+def check_record(time, signal, name="signal"):
+    """Return time and signal as float arrays, or raise on a record that can't be measured."""
+    try:
+        time = np.asarray(time, dtype=float)
+        signal = np.asarray(signal, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{name}: not a numeric record ({error})") from error
+    if time.ndim != 1 or signal.ndim != 1:
+        raise MeasurementError(f"{name}: time and signal must be one-dimensional")
+    if time.size == 0 or signal.size == 0:
+        raise MeasurementError(f"{name}: empty record")
+    if time.size != signal.size:
+        raise MeasurementError(f"{name}: {time.size} time points but {signal.size} samples")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(signal)):
+        raise MeasurementError(f"{name}: record holds NaN or infinite values")
+    if time.size > 1 and np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{name}: time does not increase at every point")
+    return time, signal
+
+
+def window(time, signal, start=None, stop=None):
+    time, signal = check_record(time, signal)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    if stop <= start:
+        raise MeasurementError(f"window stop {stop:g} s is not after start {start:g} s")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two points between {start:g} s and {stop:g} s")
+    return time[inside], signal[inside]
+
+
+def mean(time, signal):
+    """Time-weighted mean, because ngspice steps are not uniform."""
+    if time.size < 2:
+        return float(signal[0])
+    return float(np.sum((signal[1:] + signal[:-1]) * np.diff(time)) / (2 * (time[-1] - time[0])))
+
+
+def rising_crossings(time, signal, level=0.0):
+    """Times where the signal rises through level, linearly interpolated."""
+    below = signal[:-1] < level
+    above = signal[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, signal, cycles=50, start=None, stop=None):
+    """Frequency from rising zero crossings of the signal with its mean removed.
+
+    Without a window, the last `cycles` whole cycles of the record are used.
+    With one, every whole cycle inside it is used, and there must be at least
+    `cycles` of them.
+    """
+    if cycles < 1:
+        raise MeasurementError(f"cycles must be at least 1, not {cycles}")
+    time, signal = window(time, signal, start, stop)
+    windowed = start is not None or stop is not None
+
+    # Find the cycles with the mean of the whole window
+    crossings = rising_crossings(time, signal, mean(time, signal))
+    if crossings.size < cycles + 1:
+        raise MeasurementError(f"{crossings.size} rising crossings, {cycles + 1} needed for {cycles} cycles")
+    span = crossings if windowed else crossings[-(cycles + 1):]
+
+    # Remove the mean over whole cycles only and find the crossings again
+    inside = (time >= span[0]) & (time <= span[-1])
+    level = mean(time[inside], signal[inside])
+    crossings = rising_crossings(time, signal, level)
+    if crossings.size < cycles + 1:
+        raise MeasurementError(f"{crossings.size} rising crossings, {cycles + 1} needed for {cycles} cycles")
+    span = crossings if windowed else crossings[-(cycles + 1):]
+    return (span.size - 1) / (span[-1] - span[0])
+
+
+def peak(time, signal, index, sign):
+    """Extremum near a sample, refined by a parabola through three neighbours."""
+    if index == 0 or index == signal.size - 1:
+        return float(signal[index])
+    t = time[index - 1:index + 2] - time[index]
+    y = signal[index - 1:index + 2]
+    curvature, slope, value = np.polyfit(t, y, 2)
+    if curvature * sign >= 0:
+        return float(signal[index])
+    return float(value - slope ** 2 / (4 * curvature))
+
+
+def amplitude(time, signal, start=None, stop=None, reference=None):
+    """Half the peak-to-peak swing, averaged over the whole cycles in the window.
+
+    Cycles are cut at the rising crossings of `reference` when it is given
+    (the differential signal for a common-mode amplitude), else of the signal.
+    """
+    time, signal = check_record(time, signal)
+    if reference is None:
+        reference = signal
+    time, reference = check_record(time, reference, "reference")
+    selected, cut = window(time, reference, start, stop)
+    crossings = rising_crossings(selected, cut, mean(selected, cut))
+    if crossings.size < 2:
+        raise MeasurementError(f"{crossings.size} rising crossings in the window, at least one whole cycle needed")
+
+    # Take half the peak-to-peak of each whole cycle
+    swings = []
+    for first, last in zip(crossings[:-1], crossings[1:]):
+        inside = np.nonzero((time >= first) & (time <= last))[0]
+        if inside.size < 3:
+            raise MeasurementError(f"fewer than three samples in the cycle at {first:g} s")
+        top = inside[np.argmax(signal[inside])]
+        bottom = inside[np.argmin(signal[inside])]
+        swings.append((peak(time, signal, top, 1) - peak(time, signal, bottom, -1)) / 2)
+    return float(np.mean(swings))
+
+
+def common_mode_amplitude(time, positive, negative, start=None, stop=None):
+    """Amplitude of (vp + vn)/2 over the cycles of the differential signal."""
+    time, positive = check_record(time, positive, "positive")
+    time, negative = check_record(time, negative, "negative")
+    return amplitude(time, (positive + negative) / 2, start, stop, reference=positive - negative)
+
+
+def blackman_harris(points):
+    phase = 2 * np.pi * np.arange(points) / (points - 1)
+    return 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
+
+
+def spectrum(time, signal, start=None, stop=None, padding=16):
+    """Amplitude spectrum of the record resampled to a uniform grid.
+
+    The Blackman-Harris window keeps leakage below -92 dB beyond four bins,
+    and zero padding keeps the scalloping loss of a tone below 0.01 dB.
+    """
+    time, signal = window(time, signal, start, stop)
+    points = time.size
+    if points < 16:
+        raise MeasurementError(f"{points} points are too few for a spectrum")
+    uniform = np.linspace(time[0], time[-1], points)
+    step = uniform[1] - uniform[0]
+    samples = np.interp(uniform, time, signal)
+    samples = samples - samples.mean()
+    weights = blackman_harris(points)
+    length = 1 << int(math.ceil(math.log2(points * padding)))
+    magnitude = np.abs(np.fft.rfft(samples * weights, length)) * 2 / weights.sum()
+    frequencies = np.fft.rfftfreq(length, step)
+    return frequencies, magnitude, 1 / (time[-1] - time[0])
+
+
+def spur(time, signal, offset, start=None, stop=None):
+    """Larger sideband at carrier ± offset, in dBc, with both sidebands."""
+    if offset <= 0:
+        raise MeasurementError(f"spur offset must be positive, not {offset:g} Hz")
+    frequencies, magnitude, resolution = spectrum(time, signal, start, stop)
+
+    # Find the carrier beyond the window's main lobe around DC
+    search = frequencies > 4 * resolution
+    if not np.any(search):
+        raise MeasurementError("record too short to find a carrier")
+    index = np.nonzero(search)[0][np.argmax(magnitude[search])]
+    carrier = frequencies[index]
+    level = magnitude[index]
+    if offset < 6 * resolution:
+        raise MeasurementError(
+            f"offset {offset:g} Hz is within the window's main lobe at {resolution:g} Hz resolution, record too short"
+        )
+    if carrier + offset + resolution > frequencies[-1]:
+        raise MeasurementError(f"upper sideband at {carrier + offset:g} Hz is above the resampled band")
+
+    # Take the largest bin within one resolution bin of each sideband
+    sidebands = []
+    for centre in (carrier - offset, carrier + offset):
+        near = np.abs(frequencies - centre) <= resolution
+        if not np.any(near):
+            raise MeasurementError(f"no spectrum near {centre:g} Hz")
+        sidebands.append(20 * math.log10(magnitude[near].max() / level))
+    lower, upper = sidebands
+    largest = worst({"lower": lower, "upper": upper}, key=lambda value: value)[1]
+    return Spur(level=largest, lower=lower, upper=upper, carrier=float(carrier), offset=float(offset))
+
+
+def worst(values, key):
+    """Name and value of the worst entry, the one for which key(value) is largest.
+
+    values is a mapping of names to figures, or a sequence (names are then
+    indices). Ties go to the first entry.
+    """
+    items = list(values.items()) if hasattr(values, "items") else list(enumerate(values))
+    if not items:
+        raise MeasurementError("no values to pick a worst case from")
+    scores = []
+    for name, value in items:
+        score = key(value)
+        if score is None or (isinstance(score, float) and math.isnan(score)):
+            raise MeasurementError(f"{name}: no figure to compare ({value!r})")
+        scores.append(score)
+    best = 0
+    for position, score in enumerate(scores):
+        if score > scores[best]:
+            best = position
+    return items[best]

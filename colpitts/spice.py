@@ -1,0 +1,130 @@
+"""ngspice runs"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "rescap": "res_typical__cap_typical", "res": "nom", "cap": "nom"},
+    "ss": {"process": "ss", "vdd": 1.62, "temp": -20, "rescap": "res_high__cap_high", "res": "high", "cap": "high"},
+    "ff": {"process": "ff", "vdd": 1.98, "temp": 85, "rescap": "res_low__cap_low", "res": "low", "cap": "low"},
+}
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+# Every bench that measures frequency uses these, so trapezoidal error stays at 0.033% (T/100 at 1.76 GHz).
+# Source stepping replaces gmin stepping, because gmin steps carry a varactor's
+# node far enough to overflow the kit model's charge expression.
+TRAN_OPTIONS = ".options method=trap gminsteps=0"
+TRAN_MAXSTEP = "5.7p"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header(corner):
+    """Model header for a corner, the one signoff gives a command bench when it runs us."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given and os.environ.get("SIGNOFF_CORNER", corner) == corner:
+        return Path(given).read_text()
+    settings = CORNERS[corner]
+    continuous = KIT / "continuous"
+    lines = [
+        f"* {corner}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {continuous}/parameters_fet_{settings['process']}.spice",
+        f".include {continuous}/parameters_res_{settings['res']}.spice",
+        f".include {continuous}/parameters_cap_{settings['cap']}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {continuous}/models_{part}.spice")
+    lines += [
+        f".include {KIT}/corners/{settings['process']}.spice",
+        f".include {KIT}/corners/{settings['process']}/specialized_cells.spice",
+        f".include {KIT}/rescap/{settings['rescap']}.spice",
+        f".include {KIT}/rescap/{settings['rescap']}__lin.spice",
+        ".option seed=1",
+        f".temp {settings['temp']}",
+        f".param vdd={settings['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, name="run", timeout=1800):
+    """Run one deck in batch mode in its own folder and return the log.
+
+    Raise SimulationError when ngspice fails, times out or reports an error,
+    because a failed run must never read as a figure.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name],
+            cwd=folder,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{path}: ngspice timed out after {timeout} s") from error
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exited with {result.returncode}, see {log}")
+    for line in result.stdout.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "simulation interrupted" in lowered or "unable to open" in lowered:
+            raise SimulationError(f"{path}: {line.strip()}")
+        if "failed" in lowered and ("meas" in lowered or "timestep too small" in lowered):
+            raise SimulationError(f"{path}: {line.strip()}")
+    return result.stdout
+
+
+def figures(log):
+    """Figures printed as 'name = number' lines."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors against one scale.
+
+    wrdata writes a scale column before each vector, so a file of n vectors
+    has 2n columns. Return the scale and an array of shape (columns, points).
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: no waveform was written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable waveform ({error})") from error
+    if data.size == 0:
+        raise SimulationError(f"{path}: empty waveform")
+    if data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
+    return data[:, 0], data[:, 1::2].T

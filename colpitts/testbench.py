@@ -1,0 +1,148 @@
+"""VCO bench runs"""
+
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from colpitts import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ("colpitts_pair", "varactor_bank", "tail_mirror", "bias", "output_buffer")
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def run_folder(name):
+    return Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "benches" / corner())) / name
+
+
+def cells():
+    """The leaf blocks, as signoff gives them to a command bench, or else from cells/."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return f".include {given}\n"
+    return "".join(f".include {ROOT / 'cells' / leaf}.sp\n" for leaf in LEAVES)
+
+
+def part(name):
+    """A bench part with its includes made absolute, since runs happen in other folders."""
+    path = ROOT / "benches" / "parts" / name
+
+    def absolute(match):
+        target = match.group(1).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+        return f".include {(path.parent / target).resolve()}"
+
+    return INCLUDE.sub(absolute, path.read_text())
+
+
+def bits(code):
+    if not 0 <= code <= 15:
+        raise ValueError(f"bank code {code} is outside 0 to 15")
+    return " ".join(f"b{k}={code >> k & 1}" for k in range(4))
+
+
+def vco_deck(analysis, vtune=0.8, code=8, vdd=None, corner_name=None, enables="enabled.sp", extra="", seed=True):
+    """The whole VCO in its bench: bias source, 1 kohm tuning source, divider input load."""
+    corner_name = corner_name or corner()
+    supply = "{vdd}" if vdd is None else f"{vdd}"
+    return (
+        f"VCO bench\n{spice.header(corner_name)}{cells()}"
+        f".param vtune={vtune} {bits(code)}\n"
+        f"Vsupply vdd 0 {supply}\n"
+        f"{part('vco_harness.sp')}\n{part('seed.sp') if seed else ''}\n{part(enables)}\n{extra}\n"
+        f"{spice.TRAN_OPTIONS}\n.control\n{analysis}\n.endc\n.end\n"
+    )
+
+
+def oscillate(name, vtune=0.8, code=8, vdd=None, stop=100e-9, window=50e-9, extra="", probes=()):
+    """Run the oscillating VCO from its operating point and measure the last window.
+
+    probes are extra expressions whose highest value over the run is returned.
+    """
+    wave = "wave.txt"
+    vectors = ["v(xvco.tankp)", "v(xvco.tankn)", "v(outp)", "v(outn)", "v(xvco.vvar)"]
+    lets = "".join(f"let probe{k} = {expression}\n" for k, expression in enumerate(probes))
+    vectors += [f"probe{k}" for k in range(len(probes))]
+    analysis = f"op\ntran 1p {stop} 0 {spice.TRAN_MAXSTEP}\n{lets}wrdata {wave} {' '.join(vectors)}"
+    folder = run_folder(name)
+    spice.run(vco_deck(analysis, vtune, code, vdd, extra=extra), folder)
+    time, columns = spice.read_wrdata(folder / wave, len(vectors))
+    tankp, tankn, outp, outn, vvar = columns[:5]
+    start = stop - window
+    differential = tankp - tankn
+    keep = time >= start
+    return {
+        "f_hz": measure.frequency(time[keep], differential[keep]),
+        "vdiff_pk_v": measure.amplitude(time, differential, start, stop),
+        "vcm_pk_v": measure.common_mode_amplitude(time, tankp, tankn, start, stop),
+        "vout_pk_v": measure.amplitude(time, outp - outn, start, stop),
+        "vvar_v": float(np.mean(vvar[keep])),
+        "probe_max_v": float(np.max(columns[5:])) if probes else None,
+    }
+
+
+def operating_point(name, vtune=0.8, code=8):
+    """Bias levels of the enabled VCO, for benches that rebuild its surroundings."""
+    analysis = "op\nprint v(xvco.vvar) v(xvco.vbuf) v(xvco.vtail_gate) v(xvco.vcas) v(xvco.srcp)"
+    log = spice.run(vco_deck(analysis, vtune, code), run_folder(name))
+    found = spice.figures(log.replace("v(xvco.", "").replace(")", ""))
+    missing = {"vvar", "vbuf", "vtail_gate", "vcas", "srcp"} - set(found)
+    if missing:
+        raise spice.SimulationError(f"{name}: the operating point did not print {sorted(missing)}")
+    return found
+
+
+def tank_deck(analysis, vtune, code, bias, drive):
+    """The passive tank: core, inductor, tail off, buffer and bias lines held at their operating point.
+
+    drive is "differential" or "common": 1 A into each tank node, in antiphase or in phase.
+    """
+    phase = 180 if drive == "differential" else 0
+    return (
+        f"Tank bench\n{spice.header(corner())}{cells()}"
+        f".include {ROOT / 'cells' / 'vco_core.sp'}\n"
+        f".include {ROOT / 'benches' / 'parts' / 'divider_input.sp'}\n"
+        f".param vtune={vtune} {bits(code)}\n"
+        "Vsupply vdd 0 {vdd}\n"
+        "Lp vdd tankp_l 3.2n\nRp tankp_l tankp 3.54\nLn vdd tankn_l 3.2n\nRn tankn_l tankn 3.54\n"
+        "Xcore tankp tankn srcp srcn vtune vvar bank0 bank1 bank2 bank3 vdd 0 vco_core\n"
+        "Xtail srcp srcn 0 0 0 0 tail_mirror\n"
+        "Xbuffer tankp tankn outp outn vbuf vdd 0 output_buffer\n"
+        "Xdivider outp outn divp divn vdd 0 divider_input\n"
+        f"Vvar vvar 0 {bias['vvar']}\nVbuf vbuf 0 {bias['vbuf']}\n"
+        "Vtune vtune_set 0 {vtune}\nRtune vtune_set vtune 1k\n"
+        + "".join(f"Vbank{k} bank{k}_set 0 {{b{k}*vdd}}\nRbank{k} bank{k}_set bank{k} 1k\n" for k in range(4))
+        + f"Itestp 0 tankp dc 0 ac 1\nItestn 0 tankn dc 0 ac 1 {phase}\n"
+        f".control\n{analysis}\n.endc\n.end\n"
+    )
+
+
+def impedance(build, name, drive, prefix=""):
+    """Run an .ac of the deck that build(analysis) makes and return frequency and the drive's impedance."""
+    tankp, tankn = f"v({prefix}tankp)", f"v({prefix}tankn)"
+    node = f"({tankp} - {tankn})" if drive == "differential" else f"({tankp} + {tankn}) / 2"
+    analysis = f"ac lin 701 1.2g 2.6g\nlet z = {node}\nwrdata impedance.txt real(z) imag(z)"
+    folder = run_folder(name)
+    spice.run(build(analysis), folder)
+    frequency, (real, imaginary) = spice.read_wrdata(folder / "impedance.txt", 2)
+    return frequency, real + 1j * imaginary
+
+
+def resonance(frequency, impedance_values):
+    """Frequency where the admittance's imaginary part crosses zero, with the admittance there."""
+    admittance = 1 / impedance_values
+    sign = np.sign(admittance.imag)
+    crossings = np.where(sign[:-1] != sign[1:])[0]
+    if len(crossings) == 0:
+        raise measure.MeasurementError("the admittance never crosses zero between 1.2 and 2.6 GHz")
+    i = crossings[0]
+    share = admittance.imag[i] / (admittance.imag[i] - admittance.imag[i + 1])
+    f0 = frequency[i] + share * (frequency[i + 1] - frequency[i])
+    conductance = admittance.real[i] + share * (admittance.real[i + 1] - admittance.real[i])
+    return f0, conductance

@@ -1,0 +1,6 @@
+# gm/ID tables
+
+.PHONY: gmid
+
+gmid:
+	$(PYTHON) -m colpitts.gmid

@@ -1,0 +1,251 @@
+"""Waveform measurement known answers"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from colpitts.measure import (
+    MeasurementError,
+    amplitude,
+    common_mode_amplitude,
+    frequency,
+    read_waveform,
+    rising_crossings,
+    spur,
+    worst,
+)
+
+CASES = Path(__file__).parent / "cases"
+CARRIER = 1.76e9
+PERIOD = 1 / CARRIER
+
+
+def steps(span, seed=1, shortest=0.5e-12, longest=5.7e-12):
+    """Non-uniform time points like ngspice's, with a fixed seed."""
+    generator = np.random.default_rng(seed)
+    count = int(span / shortest) + 2
+    time = np.concatenate([[0.0], np.cumsum(generator.uniform(shortest, longest, count))])
+    return time[time <= span]
+
+
+def pwm(time, period, width, growth, rise=20e-12):
+    """Pulses with periodic rising edges and falling edges that drift by growth each cycle."""
+    cycle = np.floor(time / period)
+    phase = time - cycle * period
+    fall = width + growth * cycle
+    signal = np.clip(phase / rise, 0, 1) * 2 - 1
+    falling = np.clip((phase - fall) / rise, 0, 1) * 2
+    return signal - falling
+
+
+# Frequency
+
+def test_frequency_of_sine():
+    time = steps(60 * PERIOD)
+    measured = frequency(time, 0.4 * np.sin(2 * np.pi * CARRIER * time) + 0.3)
+    print(f"sine at {CARRIER:.6e} Hz with 0.3 V offset reads {measured:.6e} Hz")
+    assert measured == pytest.approx(CARRIER, rel=1e-6)
+
+
+def test_frequency_uses_rising_edges():
+    # Drift the falling edges by 0.2% of a period a cycle, so falling edges read 0.2% low
+    period = 1e-9
+    time = steps(70 * period, seed=2)
+    signal = pwm(time, period, 0.4 * period, 0.002 * period)
+    measured = frequency(time, signal)
+    print(f"pulses with periodic rising edges at 1 GHz read {measured:.6e} Hz")
+    assert measured == pytest.approx(1e9, rel=1e-6)
+
+    # Invert the pulses, so the drifting edges now rise
+    inverted = frequency(time, -signal)
+    print(f"inverted pulses read {inverted:.6e} Hz, expected {1e9 / 1.002:.6e}")
+    assert inverted == pytest.approx(1e9 / 1.002, rel=1e-5)
+
+
+def test_rising_crossings_of_sine():
+    time = steps(3 * PERIOD)
+    # Check against the rising edges at phase 0.5 rad, half a period from the falling ones
+    crossings = rising_crossings(time, np.sin(2 * np.pi * CARRIER * time - 0.5))
+    expected = (0.5 / (2 * np.pi) + np.arange(crossings.size)) * PERIOD
+    print(f"rising crossings {crossings} against {expected}")
+    assert crossings.size == 3
+    assert np.allclose(crossings, expected, rtol=0, atol=1e-14)
+
+
+def test_frequency_takes_the_end_of_the_record():
+    # Step from 1.6 GHz to 1.76 GHz with continuous phase after 30 cycles of the first
+    first = 1.6e9
+    change = 30 / first
+    time = steps(change + 60 * PERIOD, seed=3)
+    phase = np.where(time < change, first * time, 30 + CARRIER * (time - change))
+    signal = np.sin(2 * np.pi * phase)
+    measured = frequency(time, signal, cycles=50)
+    print(f"record ending at 1.76 GHz reads {measured:.6e} Hz")
+    assert measured == pytest.approx(CARRIER, rel=1e-6)
+
+    # Measure the first part through a window
+    early = frequency(time, signal, cycles=20, start=0.0, stop=change)
+    print(f"window on the 1.6 GHz part reads {early:.6e} Hz")
+    assert early == pytest.approx(first, rel=1e-6)
+
+
+def test_frequency_needs_enough_cycles():
+    time = steps(40 * PERIOD)
+    with pytest.raises(MeasurementError, match="rising crossings"):
+        frequency(time, np.sin(2 * np.pi * CARRIER * time), cycles=50)
+    print("40 cycles for a 50-cycle measurement fails")
+
+
+def test_frequency_rejects_bad_records():
+    time = steps(60 * PERIOD)
+    signal = np.sin(2 * np.pi * CARRIER * time)
+    with pytest.raises(MeasurementError, match="empty"):
+        frequency([], [])
+    holed = signal.copy()
+    holed[100] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        frequency(time, holed)
+    with pytest.raises(MeasurementError, match="time points but"):
+        frequency(time, signal[:-1])
+    repeated = time.copy()
+    repeated[200] = repeated[199]
+    with pytest.raises(MeasurementError, match="does not increase"):
+        frequency(repeated, signal)
+    with pytest.raises(MeasurementError, match="does not increase"):
+        frequency(time[::-1], signal)
+    print("empty, NaN, unequal lengths and non-increasing time all fail")
+
+
+# Amplitude
+
+def test_amplitude_is_half_peak_to_peak():
+    time = steps(30 * PERIOD)
+    signal = 0.35 * np.sin(2 * np.pi * CARRIER * time) + 0.9
+    measured = amplitude(time, signal, 5 * PERIOD, 25 * PERIOD)
+    print(f"0.35 V sine on 0.9 V reads {measured:.6f} V")
+    assert measured == pytest.approx(0.35, rel=1e-4)
+
+
+def test_amplitude_averages_over_cycles():
+    # Grow the amplitude from 0.2 V to 0.4 V, so the mean over the window is 0.3 V
+    time = steps(40 * PERIOD)
+    envelope = 0.2 + 0.2 * time / time[-1]
+    signal = envelope * np.sin(2 * np.pi * CARRIER * time)
+    measured = amplitude(time, signal)
+    print(f"growing sine reads {measured:.5f} V, expected about 0.3 V")
+    assert measured == pytest.approx(0.3, rel=0.01)
+
+
+def test_common_mode_amplitude():
+    # Put 0.5 V differential (0.25 V each side) and 30 mV of common mode at twice the carrier
+    time = steps(30 * PERIOD)
+    differential = 0.25 * np.sin(2 * np.pi * CARRIER * time)
+    common = 0.03 * np.cos(4 * np.pi * CARRIER * time) + 1.2
+    positive = common + differential
+    negative = common - differential
+    measured = common_mode_amplitude(time, positive, negative, 5 * PERIOD, 25 * PERIOD)
+    swing = amplitude(time, positive - negative, 5 * PERIOD, 25 * PERIOD)
+    print(f"common mode {measured * 1e3:.3f} mV (30 expected), differential {swing:.4f} V (0.5 expected)")
+    assert measured == pytest.approx(0.03, rel=1e-3)
+    assert swing == pytest.approx(0.5, rel=1e-4)
+
+
+def test_amplitude_needs_a_whole_cycle():
+    time = steps(0.8 * PERIOD)
+    with pytest.raises(MeasurementError, match="whole cycle"):
+        amplitude(time, np.sin(2 * np.pi * CARRIER * time))
+    print("less than one cycle fails")
+
+
+# Spur
+
+def modulated(time, lower, upper, offset=16e6):
+    """Carrier with AM and FM at offset, whose sidebands are lower and upper (amplitude ratios)."""
+    depth = lower + upper
+    deviation = upper - lower
+    envelope = 1 + depth * np.cos(2 * np.pi * offset * time)
+    phase = 2 * np.pi * CARRIER * time + deviation * np.sin(2 * np.pi * offset * time)
+    return envelope * np.cos(phase)
+
+
+def test_spur_upper_larger():
+    time = steps(1.2e-6)
+    found = spur(time, modulated(time, 0.5e-3, 1e-3), 16e6)
+    print(f"upper -60 dBc, lower -66.02 dBc: read {found.upper:.3f} and {found.lower:.3f}, spur {found.level:.3f}")
+    assert found.level == pytest.approx(-60.0, abs=0.2)
+    assert found.upper == pytest.approx(-60.0, abs=0.2)
+    assert found.lower == pytest.approx(-66.02, abs=0.2)
+    assert found.carrier == pytest.approx(CARRIER, rel=1e-4)
+
+
+def test_spur_lower_larger():
+    time = steps(1.2e-6)
+    found = spur(time, modulated(time, 1e-3, 0.5e-3), 16e6)
+    print(f"lower -60 dBc, upper -66.02 dBc: read {found.lower:.3f} and {found.upper:.3f}, spur {found.level:.3f}")
+    assert found.level == pytest.approx(-60.0, abs=0.2)
+    assert found.lower == pytest.approx(-60.0, abs=0.2)
+    assert found.upper == pytest.approx(-66.02, abs=0.2)
+
+
+def test_spur_of_clean_carrier():
+    time = steps(1.2e-6)
+    found = spur(time, np.cos(2 * np.pi * CARRIER * time), 16e6)
+    print(f"clean carrier reads {found.level:.1f} dBc at 16 MHz")
+    assert found.level < -100
+
+
+def test_spur_needs_a_long_enough_record():
+    time = steps(0.2e-6)
+    with pytest.raises(MeasurementError, match="too short"):
+        spur(time, np.cos(2 * np.pi * CARRIER * time), 16e6)
+    print("0.2 us record for a 16 MHz sideband fails")
+
+
+# Worst case
+
+def test_worst_in_both_orders():
+    highest = lambda value: value
+    lowest = lambda value: -value
+    assert worst({"tt": -50.0, "ss": -45.0}, highest) == ("ss", -45.0)
+    assert worst({"ss": -45.0, "tt": -50.0}, highest) == ("ss", -45.0)
+    assert worst({"tt": 1.76e9, "ff": 1.81e9}, lowest) == ("tt", 1.76e9)
+    assert worst({"ff": 1.81e9, "tt": 1.76e9}, lowest) == ("tt", 1.76e9)
+    assert worst([3.0, 7.0], highest) == (1, 7.0)
+    assert worst([7.0, 3.0], highest) == (0, 7.0)
+    print("worst picks the larger and the smaller in both orders")
+
+
+def test_worst_rejects_missing_figures():
+    with pytest.raises(MeasurementError, match="no values"):
+        worst({}, lambda value: value)
+    with pytest.raises(MeasurementError, match="ss"):
+        worst({"tt": 1.0, "ss": math.nan}, lambda value: value)
+    print("no values and a NaN figure fail")
+
+
+# Waveform files
+
+def test_read_waveform():
+    time, vectors = read_waveform(CASES / "wrdata_good.txt", ["outp", "outn"])
+    print(f"read {time.size} points of {sorted(vectors)}")
+    assert np.allclose(time, [0, 1e-12, 3e-12, 6e-12], rtol=0, atol=1e-20)
+    assert np.allclose(vectors["outp"], [0.1, 0.2, 0.3, 0.25])
+    assert np.allclose(vectors["outn"], [-0.1, -0.2, -0.3, -0.25])
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("absent.txt", "no waveform"),
+        ("wrdata_empty.txt", "empty"),
+        ("wrdata_text.txt", "unreadable"),
+        ("wrdata_columns.txt", "expected 4 columns, found 3"),
+        ("wrdata_nan.txt", "NaN"),
+    ],
+)
+def test_read_waveform_fails(name, message):
+    with pytest.raises(MeasurementError, match=message) as error:
+        read_waveform(CASES / name, ["outp", "outn"])
+    print(f"{name}: {error.value}")

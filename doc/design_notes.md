@@ -1,0 +1,19 @@
+# Design notes
+
+Each note records a design failure that was met while building the VCO, its cause and its fix.
+
+## Wide varactor fingers had a Q near 1
+
+The first varactor units were 10 µm wide and 0.18 µm long. At 1.76 GHz the kit model gave them a Q of 1 to 3, because the series resistance of the well and gate grows with the finger width. The units are now 2 µm by 0.18 µm, which gives a Q of 17 in the transition region and 40 in accumulation (ngspice .ac of one unit at tt).
+
+## The varactor model overflowed during the operating point
+
+The kit's cap_var_lvt charge expression takes log(cosh(x)) of its bias, and ngspice stopped with "out of range for cosh" when gmin stepping carried a varactor node to hundreds of volts. Every bench therefore uses source stepping (`gminsteps=0`), sets a node set at the varactors' bias levels, and runs an `op` before its transient. A transient that computed its own operating point failed the same way in one mismatch sample, and the `op` ahead of it converged there.
+
+## The first pair started too weakly
+
+With 0.3 pF gate coupling MIMs, the small-signal differential loop gain was 1.58 at code 15 and tt, and one mismatch sample at tt did not start (9 mV of differential swing after 100 ns, with the tail current 15% low in that sample). The coupling MIMs are now 0.8 pF, and the loop gain is 3.4 at code 15 and tt. C1 was reduced from 1.8 pF to 1.25 pF to bring the centre back to 1.77 GHz at code 8 and 0.8 V.
+
+## The sequencer netlist lost its state without wire loads
+
+The kit's standard-cell netlists have no wiring or junction capacitance, so the synthesised sequencer's flops captured wrong values in ngspice unless every node carried some capacitance. The SPICE writer now adds an estimated wire load to each net (1.5 fF plus 0.5 fF for each pin on it).
