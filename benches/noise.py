@@ -14,6 +14,9 @@ CODE = 8
 GAIN_STEP = 0.05
 TEMPERATURE = {"tt": 300.15, "ss": 253.15, "ff": 358.15}
 HALVES = ("gatep", "gaten")
+
+# .noise needs an input source with an AC value, and no bench source may carry one
+NOISE_INPUT = "Vnoise_input noise_input 0 dc 0 ac 1\nRnoise_input noise_input 0 1k\n"
 WELLS = ("wellp", "welln")
 
 
@@ -27,8 +30,9 @@ def active_noise(f0):
         "Cshortp xvco.tankp shortp 1u\nVshortp shortp vdd 0\n"
         "Cshortn xvco.tankn shortn 1u\nVshortn shortn vdd 0\n"
         "Hdiff idiff 0 poly(2) Vshortp Vshortn 0 0.5 -0.5\n"
+        f"{NOISE_INPUT}"
     )
-    analysis = f"noise v(idiff) Vtune lin 1 {f0} {f0}\nsetplot noise1\nprint onoise_spectrum"
+    analysis = f"noise v(idiff) Vnoise_input lin 1 {f0} {f0}\nsetplot noise1\nprint onoise_spectrum"
     log = spice.run(testbench.vco_deck(analysis, VTUNE, CODE, extra=extra), testbench.run_folder("tank_noise"))
     return spectrum_value(log) ** 2
 
@@ -41,8 +45,8 @@ def control_noise():
     """
     bank = "xvco.xcore.xbank"
     terms = [f"v({bank}.{gate}) - v(vtune)" for gate in HALVES] + [f"v(xvco.vvar) - v({bank}.{well})" for well in WELLS]
-    extra = f"Econtrol control 0 vol = '({' + '.join(f'({term})' for term in terms)}) / 4'\n"
-    analysis = f"noise v(control) Vtune lin 1 {OFFSET} {OFFSET}\nsetplot noise1\nprint onoise_spectrum"
+    extra = f"Econtrol control 0 vol = '({' + '.join(f'({term})' for term in terms)}) / 4'\n{NOISE_INPUT}"
+    analysis = f"noise v(control) Vnoise_input lin 1 {OFFSET} {OFFSET}\nsetplot noise1\nprint onoise_spectrum"
     log = spice.run(testbench.vco_deck(analysis, VTUNE, CODE, extra=extra), testbench.run_folder("control_noise"))
     return spectrum_value(log) ** 2
 

@@ -34,7 +34,7 @@ xpsinkcas vpc vcas psink vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=
 * Rpcas sets vpc 0.3 V below vp, so every PMOS unit in this block has 0.22 to 0.27 V across it.
 * $ 129/1.41 high poly, 30 kohm, 0.3 V at 10 uA
 xrpcas vp vpc vss sky130_fd_pr__res_high_po w=1.41 l=129
-* $ 20/1 lvt at 10 uA, gm/ID 12, the PMOS unit; lvt because the regular PMOS needs 1.25 V of gate at ss
+* $ 20/1 lvt at 10 uA, gm/ID 11.3, the PMOS unit; lvt because the regular PMOS needs 1.25 V of gate at ss
 xpref pref vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * $ 20/1 lvt at 10 uA, the PMOS cascode unit, L 1 for a gain of 40
 xprefcas vp vpc pref vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

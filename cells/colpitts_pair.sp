@@ -4,7 +4,7 @@
 
 * pair in isolated p-wells, body to source
 XMp tankp gatep srcp srcp sky130_fd_pr__nfet_01v8 W=400 L=0.15 nf=40 ad=58 as=64 pd=12 ps=32
-+ $ gm/ID near 18 at 1.25 mA, minimum L for fT, 10 um fingers
++ $ gm/ID 16.8 at 1.25 mA gives 21 mS at tt and 19 mS at ff, minimum L for fT
 XMn tankn gaten srcn srcn sky130_fd_pr__nfet_01v8 W=400 L=0.15 nf=40 ad=58 as=64 pd=12 ps=32
 + $ matched to XMp
 

@@ -52,7 +52,7 @@ XC0p tankp bit0p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XC0n tankn bit0n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 + $ matched to XC0p
 XM0 bit0p bank0 bit0n vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-+ $ 6 um per LSB keeps the switched branch Q near 60
++ $ 6 um per LSB, 105 ohm on and a switched branch Q of 35 at tt
 XR0p bit0p bank0_b vss sky130_fd_pr__res_high_po_0p35 l=50
 + $ 51 kohm return, well above the MIM reactance
 XR0n bit0n bank0_b vss sky130_fd_pr__res_high_po_0p35 l=50

@@ -17,3 +17,11 @@ With 0.3 pF gate coupling MIMs, the small-signal differential loop gain was 1.58
 ## The sequencer netlist lost its state without wire loads
 
 The kit's standard-cell netlists have no wiring or junction capacitance, so the synthesised sequencer's flops captured wrong values in ngspice unless every node carried some capacitance. The SPICE writer now adds an estimated wire load to each net (1.5 fF plus 0.5 fF for each pin on it).
+
+## The power-down bench could not finish in one deck
+
+With the synthesised sequencer and the macro in one deck, the DC operating point left latch nodes of the sequencer at mid-rail (128 µA at ff), and the transient from it kept 40 µA of crowbar current for the whole 2 µs. The undamped tank also rang at the millivolt level and held the step near 40 ps, so 0.2 µs took five minutes. The power-down bench now runs the macro with bias_en and fast held low by kit buffers, from its operating point with a relaxed truncation-error tolerance, and the sequencer alone from a supply ramp with power-on reset and the reference running. It adds the sizes of the supply, bias-input and sequencer currents.
+
+## The followers raise the loaded tank Q
+
+The passive-tank .ac, with the pair's tail off and the output buffers biased, reads a differential Rp of 780 ohm at code 8 and tt, above the 704 ohm of the inductor alone. A source follower that drives a capacitive load presents a negative input conductance, and the followers' loads are the divider's coupling MIMs. The phase-noise bench takes its tank Q from this .ac, so its Leeson term includes that effect.
