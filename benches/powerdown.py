@@ -37,7 +37,7 @@ def average(log, name):
 def analog():
     """The macro with bias_en and fast held low, from the supply and the bias input."""
     analysis = (
-        f"op\ntran 0.5n {STOP}\n"
+        f"save i(vsupply) i(vbias_sense)\nop\ntran 0.5n {STOP}\n"
         "let supply_a = -i(vsupply)\n"
         "let bias_a = i(vbias_sense)\n"
         f"meas tran supply_avg avg supply_a from={START} to={STOP}\n"
@@ -58,7 +58,7 @@ def sequencer():
     deck = (
         f"Sequencer power-down\n{spice.header(testbench.corner())}"
         f".include {testbench.STANDARD_CELLS}\n.include {netlist}\n{SEQUENCER.format()}"
-        f"{spice.TRAN_OPTIONS}\n.control\ntran 0.5n {STOP} uic\n"
+        f"{spice.TRAN_OPTIONS}\n.control\nsave i(vsupply)\ntran 0.5n {STOP} uic\n"
         "let supply_a = -i(vsupply)\n"
         f"meas tran sequencer_a avg supply_a from={START} to={STOP}\n"
         "print sequencer_a\n.endc\n.end\n"

@@ -14,7 +14,7 @@ def main():
     supply = f"dc {{vdd}} sin({{vdd}} {RIPPLE} {REFERENCE:g})"
     print(f"spur: {RIPPLE * 1e3:.0f} mV at {REFERENCE / 1e6:.0f} MHz on the supply for {STOP * 1e6:.1f} us", flush=True)
     wave = "wave.txt"
-    analysis = f"op\ntran 1p {STOP} 0 {spice.TRAN_MAXSTEP}\nwrdata {wave} v(xvco.tankp) v(xvco.tankn)"
+    analysis = f"save v(xvco.tankp) v(xvco.tankn)\nop\ntran 1p {STOP} 0 {spice.TRAN_MAXSTEP}\nwrdata {wave} v(xvco.tankp) v(xvco.tankn)"
     folder = testbench.run_folder("ripple")
     spice.run(testbench.vco_deck(analysis, 0.8, 8, vdd=supply), folder)
     time, vectors = measure.read_waveform(folder / wave, ("tankp", "tankn"))

@@ -105,4 +105,10 @@ xoffvp vp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 * $ 2/0.5, turns the PMOS cascodes off
 xoffvpc vpc bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* wire loads of the lines to the core, tail and buffer
+Cwire_vvar vvar vss 30f
+Cwire_vtail_ref vtail_ref vss 20f
+Cwire_vcas vcas vss 20f
+Cwire_vbuf vbuf vss 20f
+
 .ends bias

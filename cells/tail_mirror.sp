@@ -27,4 +27,9 @@ xfilter2 vtail_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xfilter3 vtail_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xfilter4 vtail_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* wire loads
+Cwire_srcp srcp vss 10f
+Cwire_srcn srcn vss 10f
+Cwire_vcas vcas vss 15f
+
 .ends tail_mirror

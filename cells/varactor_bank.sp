@@ -38,6 +38,14 @@ XVbn vvar welln vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=170
 XRbn welln vtune vss sky130_fd_pr__res_high_po_0p35 l=20
 + $ matched to XRap
 
+* vvar decoupling
+* Hold vvar at the varactors, because the half-B gates on it carry the tanks'
+* common-mode ripple into the line and the bias filter is too weak at 16 MHz.
+XCvvar1 vvar vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
++ $ 5 pF, with XCvvar2 keeps 16 MHz ripple on vvar near 0.2 mV
+XCvvar2 vvar vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
++ $ matched to XCvvar1
+
 * Each bank bit is a MIM pair with an NMOS switch between the MIMs. Both switch
 * terminals return through 50 kohm to the bit's complement, so an off switch
 * sits at vdd with its gate at vss and an on switch sits at vss.

@@ -15,9 +15,12 @@ CORNERS = {
     "ff": {"process": "ff", "vdd": 1.98, "temp": 85, "rescap": "res_low__cap_low", "res": "low", "cap": "low"},
 }
 
+# Write waveforms with 12 digits, because steps of a femtosecond near a
+# breakpoint print as repeated times with the default six.
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
+set numdgt=12
 """
 
 # Every bench that measures frequency uses these, so trapezoidal error stays at 0.033% (T/100 at 1.76 GHz).

@@ -54,7 +54,7 @@ def vco_deck(analysis, vtune=0.8, code=8, vdd=None, corner_name=None, enables="e
     return (
         f"VCO bench\n{spice.header(corner_name)}{cells()}"
         f".param vtune={vtune} {bits(code)}\n"
-        f"Vsupply vdd 0 {supply}\n"
+        f"Vsupply vdd 0 {supply}\nVload vdd_load 0 {{vdd}}\n"
         f"{part('vco_harness.sp')}\n{part('seed.sp') if seed else ''}\n{part(enables)}\n{extra}\n"
         f"{spice.TRAN_OPTIONS}\n.control\n{analysis}\n.endc\n.end\n"
     )
@@ -69,7 +69,8 @@ def oscillate(name, vtune=0.8, code=8, vdd=None, stop=100e-9, window=50e-9, extr
     vectors = ["v(xvco.tankp)", "v(xvco.tankn)", "v(outp)", "v(outn)", "v(xvco.vvar)"]
     lets = "".join(f"let probe{k} = {expression}\n" for k, expression in enumerate(probes))
     vectors += [f"probe{k}" for k in range(len(probes))]
-    analysis = f"op\ntran 1p {stop} 0 {spice.TRAN_MAXSTEP}\n{lets}wrdata {wave} {' '.join(vectors)}"
+    nodes = sorted(set(re.findall(r"v\([^)]*\)", " ".join(vectors + list(probes)))))
+    analysis = f"save {' '.join(nodes)}\nop\ntran 1p {stop} 0 {spice.TRAN_MAXSTEP}\n{lets}wrdata {wave} {' '.join(vectors)}"
     folder = run_folder(name)
     spice.run(vco_deck(analysis, vtune, code, vdd, extra=extra), folder)
     time, columns = spice.read_wrdata(folder / wave, len(vectors))

@@ -8,8 +8,8 @@
 
 Xvco vdd 0 ibias vtune bank0 bank1 bank2 bank3 bias_en fast outp outn vco
 * The divider input, the bench current source and the bench's drivers run from
-* their own supply, so the VCO's supply current holds only the macro.
-Vload vdd_load 0 {vdd}
+* their own supply vdd_load, which each deck sets, so the VCO's supply current
+* holds only the macro.
 Xdivider outp outn divp divn vdd_load 0 divider_input
 
 * bench current, read by a 0 V source at the bias input

@@ -25,3 +25,11 @@ With the synthesised sequencer and the macro in one deck, the DC operating point
 ## The followers raise the loaded tank Q
 
 The passive-tank .ac, with the pair's tail off and the output buffers biased, reads a differential Rp of 780 ohm at code 8 and tt, above the 704 ohm of the inductor alone. A source follower that drives a capacitive load presents a negative input conductance, and the followers' loads are the divider's coupling MIMs. The phase-noise bench takes its tank Q from this .ac, so its Leeson term includes that effect.
+
+## Supply ripple reached the varactors through vvar
+
+With the varactor halves split, the spur bench at tt still read −38.4 dBc for 10 mV of ripple at 16 MHz, and the zero crossings showed 341 kHz of frequency deviation, so the spur was frequency modulation. The half-B gates sit on vvar, so they carry the tanks' common-mode ripple into the vvar line, whose only capacitance at 16 MHz was the bias filter's 1 pF and the bank. Two 5 pF MIMs on vvar inside the varactor bank now hold the line, and the spur bench reads −44.8 dBc at tt.
+
+## The wake bench stopped at 2.135 µs
+
+At every corner the wake bench stopped with a timestep too small at 2.135 µs, the 34th edge of the reference clock. The start-up seed's trrandom steps fell on whole nanoseconds, and that edge's breakpoint fell beside one of them. The seed's steps are now offset by 0.37 ns. The bench current source and the divider input also ran from a fixed supply while the macro's supply ramped, so the bench current flowed into the unpowered bias block during the ramp. They now ramp with the macro.
