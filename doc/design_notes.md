@@ -32,4 +32,4 @@ With the varactor halves split, the spur bench at tt still read −38.4 dBc for 
 
 ## The wake bench stopped at 2.135 µs
 
-At every corner the wake bench stopped with a timestep too small at 2.135 µs, the 34th edge of the reference clock. The start-up seed's trrandom steps fell on whole nanoseconds, and that edge's breakpoint fell beside one of them. The seed's steps are now offset by 0.37 ns. The bench current source and the divider input also ran from a fixed supply while the macro's supply ramped, so the bench current flowed into the unpowered bias block during the ramp. They now ramp with the macro.
+At every corner the wake bench stopped with a timestep too small at 2.135 µs, the 34th edge of the reference clock, while a deck without the macro and its seed ran through. The start-up seed's trrandom steps fell on whole nanoseconds, so half the clock edges shared a breakpoint with them, which is the likely cause. The seed's steps are now offset by 0.37 ns. The bench current source and the divider input also ran from a fixed supply while the macro's supply ramped, so the bench current flowed into the unpowered bias block during the ramp. They now ramp with the macro.
