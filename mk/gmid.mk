@@ -6,6 +6,8 @@ GMID_TABLES := $(foreach corner,$(GMID_CORNERS),$(foreach device,$(GMID_DEVICES)
 
 .PHONY: gmid sizes
 
+all: $(GMID_TABLES)
+
 gmid:
 	$(PYTHON) -m colpitts.gmid
 
