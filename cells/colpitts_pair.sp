@@ -9,9 +9,9 @@ XMn tankn gaten srcn srcn sky130_fd_pr__nfet_01v8 W=400 L=0.15 nf=40 ad=58 as=64
 + $ matched to XMp
 
 * p-well to deep n-well junctions
-XDp srcp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=360 perim=84
-+ $ 30 x 12 um well around the 40 fingers
-XDn srcn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=360 perim=84
+XDp srcp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=360p perim=84u
++ $ 30 x 12 um well around the 40 fingers, in m and m2 since the diode's area takes no scale
+XDn srcn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=360p perim=84u
 + $ matched to XDp
 
 * capacitive divider

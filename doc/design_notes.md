@@ -33,3 +33,7 @@ With the varactor halves split, the spur bench at tt still read −38.4 dBc for 
 ## The wake bench stopped at 2.135 µs
 
 At every corner the wake bench stopped with a timestep too small at 2.135 µs, the 34th edge of the reference clock, while a deck without the macro and its seed ran through. The start-up seed's trrandom steps fell on whole nanoseconds, so half the clock edges shared a breakpoint with them, which is the likely cause. The seed's steps are now offset by 0.37 ns. The bench current source and the divider input also ran from a fixed supply while the macro's supply ramped, so the bench current flowed into the unpowered bias block during the ramp. They now ramp with the macro.
+
+## The deep n-well diodes drew 128 µA
+
+The pair's p-well to deep n-well diodes were given area=360 and perim=84 as if the kit's scale of 1 µm applied, as it does for MOS junctions. The diode model takes its area in square metres, so each diode drew 64 µA at 0.46 V of reverse bias, which showed as 60 µA in the power-down bench at ff. They now read 360p and 84u, and draw 0.5 pA at ff.
