@@ -16,32 +16,32 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With uncoupled inductor halves and a tail on each side, the common mode resonates near 2.3 GHz with more loop gain than the differential mode, so a symmetric enable starts the common mode.
      - serious
      - Each pair gate is AC-coupled to the opposite tank and biased at vdd through poly, so the differential mode is regenerative and the common mode degenerative.
-     - The tank bench prints the differential and common-mode loop gains at codes 0, 8 and 15 at each corner, held by the rows loop_gain_dm (2 or more) and loop_gain_cm (one less the common-mode gain, 0.5 or more). Every oscillating bench is seeded by a fixed-seed trrandom current into tankp and prints vcm_pk_v beside the differential swing. Built and run at tt, ss and ff.
+     - The tank bench prints the differential and common-mode loop gains at codes 0, 8 and 15 at each corner, held by the rows loop_gain_dm (2 or more) and loop_gain_cm (one less the common-mode gain, 0.5 or more). The sign-off run read a lowest differential loop gain of 2.77, 3.13 and 2.37 at tt, ss and ff, and common-mode loop gains of −1.7 or lower. Every oscillating bench is seeded by a fixed-seed trrandom current into tankp and prints vcm_pk_v beside the differential swing (about 0.05 V against about 0.9 V).
    * - R2
      - The enable reached the state only through the synchroniser, so with the reference stopped the core kept running, and with the reference running about ten flops drew 4.8 µA at ff against 2 µA.
      - serious
      - en low resets every flop asynchronously and closes a kit clock gate. Only the release is synchronised.
-     - tests/test_sequencer.py runs the Icarus bench (en falls, no flop clock toggles in OFF, every output is 0 within 10 ns). The powerdown bench simulates the synthesised sequencer as kit cells with the clock running, at ff and 85 C, averaged over 2 µs.
+     - tests/test_sequencer.py runs the Icarus bench (en falls, no flop clock toggles in OFF, every output is 0 within 10 ns). The powerdown bench simulates the synthesised sequencer as kit cells with the clock running, at ff and 85 C, averaged over 2 µs, and read 0.33 µA in all, 0.18 µA of it in the sequencer.
    * - R3
      - The bank switch terminals had no DC path, so from a supply ramp an on switch stayed off, and from an operating point an off switch conducted at every negative peak.
      - serious
      - Both terminals of every switch return through 51 kohm of poly to the complement of the bit.
-     - The wake bench starts from a supply ramp with no operating point. The tune bench prints each off switch's margin below its terminals (row bank_off_switch) and checks that frequency falls with code over the searched codes (row bank_monotonic).
+     - The wake bench starts from a supply ramp with no operating point. The tune bench prints each off switch's margin below its terminals (row bank_off_switch) and checks that frequency falls with code over the searched codes (row bank_monotonic). The wake bench met its rows at every corner, and the off switches stayed at least 1.09 V below their terminals.
    * - R4
      - With the pair's body at vss its junctions move with vdd and push the frequency by 10 to 23 MHz/V at ss.
      - serious
      - Each pair device sits in an isolated p-well over deep n-well with its body tied to its source.
-     - The push bench runs at every corner and prints the total, the part through vvar and the rest. A split of the rest into pair, tail and bank is not built yet.
+     - The push bench runs at every corner and prints the total (1.5 to 2.2 MHz/V), the part through vvar and the rest. A split of the rest into pair, tail and bank is not built yet and is listed.
    * - R5
      - The local varactor gain at 0.8 V is 170 to 300 MHz/V, so vvar from an uncascoded source adds about 9 MHz/V of pushing, and an NMOS fast-charge switch is off at ss.
      - serious
      - vvar comes from a cascoded PMOS source, and the fast-charge switches are transmission gates.
-     - The push bench prints dvvar/dvdd and the local gain, and the tune bench prints the largest local gain. A wake run at the tuning voltage of steepest gain is not made yet.
+     - The push bench prints dvvar/dvdd (0.007 V/V or less) and the local gain (166 to 244 MHz/V at 0.8 V), and the tune bench prints the largest local gain. A wake run at 0.7 V, near the steepest local gain, was made outside CI with `signoff sim signoff/vco.toml wake --at vtune=0.7` and read a frequency error of 0.040% at tt and 0.062% at ss against 0.1%. It was not made at ff.
    * - R6
      - The plan's swing was above the Colpitts current limit, the start-up margin ignored the source pole, and long varactor units have a Q near 1.
      - moderate
      - Budgets use the current-limited swing and the full start-up expression. Varactor units are 2 µm by 0.18 µm.
-     - The tank bench prints Rp per side at codes 0, 8 and 15 and at 0.2, 0.8 and 1.4 V. The crossing runs with the bench current at 0.8 times nominal are not made yet.
+     - The tank bench prints Rp per side at codes 0, 8 and 15 and at 0.2, 0.8 and 1.4 V (242 ohm at the least, code 15 and 0.2 V at ss). The crossing runs with the bench current at 0.8 times nominal are not made yet and are listed.
    * - R7
      - No bench fixed its time step, so trapezoidal integration read frequency low by up to 0.37%, and no CPU budget existed.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Supply ripple at 16 MHz reaches the varactor gates through their coupling MIMs while the wells stay at vtune, giving a spur near −29 dBc against −45 dBc.
      - serious
      - Each varactor is split into equal halves, one with its gate and one with its well on the coupling MIM, both biased at vvar less vtune, so common-mode ripple raises one half and lowers the other.
-     - The spur bench puts 10 mV at 16 MHz on the supply for 1.2 µs at every corner and reads the sideband (stretch row spur).
+     - The spur bench puts 10 mV at 16 MHz on the supply for 1.2 µs at every corner and reads the sideband (stretch row spur). With the split halves and 10 pF of MIM on vvar it reads −44.6, −45.7 and −43.0 dBc at tt, ss and ff, so the stretch figure is still missed at tt and ff and is listed.
    * - S2
      - Capacitance-only extraction leaves out the tank tracks' resistance, which can cut Rp by a fifth and pull the ss swing under 0.4 V while the extracted row passes.
      - serious

@@ -19,9 +19,27 @@ The pair's gates are AC-coupled to the opposite tank, so the differential mode i
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one sign-off run (`signoff run signoff/vco.toml`, started by .ci/run on a clean clone of commit ceac523) on the schematic, that is transistor netlists with estimated wire loads, since the core is not drawn yet. The bank code is the one that the tuning bench chose at each corner.
 
-Every figure above comes from the schematic (transistor netlists with estimated wire loads), since the core is not drawn yet. The phase-noise figure is a Leeson estimate from .noise and the tank Q, because ngspice has no periodic noise analysis. Rows that are not met yet, and parts that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
+| Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, −20 C) | ff (1.98 V, 85 C) |
+|---|---|---|---|---|
+| Frequency at 0.2 V tuning (GHz) | 1.73 or less | 1.7004 (code 8) | 1.7058 (code 5) | 1.6978 (code 12) |
+| Frequency at 1.4 V tuning (GHz) | 1.79 or more | 1.8266 | 1.8274 | 1.8229 |
+| Differential tank swing (V peak) | 0.4 or more | | 0.885, 0.824 lowest of 8 mismatch samples | |
+| Phase noise at 1 MHz, Leeson estimate (dBc/Hz) | −104 or less, stretch −110 at tt | −115.9 | −117.4 | −114.6 |
+| Supply pushing (MHz/V) | 15 or less | 1.54 | 2.20 | 1.58 |
+| Spur from 10 mV at 16 MHz (dBc), stretch | −45 or less | −44.6 | −45.7 | −43.0 |
+| Time from en to ready (µs) | 4 or less | 2.425 | 2.425 | 2.425 |
+| Frequency error at ready against 1 µs later (%) | 0.1 or less | 0.036 | 0.050 | 0.023 |
+| Carrier 1 µs after ready, code 8 and 0.8 V (GHz) | 1.73 to 1.79 at tt | 1.7781 | 1.7429 | 1.8195 |
+| Carrier at the divider input 1 µs after ready (V peak) | 0.2 or more | 0.680 | 0.648 | 0.691 |
+| Power (mW) | 7.6 or less | 5.86 | | |
+| Power-down current (µA) | 2 or less | | | 0.33 |
+| Differential loop gain, lowest of codes 0, 8, 15 | 2 or more | 2.77 | 3.13 | 2.37 |
+| One less the common-mode loop gain | 0.5 or more | 2.84 | 3.04 | 2.71 |
+| Off bank switch margin (V) | 0 or more | 1.30 | 1.09 | 1.48 |
+
+The phase-noise figure is a Leeson estimate from .noise and the tank Q, because ngspice has no periodic noise analysis. The run ended SIGNOFF OPEN, because the rows model_track, logic_bench, logic_reset, flow_routed, flow_setup and flow_hold have no bench yet. They, the stretch spur figure, and the parts that are not built yet are listed with their reasons in signoff/pending, which CI prints.
 
 ## Running it
 
@@ -33,13 +51,13 @@ Set up and run the tests:
 python3 -m pip install -r requirements.txt && make && make test
 ```
 
-Run the sign-off (it takes about half an hour on 8 cores):
+Run the sign-off (it took 11 minutes on 8 cores, of which the wake bench took 9):
 
 ```
 signoff run signoff/vco.toml
 ```
 
-`bash .ci/run` does both, then prints signoff/pending and the time of each bench run.
+`bash .ci/run` does both, then prints signoff/pending and the time of each bench run. It took 755 s on 8 cores for the results above.
 
 ## Ports
 
@@ -52,7 +70,7 @@ signoff run signoff/vco.toml
 | bias_en, fast | input | from the wake sequencer |
 | outp, outn | output | buffered carrier, to be AC-coupled into the divider |
 
-The outputs sit one NMOS gate-source voltage below vdd (about 0.7 V at ss, 1.62 V and −20 C, and 1.2 V at ff), so you must AC-couple them into a CML divider input, as benches/parts/divider_input.sp does.
+The outputs sit one NMOS gate-source voltage below vdd. Their mean level while running is 0.74 V at ss, 0.97 V at tt and 1.21 V at ff, with about 0.35 V of swing on each, so you must AC-couple them into a CML divider input, as benches/parts/divider_input.sp does (levels read from the swing bench at ss and the phase-noise bench's oscillating run at tt and ff, in the same sign-off run as the results).
 
 ## Repository
 

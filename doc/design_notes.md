@@ -20,7 +20,7 @@ The kit's standard-cell netlists have no wiring or junction capacitance, so the 
 
 ## The power-down bench could not finish in one deck
 
-With the synthesised sequencer and the macro in one deck, the DC operating point left latch nodes of the sequencer at mid-rail (128 µA at ff), and the transient from it kept 40 µA of crowbar current for the whole 2 µs. The undamped tank also rang at the millivolt level and held the step near 40 ps, so 0.2 µs took five minutes. The power-down bench now runs the macro with bias_en and fast held low by kit buffers, from its operating point with a relaxed truncation-error tolerance, and the sequencer alone from a supply ramp with power-on reset and the reference running. It adds the sizes of the supply, bias-input and sequencer currents.
+With the synthesised sequencer and the macro in one deck, the DC operating point left latch nodes of the sequencer at mid-rail (128 µA at ff), and the transient from it kept 40 µA of crowbar current for the whole 2 µs. The undamped tank also rang at the millivolt level and held the step near 40 ps, so 0.2 µs took five minutes. The power-down bench now runs the macro with bias_en and fast held low by kit buffers, from its operating point with a relaxed truncation-error tolerance, and the sequencer alone from a supply ramp with power-on reset and the reference running. It adds the sizes of the supply, bias-input and sequencer currents. This split was made before the deep n-well diodes were mended (see below), and one deck has not been tried again since.
 
 ## The followers raise the loaded tank Q
 
@@ -36,4 +36,4 @@ At every corner the wake bench stopped with a timestep too small at 2.135 µs, t
 
 ## The deep n-well diodes drew 128 µA
 
-The pair's p-well to deep n-well diodes were given area=360 and perim=84 as if the kit's scale of 1 µm applied, as it does for MOS junctions. The diode model takes its area in square metres, so each diode drew 64 µA at 0.46 V of reverse bias, which showed as 60 µA in the power-down bench at ff. They now read 360p and 84u, and draw 0.5 pA at ff.
+The pair's p-well to deep n-well diodes were given area=360 and perim=84 as if the kit's scale of 1 µm applied, as it does for MOS junctions. The diode model takes its area in square metres, so each diode drew 64 µA at 0.46 V of reverse bias, which showed as 60 µA in the power-down bench at ff. They now read 360p and 84u, and draw 0.5 pA at ff. The wake bench then took 530 s a corner in the sign-off run, where the runs before the fix had taken over 40 minutes of CPU, so the diodes' bad area had also been slowing every transient.
