@@ -42,7 +42,7 @@ XRbn welln vtune vss sky130_fd_pr__res_high_po_0p35 l=20
 * Hold vvar at the varactors, because the half-B gates on it carry the tanks'
 * common-mode ripple into the line and the bias filter is too weak at 16 MHz.
 XCvvar1 vvar vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-+ $ 5 pF, with XCvvar2 keeps 16 MHz ripple on vvar near 0.2 mV
++ $ 5 pF, with XCvvar2 makes vvar 1 kohm to vss at 16 MHz
 XCvvar2 vvar vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 + $ matched to XCvvar1
 
