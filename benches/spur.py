@@ -18,7 +18,9 @@ def main():
     folder = testbench.run_folder("ripple")
     spice.run(testbench.vco_deck(analysis, 0.8, 8, vdd=supply), folder)
     time, vectors = measure.read_waveform(folder / wave, ("tankp", "tankn"))
-    result = measure.spur(time, vectors["tankp"] - vectors["tankn"], REFERENCE, START, STOP)
+    differential = vectors["tankp"] - vectors["tankn"]
+    testbench.require_oscillation(measure.amplitude(time, differential, START, STOP), "ripple")
+    result = measure.spur(time, differential, REFERENCE, START, STOP)
     print(f"spur: carrier at {result.carrier / 1e9:.4f} GHz, sidebands {result.lower:.1f} and {result.upper:.1f} dBc")
     print(f"spur_dbc = {result.level:.2f}")
     print(f"lower_dbc = {result.lower:.2f}")

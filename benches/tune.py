@@ -70,6 +70,11 @@ def main():
     best = max(results, key=lambda c: margin(results[c]))
     low, high = results[best]
 
+    # Measure a neighbouring code when the search stopped at one, because the
+    # falling-code check needs two codes to judge anything.
+    if len(results) < 2:
+        measure_code(best + 1 if best < 15 else best - 1, results)
+
     # local gain at the chosen code
     points = [(LOW_VOLTS, low["f_hz"])]
     for volts in GAIN_POINTS:

@@ -11,6 +11,11 @@ from colpitts import measure, spice
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("colpitts_pair", "varactor_bank", "tail_mirror", "bias", "output_buffer")
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# A tank driven only by the start-up seed rings near its resonance at a few
+# millivolts, and would give a frequency as readily as a running oscillator.
+# Below this differential peak a run counts as not oscillating.
+OSCILLATING_V = 0.1
+
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
 
 
@@ -78,14 +83,21 @@ def oscillate(name, vtune=0.8, code=8, vdd=None, stop=100e-9, window=50e-9, extr
     start = stop - window
     differential = tankp - tankn
     keep = time >= start
+    swing = measure.amplitude(time, differential, start, stop)
+    require_oscillation(swing, name)
     return {
         "f_hz": measure.frequency(time[keep], differential[keep]),
-        "vdiff_pk_v": measure.amplitude(time, differential, start, stop),
+        "vdiff_pk_v": swing,
         "vcm_pk_v": measure.common_mode_amplitude(time, tankp, tankn, start, stop),
         "vout_pk_v": measure.amplitude(time, outp - outn, start, stop),
         "vvar_v": float(np.mean(vvar[keep])),
         "probe_max_v": float(np.max(columns[5:])) if probes else None,
     }
+
+
+def require_oscillation(swing, name):
+    if swing < OSCILLATING_V:
+        raise measure.MeasurementError(f"{name}: the VCO does not oscillate ({swing * 1e3:.1f} mV differential peak)")
 
 
 def operating_point(name, vtune=0.8, code=8):
