@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The bank switch terminals had no DC path, so from a supply ramp an on switch stayed off, and from an operating point an off switch conducted at every negative peak.
      - serious
      - Both terminals of every switch return through 51 kohm of poly to the complement of the bit.
-     - The wake bench starts from a supply ramp with no operating point. The tune bench prints each off switch's margin below its terminals (row bank_off_switch) and checks that frequency falls with code over the searched codes (row bank_monotonic). The wake bench met its rows at every corner, and the off switches stayed at least 1.09 V below their terminals.
+     - The wake bench starts from a supply ramp with no operating point. The tune bench prints each off switch's margin below its terminals (row bank_off_switch) and checks that frequency falls with code over the searched codes, two at least (row bank_monotonic). The wake bench met its rows at every corner, and the off switches stayed at least 1.09 V below their terminals.
    * - R4
      - With the pair's body at vss its junctions move with vdd and push the frequency by 10 to 23 MHz/V at ss.
      - serious
