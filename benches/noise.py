@@ -43,8 +43,8 @@ def control_noise():
     Half A is controlled by its gate less vtune and half B by vvar less its well.
     The four halves share the tuning equally, so their mean sets the frequency.
     """
-    bank = "xvco.xcore.xbank"
-    terms = [f"v({bank}.{gate}) - v(vtune)" for gate in HALVES] + [f"v(xvco.vvar) - v({bank}.{well})" for well in WELLS]
+    terms = [f"v({testbench.core_node('xbank.' + gate)}) - v(vtune)" for gate in HALVES]
+    terms += [f"v(xvco.vvar) - v(xvco.xtank.{well})" for well in WELLS]
     extra = f"Econtrol control 0 vol = '({' + '.join(f'({term})' for term in terms)}) / 4'\n{NOISE_INPUT}"
     analysis = f"noise v(control) Vnoise_input lin 1 {OFFSET} {OFFSET}\nsetplot noise1\nprint onoise_spectrum"
     log = spice.run(testbench.vco_deck(analysis, VTUNE, CODE, extra=extra), testbench.run_folder("control_noise"))

@@ -23,7 +23,7 @@ def off_switch_probe(code):
         if code >> bit & 1:
             continue
         for side in ("p", "n"):
-            lines.append(f"v(bank{bit}) - v(xvco.xcore.xbank.{name}{side})")
+            lines.append(f"v(bank{bit}) - v({testbench.core_node(f'xbank.{name}{side}')})")
     return lines
 
 

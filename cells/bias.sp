@@ -1,6 +1,6 @@
 * bias
 
-.subckt bias ibias bias_en fast vtail_ref vtail_gate vcas vbuf vvar vdd vss
+.subckt bias ibias bias_en fast vtail_ref vtail_gate vcas vbuf vvar vraw vdd vss
 
 * inverters
 * $ minimum inverter, L 0.5 to cut its leakage in power-down

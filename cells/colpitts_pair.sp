@@ -8,12 +8,6 @@ XMp tankp gatep srcp srcp sky130_fd_pr__nfet_01v8 W=400 L=0.15 nf=40 ad=58 as=64
 XMn tankn gaten srcn srcn sky130_fd_pr__nfet_01v8 W=400 L=0.15 nf=40 ad=58 as=64 pd=12 ps=32
 + $ matched to XMp
 
-* p-well to deep n-well junctions
-XDp srcp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=360p perim=84u
-+ $ 30 x 12 um well around the 40 fingers, in m and m2 since the diode's area takes no scale
-XDn srcn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=360p perim=84u
-+ $ matched to XDp
-
 * capacitive divider
 XC1p tankp srcp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 + $ 1.25 pF, sets the centre at code 8 and 0.8 V with C2 and Cgs in series
@@ -33,11 +27,5 @@ XRgp gatep vdd vss sky130_fd_pr__res_high_po_0p35 l=20
 + $ 21 kohm to vdd, corner near 7 MHz with the coupling MIM and Cgs
 XRgn gaten vdd vss sky130_fd_pr__res_high_po_0p35 l=20
 + $ matched to XRgp
-
-* wire loads
-Cwire_tankp tankp vss 20f
-Cwire_tankn tankn vss 20f
-Cwire_srcp srcp vss 15f
-Cwire_srcn srcn vss 15f
 
 .ends colpitts_pair

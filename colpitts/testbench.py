@@ -10,6 +10,7 @@ from colpitts import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("colpitts_pair", "varactor_bank", "tail_mirror", "bias", "output_buffer")
+CORE = "xvco.xtank.xcore"
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # A tank driven only by the start-up seed rings near its resonance at a few
 # millivolts, and would give a frequency as readily as a running oscillator.
@@ -17,6 +18,7 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.re
 OSCILLATING_V = 0.1
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)", re.I | re.M)
 
 
 def corner():
@@ -35,13 +37,51 @@ def cells():
     return "".join(f".include {ROOT / 'cells' / leaf}.sp\n" for leaf in LEAVES)
 
 
+def levels(*names):
+    """Includes of the cells/ levels above the leaves that signoff's netlist does not define."""
+    given = given_subcircuits()
+    return "".join(f".include {ROOT / 'cells' / name}.sp\n" for name in names if name.lower() not in given)
+
+
+def given_subcircuits():
+    """Names of the subcircuits that signoff's netlist defines, lowered."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if not given:
+        return set()
+    return {name.lower() for name in SUBCIRCUIT.findall(Path(given).read_text())}
+
+
+def core_extracted():
+    """Whether the simulated vco_core is a flat extraction rather than its schematic."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if not given:
+        return False
+    text = Path(given).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+vco_core\b(.*?)^\.ends", text)
+    if body is None:
+        return False
+    return not re.search(r"(?im)^x\S*\s.*\bvaractor_bank\s*$", body.group(1))
+
+
+def core_node(path):
+    """A node inside vco_core, such as xbank.gatep, as the simulated netlist names it."""
+    if core_extracted():
+        return f"{CORE}.{path.replace('.', '_')}"
+    return f"{CORE}.{path}"
+
+
 def part(name):
     """A bench part with its includes made absolute, since runs happen in other folders."""
     path = ROOT / "benches" / "parts" / name
 
+    given = given_subcircuits()
+
+    # Skip a level that signoff's netlist already defines, such as an extracted core
     def absolute(match):
-        target = match.group(1).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
-        return f".include {(path.parent / target).resolve()}"
+        target = (path.parent / match.group(1).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))).resolve()
+        if target.parent == ROOT / "cells" and target.stem.lower() in given:
+            return f"* {target.stem} comes from signoff's netlist"
+        return f".include {target}"
 
     return INCLUDE.sub(absolute, path.read_text())
 
@@ -102,10 +142,11 @@ def require_oscillation(swing, name):
 
 def operating_point(name, vtune=0.8, code=8):
     """Bias levels of the enabled VCO, for benches that rebuild its surroundings."""
-    analysis = "op\nprint v(xvco.vvar) v(xvco.vbuf) v(xvco.vtail_gate) v(xvco.vcas) v(xvco.srcp)"
+    lines = ("vvar", "vraw", "vbuf", "vtail_gate", "vcas", "srcp")
+    analysis = "op\nprint " + " ".join(f"v(xvco.{line})" for line in lines)
     log = spice.run(vco_deck(analysis, vtune, code), run_folder(name))
     found = spice.figures(log.replace("v(xvco.", "").replace(")", ""))
-    missing = {"vvar", "vbuf", "vtail_gate", "vcas", "srcp"} - set(found)
+    missing = set(lines) - set(found)
     if missing:
         raise spice.SimulationError(f"{name}: the operating point did not print {sorted(missing)}")
     return found
@@ -118,17 +159,15 @@ def tank_deck(analysis, vtune, code, bias, drive):
     """
     phase = 180 if drive == "differential" else 0
     return (
-        f"Tank bench\n{spice.header(corner())}{cells()}"
-        f".include {ROOT / 'cells' / 'vco_core.sp'}\n"
+        f"Tank bench\n{spice.header(corner())}{cells()}{levels('vco_core', 'tank')}"
         f".include {ROOT / 'benches' / 'parts' / 'divider_input.sp'}\n"
         f".param vtune={vtune} {bits(code)}\n"
         "Vsupply vdd 0 {vdd}\n"
-        "Lp vdd tankp_l 3.2n\nRp tankp_l tankp 3.54\nLn vdd tankn_l 3.2n\nRn tankn_l tankn 3.54\n"
-        "Xcore tankp tankn srcp srcn vtune vvar bank0 bank1 bank2 bank3 vdd 0 vco_core\n"
+        "Xtank tankp tankn srcp srcn vtune vvar vraw bank0 bank1 bank2 bank3 vdd 0 tank\n"
         "Xtail srcp srcn 0 0 0 0 tail_mirror\n"
         "Xbuffer tankp tankn outp outn vbuf vdd 0 output_buffer\n"
         "Xdivider outp outn divp divn vdd 0 divider_input\n"
-        f"Vvar vvar 0 {bias['vvar']}\nVbuf vbuf 0 {bias['vbuf']}\n"
+        f"Vvar vvar 0 {bias['vvar']}\nVraw vraw 0 {bias['vraw']}\nVbuf vbuf 0 {bias['vbuf']}\n"
         "Vtune vtune_set 0 {vtune}\nRtune vtune_set vtune 1k\n"
         + "".join(f"Vbank{k} bank{k}_set 0 {{b{k}*vdd}}\nRbank{k} bank{k}_set bank{k} 1k\n" for k in range(4))
         + f"Itestp 0 tankp dc 0 ac 1\nItestn 0 tankn dc 0 ac 1 {phase}\n"

@@ -1,6 +1,7 @@
 * VCO bench harness
 
 .include ../../cells/vco.sp
+.include ../../cells/tank.sp
 .include ../../cells/vco_core.sp
 .include bias_source.sp
 .include divider_input.sp
@@ -32,5 +33,5 @@ Rbank3 bank3_set bank3 1k
 
 * Start the operating point at the varactors' bias levels, for the same reason
 * that the benches use source stepping.
-.nodeset v(xvco.vvar)=1 v(vtune)=0.8 v(xvco.xcore.xbank.gatep)=1 v(xvco.xcore.xbank.gaten)=1
-.nodeset v(xvco.xcore.xbank.wellp)=0.8 v(xvco.xcore.xbank.welln)=0.8
+.nodeset v(xvco.vvar)=1 v(xvco.vraw)=1 v(vtune)=0.8
+.nodeset v(xvco.xtank.wellp)=0.8 v(xvco.xtank.welln)=0.8
