@@ -37,3 +37,7 @@ At every corner the wake bench stopped with a timestep too small at 2.135 µs, t
 ## The deep n-well diodes drew 128 µA
 
 The pair's p-well to deep n-well diodes were given area=360 and perim=84 as if the kit's scale of 1 µm applied, as it does for MOS junctions. The diode model takes its area in square metres, so each diode drew 64 µA at 0.46 V of reverse bias, which showed as 60 µA in the power-down bench at ff. They now read 360p and 84u, and draw 0.5 pA at ff. The wake bench then took 530 s a corner in the sign-off run, where the runs before the fix had taken over 40 minutes of CPU, so the diodes' bad area had also been slowing every transient.
+
+## The extracted varactors simulated 270 times slower
+
+Magic extracts every drawn varactor unit as its own cap_var_lvt instance. One half of 170 units, drawn with `python3 layout/vco_core.py --half` and extracted by signoff, took 78.2 s for a 20 ns transient at tt with 5.7 ps steps, against 0.29 s for one kit instance with m = 170 (`PYTHONPATH=. python3 layout/simulation_time.py half`, one ngspice thread). The whole core holds four halves, so its extraction would take the wake bench to hours a corner. The netlist that the benches simulate therefore merges identical parallel units into one instance with m set to their count.
