@@ -1,6 +1,7 @@
 # VCO core layout
 
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -33,6 +34,7 @@ LAYER = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
+    "capm": (89, 44),
 }
 
 # cut size, cut spacing, enclosure below, enclosure above
@@ -47,6 +49,24 @@ CUT = {
 # Magic generator calls, one cell each
 DEVICES = {
     "varactor": "sky130_fd_pr__cap_var_lvt w 2 l 0.18 nf 1 m 1 guard 0 gshield 0",
+    "island": "sky130_fd_pr__nfet_01v8 w 10 l 0.15 nf 22 m 1 guard 1",
+    "c1": "sky130_fd_pr__cap_mim_m3_1 w 25 l 25 bconnect 0",
+    "c2": "sky130_fd_pr__cap_mim_m3_1 w 15.925 l 15.925 bconnect 0",
+    "coupling": "sky130_fd_pr__cap_mim_m3_1 w 20 l 20 bconnect 0",
+    "gate_resistor": "sky130_fd_pr__res_high_po_0p35 l 20 guard 0",
+    "varactor_mim": "sky130_fd_pr__cap_mim_m3_1 w 22 l 22",
+    "decoupling": "sky130_fd_pr__cap_mim_m3_1 w 24.925 l 24.925",
+    "bank_mim0": "sky130_fd_pr__cap_mim_m3_1 w 5 l 5",
+    "bank_mim1": "sky130_fd_pr__cap_mim_m3_1 w 10 l 5",
+    "bank_mim2": "sky130_fd_pr__cap_mim_m3_1 w 10 l 10",
+    "bank_mim3": "sky130_fd_pr__cap_mim_m3_1 w 20 l 10",
+    "switch0": "sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 1 m 1 guard 1",
+    "switch1": "sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 2 m 1 guard 1",
+    "switch2": "sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 4 m 1 guard 1",
+    "switch3": "sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 8 m 1 guard 1",
+    "inverter_n": "sky130_fd_pr__nfet_01v8 w 0.5 l 0.15 nf 1 m 1 guard 1",
+    "inverter_p": "sky130_fd_pr__pfet_01v8 w 1 l 0.15 nf 1 m 1 guard 1",
+    "return_resistor": "sky130_fd_pr__res_high_po_0p35 l 50 guard 0",
 }
 
 # varactor unit pitch
@@ -60,6 +80,52 @@ HALF_ROWS = 10
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
+
+
+def boxes(cell, layer):
+    """Bounding boxes of a generated cell's shapes on one layer."""
+    layer_number, datatype = LAYER[layer]
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == (layer_number, datatype):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)))
+    return found
+
+
+class Placed:
+    """A device placed in a sheet, which maps its own boxes into the sheet's frame."""
+
+    def __init__(self, cell, x, y, matrix):
+        self.cell = cell
+        self.x = x
+        self.y = y
+        self.matrix = matrix
+
+    def point(self, px, py):
+        a, b, c, d = self.matrix
+        return (self.x + a * px + b * py, self.y + c * px + d * py)
+
+    def box(self, local):
+        x0, y0, x1, y1 = local
+        corners = [self.point(x0, y0), self.point(x1, y1)]
+        xs = sorted(p[0] for p in corners)
+        ys = sorted(p[1] for p in corners)
+        return (round(xs[0], 4), round(ys[0], 4), round(xs[1], 4), round(ys[1], 4))
+
+    def boxes(self, layer):
+        return [self.box(local) for local in boxes(self.cell, layer)]
+
+
+def orientation(matrix):
+    """The rotation and x reflection that gdstk applies for a matrix of quarter turns and flips."""
+    for quarter in range(4):
+        cos, sin = round(math.cos(quarter * math.pi / 2)), round(math.sin(quarter * math.pi / 2))
+        for reflection in (False, True):
+            f = -1 if reflection else 1
+            if (cos, -sin * f, sin, cos * f) == tuple(matrix):
+                return quarter * math.pi / 2, reflection
+    raise ValueError(f"no orientation for {matrix}")
 
 
 class Sheet:
@@ -82,36 +148,59 @@ class Sheet:
         layer_number, datatype = LAYER[layer]
         self.cell.add(gdstk.rectangle((min(ax, bx), min(ay, by)), (max(ax, bx), max(ay, by)), layer=layer_number, datatype=datatype))
 
-    def place(self, device, x, y, flip=False):
-        """Place a generated device centred at (x, y), flipped upside down if asked."""
+    def place(self, device, x, y, flip_x=False, flip_y=False, turn=False):
+        """Place a generated device with its origin at (x, y).
+
+        A turn rotates it a quarter turn counterclockwise before the flips.
+        """
+        a, b, c, d = (0, -1, 1, 0) if turn else (1, 0, 0, 1)
+        if flip_x:
+            a, b = -a, -b
+        if flip_y:
+            c, d = -c, -d
         px, py = self.point(x, y)
-        if self.mirror:
-            self.cell.add(gdstk.Reference(device, (px, py), rotation=0 if flip else 3.141592653589793, x_reflection=True))
-        else:
-            self.cell.add(gdstk.Reference(device, (px, py), rotation=3.141592653589793 if flip else 0, x_reflection=flip))
+        final = (-a, -b, c, d) if self.mirror else (a, b, c, d)
+        rotation, reflection = orientation(final)
+        self.cell.add(gdstk.Reference(device, (px, py), rotation=rotation, x_reflection=reflection))
+        return Placed(device, x, y, (a, b, c, d))
+
+    def polygon(self, layer, shape):
+        """Add a gdstk polygon drawn in the sheet's frame."""
+        layer_number, datatype = LAYER[layer]
+        points = [self.point(x, y) for x, y in shape.points]
+        self.cell.add(gdstk.Polygon(points, layer=layer_number, datatype=datatype))
 
     def label(self, layer, text, x, y):
         layer_number, _ = LAYER[layer]
         self.cell.add(gdstk.Label(text, self.point(x, y), layer=layer_number, texttype=5))
 
-    def cuts(self, kind, x0, y0, x1, y1, metals=True):
-        """Fill a region with cuts of one kind, and cover it with both metals."""
+    def cuts(self, kind, x0, y0, x1, y1, metals=True, margin=None, avoid=()):
+        """Fill a region with cuts of one kind, and cover it with both metals.
+
+        Cuts that would come within the margin of a box in avoid are left out.
+        """
         below, above, size, space, enclose_below, enclose_above = CUT[kind]
         x0, x1 = min(x0, x1), max(x0, x1)
         y0, y1 = min(y0, y1), max(y0, y1)
-        margin = max(enclose_below, enclose_above)
+        if margin is None:
+            margin = max(enclose_below, enclose_above)
         pitch = size + space
         columns = max(1, int((x1 - x0 - 2 * margin - size) / pitch + 1e-9) + 1)
         rows = max(1, int((y1 - y0 - 2 * margin - size) / pitch + 1e-9) + 1)
-        left = (x0 + x1 - (columns - 1) * pitch - size) / 2
-        bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+        left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
+        bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
+        placed = 0
         for i in range(columns):
             for j in range(rows):
                 cx, cy = snap(left + i * pitch), snap(bottom + j * pitch)
+                if any(cx < bx1 + margin and cx + size > bx0 - margin and cy < by1 + margin and cy + size > by0 - margin for bx0, by0, bx1, by1 in avoid):
+                    continue
                 self.rect(kind, cx, cy, cx + size, cy + size)
+                placed += 1
         if metals:
             self.rect(below, x0, y0, x1, y1)
             self.rect(above, x0, y0, x1, y1)
+        return placed
 
     def stack(self, bottom, top, x0, y0, x1, y1):
         """Join two metals over one region through every cut between them."""
@@ -149,6 +238,11 @@ class Sheet:
         self.tap_strip(kind, x0, y0 + width, x0 + width, y1 - width)
         self.tap_strip(kind, x1 - width, y0 + width, x1, y1 - width)
 
+        # close the contact metals at the corners
+        for layer in ("li", "met1"):
+            self.rect(layer, x0 + 0.04, y0 + 0.04, x0 + width - 0.04, y1 - 0.04)
+            self.rect(layer, x1 - width + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
+
 
 def generate(devices, folder):
     """Write every device through Magic's generators and return its cells by name."""
@@ -158,7 +252,7 @@ def generate(devices, folder):
         generator, parameters = call.split(" ", 1)
         lines += [
             "load devices",
-            f"box {index * 200}um 0um {index * 200}um 0um",
+            f"box {index * 100}um 0um {index * 100}um 0um",
             f"magic::gencell sky130::{generator} {name} {parameters}",
         ]
     lines += ["load devices", "gds write devices.gds", "quit -noprompt"]
@@ -199,7 +293,7 @@ def varactor_half(sheet, unit, columns=HALF_COLUMNS, rows=HALF_ROWS):
             sheet.place(unit, c * UNIT_PITCH_X, r * UNIT_PITCH_Y)
 
     # merged well and implant
-    sheet.rect("nwell", -0.755, -1.455, right + 0.755, top + 1.455)
+    sheet.rect("nwell", -0.755, -1.955, right + 0.755, top + 1.955)
     for r in range(rows):
         sheet.rect("nsdm", -0.7, r * UNIT_PITCH_Y - 1.125, right + 0.7, r * UNIT_PITCH_Y + 1.125)
 
@@ -231,8 +325,698 @@ def varactor_half(sheet, unit, columns=HALF_COLUMNS, rows=HALF_ROWS):
     return {
         "gate": gate_spine,
         "well": well_spine,
-        "nwell": (-0.755, -1.455, right + 0.755, top + 1.455),
+        "nwell": (-0.755, -1.955, right + 0.755, top + 1.955),
     }
+
+
+# pair quad
+# Islands sit on the diagonals, P at top left and bottom right. Each row has
+# eight straps on met2 and met3 across both islands, and each column collects
+# its own side's source on a met4 plate and drain through met4 pads to met5.
+ISLAND_X = 7.5
+ISLAND_Y = 8.3
+HOLE = 6.3
+WELL_RING = 3.0
+STRAP_EDGE = 13.6
+STRAP_HALF = 0.4
+STRAPS_TOP = ("Dp", "Sp", "Dn", "Sn", "Dp", "Sp", "Dn", "Sn")
+PLATE_INNER = 1.9
+GATE_LINE = (0.3, 1.2)
+RISER = 1.4
+
+
+def strap_rows():
+    """Every strap of the quad as (y, net), bottom row first."""
+    rows = []
+    for centre, pattern in ((-ISLAND_Y, tuple(reversed(STRAPS_TOP))), (ISLAND_Y, STRAPS_TOP)):
+        for k, net in enumerate(pattern):
+            rows.append((centre - 4.375 + 1.25 * k, net))
+    return rows
+
+
+def island(sheet, device, cx, cy, side, gate_rows):
+    """Place one island and wire its fingers, dummies, body and gate bars.
+
+    gate_rows gives, for the top and bottom bars, the y range of the met2 row
+    that the bar's met1 plate reaches and the x range of that row.
+    """
+    placed = sheet.place(device, cx, cy)
+    stripes = sorted((b for b in placed.boxes("met1") if b[3] - b[1] > 5), key=lambda b: b[0])
+    pads = [b for b in placed.boxes("met1") if b[3] - b[1] < 0.3]
+    top_pads = sorted((b for b in pads if b[1] > cy), key=lambda b: b[0])
+    bottom_pads = sorted((b for b in pads if b[3] < cy), key=lambda b: b[0])
+    ring = placed.boxes("li")
+
+    # dummies at both ends tied to the outer source stripes
+    first, last = stripes[0], stripes[-1]
+    sheet.rect("met1", first[0], bottom_pads[0][1], stripes[1][2], first[1])
+    sheet.rect("met1", stripes[-2][0], last[3], last[2], top_pads[-1][3])
+
+    # body ring tied to the outer source stripes
+    ring_left = min(b[0] for b in ring)
+    ring_right = max(b[2] for b in ring)
+    for dy in (-3.0, 0.0, 3.0):
+        sheet.rect("li", ring_left + 0.035, cy + dy - 0.25, first[2] - 0.05, cy + dy + 0.25)
+        sheet.rect("li", last[0] + 0.05, cy + dy - 0.25, ring_right - 0.035, cy + dy + 0.25)
+
+    # source and drain stripes onto their straps
+    sources = [(b[0] + b[2]) / 2 for b in stripes[1:-1:2]]
+    drains = [(b[0] + b[2]) / 2 for b in stripes[2:-1:2]]
+    for y, net in strap_rows():
+        if abs(y - cy) > 5 or net[1] != side:
+            continue
+        for x in sources if net[0] == "S" else drains:
+            sheet.rect("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+            sheet.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    # gate bars and risers out to the channel rows
+    # Risers stay narrower than 3 um, so that the wide-metal spacing does not
+    # apply against the stripe ends 0.16 um away.
+    bars = {"top": top_pads[:-1], "bottom": bottom_pads[1:]}
+    for name, bar in bars.items():
+        x0, x1 = bar[0][0], bar[-1][2]
+        y0, y1 = min(b[1] for b in bar), max(b[3] for b in bar)
+        (row_y0, row_y1), (row_x0, row_x1) = gate_rows[name]
+        sheet.rect("met1", x0, y0, x1, y1)
+        count = 5
+        step = (x1 - x0 - RISER) / (count - 1)
+        for i in range(count):
+            left = x0 + i * step
+            sheet.rect("met1", left, min(y0, row_y0), left + RISER, max(y1, row_y1))
+            sheet.cuts("via1", left, row_y0, left + RISER, row_y1)
+        sheet.rect("met2", row_x0, row_y0, row_x1, row_y1)
+        sheet.cuts("via2", row_x0 + 0.3, row_y0, row_x1 - 0.3, row_y1)
+        sheet.rect("met3", row_x0, row_y0, row_x1, row_y1)
+
+
+def pair_quad(sheet, device):
+    """Draw the cross-quad with its straps, plates, gate lines and wells.
+
+    Return the regions that the rest of the core connects to.
+    """
+    edge_x = ISLAND_X + HOLE + WELL_RING
+    edge_y = ISLAND_Y + HOLE + WELL_RING
+    inner = -GATE_LINE[1], -GATE_LINE[0]
+
+    # gate rows in the channels, as (y range, x range)
+    top_left = (14.8, 15.6), (-12.2, inner[1])
+    top_right = (14.8, 15.6), (GATE_LINE[0], 12.2)
+    upper_left = (1.5, 2.3), (-12.2, inner[1])
+    upper_right = (1.5, 2.3), (GATE_LINE[0], 12.2)
+    middle_left = (-1.1, -0.3), (-12.2, GATE_LINE[1])
+    lower_right = (-2.3, -1.5), (inner[0], 12.2)
+    bottom_left = (-15.6, -14.8), (-12.2, GATE_LINE[1])
+    bottom_right = (-16.7, -15.9), (inner[0], 12.2)
+    island(sheet, device, -ISLAND_X, ISLAND_Y, "p", {"top": top_left, "bottom": upper_left})
+    island(sheet, device, ISLAND_X, ISLAND_Y, "n", {"top": top_right, "bottom": upper_right})
+    island(sheet, device, -ISLAND_X, -ISLAND_Y, "n", {"top": middle_left, "bottom": bottom_left})
+    island(sheet, device, ISLAND_X, -ISLAND_Y, "p", {"top": lower_right, "bottom": bottom_right})
+
+    # straps on met2 and met3
+    for y, net in strap_rows():
+        sheet.cuts("via2", -STRAP_EDGE, y - STRAP_HALF, STRAP_EDGE, y + STRAP_HALF)
+
+    # source plates on met4 with drain pads up to met5
+    plates = {}
+    for sign, side in ((-1, "p"), (1, "n")):
+        outer, near = sign * STRAP_EDGE, sign * PLATE_INNER
+        x0, x1 = min(outer, near), max(outer, near)
+        plate = gdstk.rectangle((x0, -edge_y + WELL_RING + 1.0), (x1, edge_y - WELL_RING - 1.0))
+        holes = []
+        for y, net in strap_rows():
+            if net == "D" + side:
+                holes.append((x0 + 0.6, y - 1.0, x1 - 0.6, y + 1.0))
+                pad = (x0 + 1.0, y - 0.6, x1 - 1.0, y + 0.6)
+                sheet.rect("met4", *pad)
+                sheet.cuts("via3", pad[0], y - STRAP_HALF, pad[2], y + STRAP_HALF, metals=False, margin=0.09)
+                sheet.cuts("via4", *pad, metals=False, margin=0.19)
+        cut = gdstk.boolean(plate, [gdstk.rectangle(h[:2], h[2:]) for h in holes], "not")
+        for shape in cut:
+            sheet.polygon("met4", shape)
+        for y, net in strap_rows():
+            if net == "S" + side:
+                sheet.cuts("via3", x0, y - STRAP_HALF, x1, y + STRAP_HALF, metals=False, margin=0.09, avoid=holes)
+        sheet.rect("met5", x0, -edge_y + WELL_RING + 1.0, x1, edge_y - WELL_RING - 1.0)
+        plates["src" + side] = (x0, -edge_y + WELL_RING + 1.0, x1, edge_y - WELL_RING - 1.0)
+
+    # gate lines on met4 down the centre, gatep left of gaten
+    bottom = -edge_y - 1.0
+    lines = {"gatep": (inner[0], inner[1]), "gaten": GATE_LINE}
+    joins = {
+        "gatep": (top_left, upper_left, lower_right, bottom_right),
+        "gaten": (top_right, upper_right, middle_left, bottom_left),
+    }
+    for name, (x0, x1) in lines.items():
+        sheet.rect("met4", x0, bottom, x1, 15.6)
+        for (y0, y1), _ in joins[name]:
+            sheet.cuts("via3", x0, y0, x1, y1, margin=0.1)
+
+    # wells
+    outline = gdstk.rectangle((-edge_x, -edge_y), (edge_x, edge_y))
+    holes = [
+        gdstk.rectangle((cx - HOLE, cy - HOLE), (cx + HOLE, cy + HOLE))
+        for cx in (-ISLAND_X, ISLAND_X)
+        for cy in (-ISLAND_Y, ISLAND_Y)
+    ]
+    for shape in gdstk.boolean(outline, holes, "not"):
+        sheet.polygon("nwell", shape)
+    sheet.rect("dnwell", -edge_x + 1.0, -edge_y + 1.0, edge_x - 1.0, edge_y - 1.0)
+
+    # deep n-well taps at vdd, joined below the quad
+    tap = ISLAND_X + HOLE + 0.8
+    for sign in (-1, 1):
+        x0, x1 = sorted((sign * tap, sign * (tap + 0.5)))
+        sheet.tap_strip("n", x0, -12.0, x1, 12.0)
+        sheet.rect("met1", x0 + 0.04, bottom - 1.4, x1 - 0.04, -11.0)
+        sheet.cuts("via1", x0 + 0.04, bottom - 1.4, x1 - 0.04, bottom - 0.6)
+    sheet.rect("met2", -tap - 0.5, bottom - 1.4, tap + 0.5, bottom - 0.6)
+
+    return {
+        "srcp": plates["srcp"],
+        "srcn": plates["srcn"],
+        "gatep": (inner[0], bottom, inner[1], bottom + 0.8),
+        "gaten": (GATE_LINE[0], bottom, GATE_LINE[1], bottom + 0.8),
+        "vdd": (-tap - 0.5, bottom - 1.4, tap + 0.5, bottom - 0.6),
+        "edge": (edge_x, edge_y),
+    }
+
+
+def widen(box, size):
+    """Grow a box about its centre to at least size in each direction."""
+    x0, y0, x1, y1 = box
+    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+    half_x, half_y = max(x1 - x0, size) / 2, max(y1 - y0, size) / 2
+    return (cx - half_x, cy - half_y, cx + half_x, cy + half_y)
+
+
+def fill_pads(sheet, placed):
+    """Grow a placed device's small met1 contact pads to the minimum met1 area."""
+    for x0, y0, x1, y1 in placed.boxes("met1"):
+        if (x1 - x0) * (y1 - y0) < 0.083:
+            cy = (y0 + y1) / 2
+            grow = 0.045 if cy > placed.y else -0.045
+            sheet.rect("met1", x0, min(y0, y0 + grow), x1, max(y1, y1 + grow))
+
+
+def mim_parts(placed):
+    """The plate, top and strip boxes of a placed MIM."""
+    plate = placed.boxes("met3")[0]
+    met4 = sorted(placed.boxes("met4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    return {"plate": plate, "strip": met4[0], "top": met4[-1], "capm": placed.boxes("capm")[0]}
+
+
+# pair side, drawn on the left and mirrored
+C1_CENTRE = (-31.0, 12.3)
+COUPLING_CENTRE = (-31.0, -11.9)
+C2_COLUMNS = (-77.0, -57.6)
+C2_ROWS = (2.135, 22.465)
+GATE_RESISTOR_CENTRE = (-17.0, -25.5)
+TAB = 3.0
+
+
+def pair_side(sheet, devices):
+    """Draw one side's C1, C2, gate coupling MIM and gate resistor with their joins.
+
+    Return the regions that the core joins further.
+    """
+    regions = {}
+
+    # C1 with its strip toward the quad and a tab toward C2
+    c1 = mim_parts(sheet.place(devices["c1"], *C1_CENTRE))
+    px0, py0, px1, py1 = c1["plate"]
+    sheet.rect("met3", px0 - TAB, py0, px0, py1)
+    sx0, sy0, sx1, sy1 = c1["strip"]
+    sheet.rect("met4", sx0, 0.2, -STRAP_EDGE, ISLAND_Y + HOLE - 1.0)
+
+    # C2 as two columns of two, plates merged at vss
+    tops = []
+    strips = []
+    for column, flip in zip(C2_COLUMNS, (True, False)):
+        for row in C2_ROWS:
+            parts = mim_parts(sheet.place(devices["c2"], column, row, flip_x=flip))
+            tops.append(parts["top"])
+            strips.append((flip, parts["strip"]))
+    left = min(t[0] for t in tops)
+    right = max(t[2] for t in tops)
+    bottom = min(t[1] for t in tops)
+    top = max(t[3] for t in tops)
+    sheet.rect("met3", min(C2_COLUMNS) - 8.895, min(C2_ROWS) - 8.165, max(C2_COLUMNS) + 8.895, max(C2_ROWS) + 8.165)
+    lower_top = C2_ROWS[0] + 7.77
+    upper_bottom = C2_ROWS[1] - 7.77
+    middle_left = C2_COLUMNS[0] + 8.5
+    middle_right = C2_COLUMNS[1] - 8.5
+    sheet.rect("met4", left, lower_top, right, upper_bottom)
+    sheet.rect("met4", middle_left, bottom, middle_right, top)
+
+    # bridge from the C2 tops to the C1 tab
+    inner_strips = [b for flip, b in strips if not flip]
+    gap_bottom = min(b[3] for b in inner_strips) + 0.4
+    gap_top = max(b[1] for b in inner_strips) - 0.4
+    sheet.rect("met4", right - 1.0, gap_bottom, c1["top"][0] - 0.45, gap_top)
+    sheet.cuts("via3", px0 - TAB, gap_bottom, c1["top"][0] - 0.45, gap_top, metals=False, margin=0.1)
+
+    # vss bus beyond the outer strips
+    outer_strips = [b for flip, b in strips if flip]
+    bus = (min(b[0] for b in outer_strips) - 3.0, min(C2_ROWS) - 8.165, min(b[0] for b in outer_strips) - 1.0, max(C2_ROWS) + 8.165)
+    sheet.rect("met4", *bus)
+    for b in outer_strips:
+        sheet.rect("met4", bus[2], b[1], b[2], b[3])
+    regions["vss"] = bus
+
+    # gate coupling MIM with its strip outward onto tank met5
+    coupling = mim_parts(sheet.place(devices["coupling"], *COUPLING_CENTRE, flip_x=True))
+    cx0, cy0, cx1, cy1 = coupling["strip"]
+    pad = (cx0 - 2.0, cy0, cx1, cy1)
+    sheet.rect("met4", *pad)
+    sheet.cuts("via4", *pad, metals=False, margin=0.19)
+    regions["coupling_top"] = coupling["top"]
+
+    # tank met5 over the quad column, C1 and the coupling strip
+    hub = (c1["top"][0], -ISLAND_Y - HOLE + 1.0, -PLATE_INNER, c1["top"][3] + 0.4)
+    sheet.rect("met5", *hub)
+    sheet.rect("met5", pad[0] - 0.4, cy0, pad[2] + 0.6, hub[1])
+    tx0, ty0, tx1, ty1 = c1["top"]
+    sheet.cuts("via4", tx0, ty0, tx1, ty1, metals=False, margin=0.31)
+    regions["hub"] = hub
+    regions["spine"] = (pad[0] - 0.4, cy0, pad[2] + 0.6, hub[1])
+
+    # gate resistor turned under the coupling MIM
+    resistor = sheet.place(devices["gate_resistor"], *GATE_RESISTOR_CENTRE, turn=True)
+    ends = sorted(resistor.boxes("met1"), key=lambda b: b[0])
+    regions["resistor_outer"] = ends[0]
+    regions["resistor_inner"] = ends[1]
+    return regions
+
+
+def pair(sheet, devices):
+    """Draw the whole pair: quad, both sides, gate lines and gate resistors."""
+    quad = pair_quad(sheet, devices["island"])
+    sides = {"p": pair_side(sheet, devices), "n": pair_side(sheet.moved(mirror=True), devices)}
+
+    # gaten down and left to the coupling MIM on the tankp side
+    gaten = (-20.6, -20.4, GATE_LINE[1], -19.6)
+    sheet.rect("met4", GATE_LINE[0], gaten[1], GATE_LINE[1], quad["gaten"][3])
+    sheet.rect("met4", *gaten)
+
+    # gatep down on met3 under gaten and right to the other coupling MIM
+    y0, y1 = quad["gatep"][1], quad["gatep"][1] + 0.8
+    sheet.cuts("via3", -GATE_LINE[1], y0, -GATE_LINE[0], y1, margin=0.1)
+    sheet.rect("met3", -GATE_LINE[1], y0, 18.0, y1)
+    sheet.cuts("via3", 17.2, y0, 18.0, y1, margin=0.1)
+    sheet.rect("met4", 17.2, y0, 20.6, y1)
+
+    # gate resistors, inner ends to the gate lines and outer ends to vdd
+    vdd = quad["vdd"]
+    for side, target in (("p", gaten[3]), ("n", y1)):
+        frame = sheet if side == "p" else sheet.moved(mirror=True)
+        x0, _, x1, _ = sides[side]["resistor_inner"]
+        riser = (x0, GATE_RESISTOR_CENTRE[1] - 0.3, x1, GATE_RESISTOR_CENTRE[1] + 0.3)
+        frame.rect("met1", *riser)
+        frame.stack("met1", "met4", *riser)
+        frame.rect("met4", x0, riser[1], x1, target)
+        if side == "n":
+            frame.cuts("via3", x0, y0, x1, y1, margin=0.1)
+        x0, _, x1, _ = sides[side]["resistor_outer"]
+        pad = (x0, GATE_RESISTOR_CENTRE[1] - 0.3, x1, GATE_RESISTOR_CENTRE[1] + 0.3)
+        frame.rect("met1", *pad)
+        frame.cuts("via1", *pad)
+        frame.rect("met2", x0, pad[1], x1, -22.2)
+        frame.rect("met2", x0, -23.0, vdd[0] + 0.8, -22.2)
+        frame.rect("met2", vdd[0], -23.0, vdd[0] + 0.8, vdd[3])
+    return {"quad": quad, "sides": sides}
+
+
+def draw_pair(devices):
+    """Draw the pair alone, with a vss ring, to check it against its schematic."""
+    cell = gdstk.Cell("colpitts_pair")
+    sheet = Sheet(cell)
+    regions = pair(sheet, devices)
+    ring = (-89.0, -28.0, 89.0, 33.0)
+    sheet.tap_ring("p", *ring)
+    for side in ("p", "n"):
+        frame = sheet if side == "p" else sheet.moved(mirror=True)
+        x0, y0, x1, y1 = regions["sides"][side]["vss"]
+        frame.stack("met1", "met4", -89.0 + 0.04, y0, -88.5 - 0.04, y1)
+        hub = regions["sides"][side]["hub"]
+        frame.label("met5", "tank" + side, (hub[0] + hub[2]) / 2, 20.0)
+        src = regions["quad"]["src" + side]
+        sheet.label("met4", "src" + side, (src[0] + src[2]) / 2, 0.0)
+    vdd = regions["quad"]["vdd"]
+    sheet.label("met2", "vdd", 0.0, (vdd[1] + vdd[3]) / 2)
+    sheet.label("met1", "vss", -88.75, 0.0)
+    return cell
+
+
+# varactor row, drawn on the left and mirrored
+# Half A sits next to the centre with its well on vtune, shared with the other
+# side's half A, and half B sits outside it in its own n-well.
+ROW_Y = -84.0
+HALF_A_X = -27.25
+HALF_B_X = -62.755
+VARACTOR_MIM_Y = -40.3
+HALF_A_MIM_X = -15.25
+HALF_B_MIM_X = -50.76
+BIAS_RESISTOR_X = {"A": -31.6, "B": -34.7}
+BIAS_RESISTOR_Y = -70.1
+VTUNE_BUS = (-89.8, -88.6)
+VVAR_BUS = (-92.6, -91.4)
+VVAR_BUS_END = -74.0
+
+
+def offset(box, dx, dy):
+    return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
+
+
+def varactor_side(sheet, devices):
+    """Draw one side's two halves, their MIMs and bias resistors, and drop them to the buses."""
+    regions = {}
+    halves = {
+        "A": {k: offset(v, HALF_A_X, ROW_Y) for k, v in varactor_half(sheet.moved(HALF_A_X, ROW_Y), devices["varactor"]).items()},
+        "B": {k: offset(v, HALF_B_X, ROW_Y) for k, v in varactor_half(sheet.moved(HALF_B_X, ROW_Y), devices["varactor"]).items()},
+    }
+
+    # MIMs above the halves, each with a tab down to its spine
+    tops = []
+    for name, x, flip, spine in (("A", HALF_A_MIM_X, True, "gate"), ("B", HALF_B_MIM_X, False, "well")):
+        parts = mim_parts(sheet.place(devices["varactor_mim"], x, VARACTOR_MIM_Y, flip_x=flip))
+        tops.append(parts["top"])
+        sx0, _, sx1, sy1 = halves[name][spine]
+        plate = parts["plate"]
+        tab_x = (sx0, plate[0] + 1.2) if flip else (plate[2] - 1.2, sx1)
+        sheet.rect("met3", tab_x[0], plate[1] - 2.5, tab_x[1], plate[1])
+        sheet.rect("met2", sx0, sy1, sx1, plate[1] - 1.5)
+        sheet.cuts("via2", sx0, plate[1] - 2.5, sx1, plate[1] - 1.5)
+        regions["plate" + name] = plate
+
+    # tank met5 over both MIM tops
+    bar = (regions["plateB"][0], regions["plateB"][1], regions["plateA"][2], regions["plateA"][3])
+    sheet.rect("met5", *bar)
+    for top in tops:
+        sheet.cuts("via4", *top, metals=False, margin=0.31)
+    regions["bar"] = bar
+
+    # bias resistors between the halves
+    resistors = {}
+    for name, x in BIAS_RESISTOR_X.items():
+        ends = sorted(sheet.place(devices["gate_resistor"], x, BIAS_RESISTOR_Y).boxes("met1"), key=lambda b: b[1])
+        resistors[name] = ends
+        for end in ends:
+            pad = (x - 0.3, end[1], x + 0.3, end[3])
+            sheet.rect("met1", *pad)
+            sheet.cuts("via1", *pad)
+    sheet.tap_strip("p", -33.4, ROW_Y - 1.0, -32.9, ROW_Y + 28.0)
+
+    # resistor tops to the half A gate and the half B well
+    for name, spine in (("A", halves["A"]["gate"]), ("B", halves["B"]["well"])):
+        x = BIAS_RESISTOR_X[name]
+        top = resistors[name][1]
+        x0, x1 = (x - 0.3, spine[2]) if name == "A" else (spine[0], x + 0.3)
+        sheet.rect("met2", x0, top[1], x1, top[3])
+
+    # resistor bottoms and spines down to the buses
+    drops = (
+        (BIAS_RESISTOR_X["A"] - 0.3, resistors["A"][0][3], BIAS_RESISTOR_X["A"] + 0.3, VVAR_BUS),
+        (BIAS_RESISTOR_X["B"] - 0.3, resistors["B"][0][3], BIAS_RESISTOR_X["B"] + 0.3, VTUNE_BUS),
+        (halves["A"]["well"][0], halves["A"]["well"][1], halves["A"]["well"][2], VTUNE_BUS),
+        (halves["B"]["gate"][0], halves["B"]["gate"][1], halves["B"]["gate"][2], VVAR_BUS),
+    )
+    for x0, y1, x1, bus in drops:
+        sheet.rect("met2", x0, bus[0], x1, y1)
+        sheet.cuts("via2", x0, bus[0], x1, bus[1])
+
+    # substrate taps around half B
+    nwell = halves["B"]["nwell"]
+    sheet.tap_strip("p", nwell[0] - 5.0, nwell[1] - 0.5, nwell[0] - 4.5, nwell[3])
+    regions["wellp"] = halves["B"]["well"]
+    regions["halves"] = halves
+    return regions
+
+
+def varactor_row(sheet, devices):
+    """Draw both sides of the varactor row with the shared A well and the bias buses."""
+    sides = {"p": varactor_side(sheet, devices), "n": varactor_side(sheet.moved(mirror=True), devices)}
+    nwell = sides["p"]["halves"]["A"]["nwell"]
+    sheet.rect("nwell", nwell[2], nwell[1], -nwell[2], nwell[3])
+    outer = sides["p"]["halves"]["B"]["gate"][0]
+    sheet.rect("met3", BIAS_RESISTOR_X["B"] - 0.3, VTUNE_BUS[0], -BIAS_RESISTOR_X["B"] + 0.3, VTUNE_BUS[1])
+    sheet.rect("met3", VVAR_BUS_END, VVAR_BUS[0], -VVAR_BUS_END, VVAR_BUS[1])
+    sheet.tap_strip("p", outer - 3.0, VTUNE_BUS[1] + 0.9, -outer + 3.0, VTUNE_BUS[1] + 1.4)
+    return sides
+
+
+def draw_varactors(devices):
+    """Draw the varactor row alone, with a vss ring, to check it against its part of the schematic."""
+    cell = gdstk.Cell("varactor_row")
+    sheet = Sheet(cell)
+    sides = varactor_row(sheet, devices)
+    sheet.tap_ring("p", -75.0, -95.0, 75.0, -26.0)
+    for side in ("p", "n"):
+        frame = sheet if side == "p" else sheet.moved(mirror=True)
+        bar = sides[side]["bar"]
+        frame.label("met5", "tank" + side, (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+        well = sides[side]["wellp"]
+        frame.label("met2", "well" + side, (well[0] + well[2]) / 2, (well[1] + well[3]) / 2)
+    sheet.label("met3", "vtune", 0.0, sum(VTUNE_BUS) / 2)
+    sheet.label("met3", "vvar", 0.0, sum(VVAR_BUS) / 2)
+    sheet.label("met1", "vss", -74.75, -60.0)
+    return cell
+
+
+# bank bits, switches on the centre line and inverters in a row below them
+BIT_Y = {3: -104.0, 2: -117.0, 1: -130.0, 0: -143.0}
+BIT_LINE_X = {3: -1.5, 2: -0.5, 1: 0.5, 0: 1.5}
+RETURN_RESISTOR_X = {3: -31.0, 2: -33.5, 1: -36.0, 0: -38.5}
+RETURN_RESISTOR_Y = -125.0
+INVERTER_X = {3: -6.0, 2: -2.0, 1: 2.0, 0: 6.0}
+INVERTER_Y = -155.0
+INVERTER_P_Y = -151.7
+COMPLEMENT_Y = {3: -158.0, 2: -159.2, 1: -160.4, 0: -161.6}
+BANK_PORT_Y = -164.0
+BANK_MIM_EDGE = 5.5
+STRAP_P = (0.8, 2.0)
+STRAP_N = (-2.0, -0.8)
+DECOUPLING_COLUMNS = (-86.6, -57.6)
+DECOUPLING_ROWS = (-140.0, -112.0)
+TANK_LINK = (-37.0, -33.0)
+VSS_LINE_END = -106.0
+
+
+def bank_switch(sheet, device, bit):
+    """Place one switch on the centre line and join its fingers, gate and straps."""
+    y = BIT_Y[bit]
+    placed = sheet.place(device, 0.0, y)
+    fill_pads(sheet, placed)
+    stripes = sorted((b for b in placed.boxes("met1") if b[3] - b[1] > 5), key=lambda b: b[0])
+    pads = [b for b in placed.boxes("met1") if b[3] - b[1] < 0.3]
+    ring = max(b[2] for b in placed.boxes("tap"))
+
+    # straps, bit_p above the centre to the left and bit_n below it to the right
+    for group, (y0, y1) in ((stripes[0::2], (y + STRAP_P[0], y + STRAP_P[1])), (stripes[1::2], (y + STRAP_N[0], y + STRAP_N[1]))):
+        if y0 > y:
+            sheet.rect("met2", -1.2, y0, max(b[2] for b in group) + 0.1, y1)
+        else:
+            sheet.rect("met2", min(b[0] for b in group) - 0.1, y0, 1.2, y1)
+        for b in group:
+            x = (b[0] + b[2]) / 2
+            sheet.rect("met1", x - 0.145, (y0 + y1) / 2 - 0.16, x + 0.145, (y0 + y1) / 2 + 0.16)
+            sheet.rect("via1", x - 0.075, (y0 + y1) / 2 - 0.075, x + 0.075, (y0 + y1) / 2 + 0.075)
+
+    # gate bars, joined beside the ring when the fingers alternate
+    line = BIT_LINE_X[bit]
+    join = ring + 0.3
+    top = [b for b in pads if b[1] > y]
+    bottom = [b for b in pads if b[3] < y]
+    top_y = (top[0][1], top[0][3])
+    sheet.rect("met1", min(line - 0.25, top[0][0]), top_y[0], max(join + 0.3, max(b[2] for b in top)), top_y[1])
+    if bottom and any(b not in top for b in bottom) and len(stripes) > 2:
+        bottom_y = (bottom[0][1], bottom[0][3])
+        sheet.rect("met1", min(b[0] for b in bottom), bottom_y[0], join + 0.3, bottom_y[1])
+        sheet.rect("met1", join, bottom_y[0], join + 0.3, top_y[1])
+
+    # gate up to its bit line
+    tap = (line - 0.25, y + 4.0, line + 0.25, y + 4.6)
+    sheet.rect("met1", line - 0.25, top_y[0], line + 0.25, tap[3])
+    sheet.cuts("via1", *tap, margin=0.085)
+    sheet.cuts("via2", *tap, margin=0.085)
+    return stripes
+
+
+def bank_side(sheet, devices, strap):
+    """Draw one side's bank MIMs and return resistors, and join them to the straps.
+
+    strap gives the y range of this side's straps about each switch centre.
+    """
+    tabs = []
+    for bit, y in BIT_Y.items():
+        device = devices[f"bank_mim{bit}"]
+        half_width = max(b[2] for b in boxes(device, "met3"))
+        parts = mim_parts(sheet.place(device, -BANK_MIM_EDGE - half_width, y))
+        plate = parts["plate"]
+
+        # top plate out to a tab beside the plate, since Magic splits the
+        # plate's own contacts where via4 lands over these small MIMs
+        top = parts["top"]
+        tab = (plate[0] - 2.4, top[1], top[0] + 0.5, top[3])
+        sheet.rect("met4", *tab)
+        sheet.cuts("via4", tab[0], tab[1], plate[0] - 0.3, tab[3], metals=False, margin=0.31)
+        tabs.append(tab)
+
+        # bit strap under the plate out to its return resistor
+        x = RETURN_RESISTOR_X[bit]
+        y0, y1 = y + strap[0], y + strap[1]
+        sheet.rect("met2", x - 0.3, y0, -1.0, y1)
+        sheet.cuts("via2", plate[2] - 1.3, y0, plate[2] - 0.1, y1, metals=False, margin=0.085)
+        sheet.rect("met3", plate[2] - 1.3, y0, plate[2], y1)
+
+        # return resistor, top to the strap and bottom to its complement line
+        ends = sorted(sheet.place(devices["return_resistor"], x, RETURN_RESISTOR_Y).boxes("met1"), key=lambda b: b[1])
+        for end in ends:
+            pad = (x - 0.3, end[1], x + 0.3, end[3])
+            sheet.rect("met1", *pad)
+        sheet.cuts("via1", x - 0.3, ends[1][1], x + 0.3, ends[1][3])
+        sheet.rect("met2", x - 0.3, y0, x + 0.3, ends[1][3])
+        line = COMPLEMENT_Y[bit]
+        sheet.rect("met1", x - 0.3, line - 0.3, x + 0.3, ends[0][3])
+        sheet.cuts("via1", x - 0.3, line - 0.3, x + 0.3, line + 0.3)
+
+    # tank met5 over the bank MIM tabs
+    bar = (min(t[0] for t in tabs), min(t[1] for t in tabs), max(t[2] for t in tabs), max(t[3] for t in tabs))
+    sheet.rect("met5", *bar)
+
+    # vvar decoupling as two columns of two, plates merged at vss
+    tops = []
+    strips = []
+    half = max(b[2] for b in boxes(devices["decoupling"], "met3"))
+    half_y = max(b[3] for b in boxes(devices["decoupling"], "met3"))
+    for column, flip in zip(DECOUPLING_COLUMNS, (True, False)):
+        for row in DECOUPLING_ROWS:
+            parts = mim_parts(sheet.place(devices["decoupling"], column, row, flip_x=flip))
+            tops.append(parts["top"])
+            strips.append((flip, parts["strip"]))
+    sheet.rect("met3", min(DECOUPLING_COLUMNS) - half, min(DECOUPLING_ROWS) - half_y, max(DECOUPLING_COLUMNS) + half, max(DECOUPLING_ROWS) + half_y)
+    left = min(t[0] for t in tops)
+    right = max(t[2] for t in tops)
+    lower_top = max(t[3] for t in tops if t[3] < sum(DECOUPLING_ROWS) / 2)
+    upper_bottom = min(t[1] for t in tops if t[1] > sum(DECOUPLING_ROWS) / 2)
+    inner_left = max(t[2] for t in tops if t[2] < sum(DECOUPLING_COLUMNS) / 2)
+    inner_right = min(t[0] for t in tops if t[0] > sum(DECOUPLING_COLUMNS) / 2)
+    sheet.rect("met4", left, lower_top, right, upper_bottom)
+    sheet.rect("met4", inner_left, min(t[1] for t in tops), inner_right, max(t[3] for t in tops))
+
+    # decoupling tops up to the vvar bus
+    link = (inner_left, max(t[3] for t in tops), inner_right, VVAR_BUS[1])
+    sheet.rect("met4", *link)
+    sheet.cuts("via3", link[0], VVAR_BUS[0], link[2], VVAR_BUS[1], margin=0.1)
+    outer = [b for flip, b in strips if flip]
+    bus = (min(b[0] for b in outer) - 3.0, min(b[1] for b in outer), min(b[0] for b in outer) - 1.0, max(b[3] for b in outer))
+    sheet.rect("met4", *bus)
+    for b in outer:
+        sheet.rect("met4", bus[2], b[1], b[2], b[3])
+    return {"bar": bar, "vss": bus, "vvar_end": link[0]}
+
+
+def bank(sheet, devices):
+    """Draw the whole bank: switches, inverters, both sides and the bit and complement lines."""
+    sides = {"p": bank_side(sheet, devices, STRAP_P), "n": bank_side(sheet.moved(mirror=True), devices, STRAP_N)}
+    for bit in BIT_Y:
+        bank_switch(sheet, devices[f"switch{bit}"], bit)
+
+    # bit lines on met3 from the bottom edge to each switch gate
+    for bit, x in BIT_LINE_X.items():
+        sheet.rect("met3", x - 0.25, BANK_PORT_Y, x + 0.25, BIT_Y[bit] + 4.6)
+
+    # complement lines on met2 between the return resistors
+    for bit, y in COMPLEMENT_Y.items():
+        x = RETURN_RESISTOR_X[bit]
+        sheet.rect("met2", x - 0.3, y - 0.3, -x + 0.3, y + 0.3)
+
+    # inverters, nfet below pfet, from vraw
+    for bit, x in INVERTER_X.items():
+        n = sheet.place(devices["inverter_n"], x, INVERTER_Y)
+        p = sheet.place(devices["inverter_p"], x, INVERTER_P_Y)
+        fill_pads(sheet, n)
+        fill_pads(sheet, p)
+        for placed in (n, p):
+            stripes = sorted((b for b in placed.boxes("met1") if b[3] - b[1] > 0.4), key=lambda b: b[0])
+            ring = placed.boxes("li")
+            ring_left = min(b[0] for b in ring)
+            source = stripes[0]
+            sheet.rect("li", ring_left + 0.035, (source[1] + source[3]) / 2 - 0.09, source[2] - 0.1, (source[1] + source[3]) / 2 + 0.09)
+        n_stripes = sorted((b for b in n.boxes("met1") if b[3] - b[1] > 0.4), key=lambda b: b[0])
+        p_stripes = sorted((b for b in p.boxes("met1") if b[3] - b[1] > 0.4), key=lambda b: b[0])
+        n_pad = max((b for b in n.boxes("met1") if b[3] - b[1] < 0.3), key=lambda b: b[1])
+        p_pad = min((b for b in p.boxes("met1") if b[3] - b[1] < 0.3), key=lambda b: b[1])
+
+        # gate, from the nfet's top contact to the pfet's bottom one
+        sheet.rect("met1", n_pad[0], n_pad[1], n_pad[2], p_pad[3])
+        stub_y = INVERTER_Y + (0.9 if abs(x) > 4 else 1.9)
+        sheet.cuts("via1", x - 0.145, stub_y - 0.3, x + 0.145, stub_y + 0.3, margin=0.085)
+        line = BIT_LINE_X[bit]
+        sheet.rect("met2", min(x, line) - 0.25, stub_y - 0.3, max(x, line) + 0.25, stub_y + 0.3)
+        sheet.cuts("via2", line - 0.25, stub_y - 0.3, line + 0.25, stub_y + 0.3, margin=0.085)
+
+        # drains joined on the right and down to the complement line
+        drain_x = x + 0.55
+        nd, pd = n_stripes[-1], p_stripes[-1]
+        sheet.rect("met1", nd[0], nd[1], drain_x + 0.3, nd[3])
+        sheet.rect("met1", pd[0], pd[1], drain_x + 0.3, pd[3])
+        line_y = COMPLEMENT_Y[bit]
+        sheet.rect("met1", drain_x, line_y - 0.3, drain_x + 0.3, pd[3])
+        sheet.cuts("via1", drain_x, line_y - 0.3, drain_x + 0.3, line_y + 0.3, margin=0.085)
+
+        # pfet ring to the vraw line and nfet ring to the vss line
+        top_ring = max(p.boxes("li"), key=lambda b: b[3])
+        sheet.cuts("mcon", top_ring[0] + 0.2, top_ring[1], top_ring[2] - 0.2, top_ring[3], metals=False, margin=0.0)
+        bottom_ring = min(n.boxes("li"), key=lambda b: b[1])
+        sheet.cuts("mcon", bottom_ring[0] + 0.2, bottom_ring[1], bottom_ring[2] - 0.2, bottom_ring[3], metals=False, margin=0.0)
+    vraw = (INVERTER_X[3] - 0.9, INVERTER_P_Y + 1.185, INVERTER_X[0] + 0.9, INVERTER_P_Y + 1.475)
+    sheet.rect("met1", *vraw)
+    ground = (INVERTER_X[3] - 0.9, INVERTER_Y - 1.18, INVERTER_X[0] + 0.9, INVERTER_Y - 0.89)
+    sheet.rect("met1", *ground)
+    sheet.cuts("via1", ground[0], ground[1] - 0.2, ground[0] + 0.6, ground[3], margin=0.085)
+    sheet.rect("met2", VSS_LINE_END, ground[1] - 0.2, ground[0] + 0.6, ground[3])
+    return {"sides": sides, "vraw": vraw, "ground": (VSS_LINE_END, ground[1] - 0.2, ground[0] + 0.6, ground[3])}
+
+
+def varactor_bank(sheet, devices):
+    """Draw the varactor row and the bank, with the bank's tank met5 joined to the row's."""
+    row = varactor_row(sheet, devices)
+    bits = bank(sheet, devices)
+    for side in ("p", "n"):
+        frame = sheet if side == "p" else sheet.moved(mirror=True)
+        upper = row[side]["bar"]
+        lower = bits["sides"][side]["bar"]
+        frame.rect("met5", TANK_LINK[0], lower[3] - 4.0, TANK_LINK[1], upper[1] + 1.0)
+        frame.rect("met5", TANK_LINK[0], lower[3] - 4.0, lower[0] + 2.0, lower[3])
+    return {"row": row, "bits": bits}
+
+
+def draw_bank(devices):
+    """Draw the varactor row and bank alone, with a vss ring, to check them against their schematic."""
+    cell = gdstk.Cell("varactor_bank")
+    sheet = Sheet(cell)
+    regions = varactor_bank(sheet, devices)
+    ring = (-106.0, -166.0, 106.0, -26.0)
+    sheet.tap_ring("p", *ring)
+    for side in ("p", "n"):
+        frame = sheet if side == "p" else sheet.moved(mirror=True)
+        bar = regions["row"][side]["bar"]
+        frame.label("met5", "tank" + side, (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+        well = regions["row"][side]["wellp"]
+        frame.label("met2", "well" + side, (well[0] + well[2]) / 2, (well[1] + well[3]) / 2)
+        x0, y0, x1, y1 = regions["bits"]["sides"][side]["vss"]
+        frame.rect("met4", ring[0], y0, x1, y1)
+        frame.stack("met1", "met4", ring[0] + 0.04, y0, ring[0] + 0.46, y1)
+    sheet.label("met3", "vtune", 0.0, sum(VTUNE_BUS) / 2)
+    sheet.label("met3", "vvar", 0.0, sum(VVAR_BUS) / 2)
+    for bit, x in BIT_LINE_X.items():
+        sheet.label("met3", f"bank{bit}", x, BANK_PORT_Y + 0.3)
+    vraw = regions["bits"]["vraw"]
+    sheet.label("met1", "vraw", 0.0, (vraw[1] + vraw[3]) / 2)
+    ground = regions["bits"]["ground"]
+    sheet.cuts("via1", ring[0] + 0.04, ground[1], ring[0] + 0.46, ground[3], margin=0.085)
+    sheet.label("met1", "vss", ring[0] + 0.25, -60.0)
+    return cell
 
 
 def draw_half(devices):
@@ -249,6 +1033,24 @@ def draw_half(devices):
     return cell
 
 
+def draw_quad(devices):
+    """Draw the pair quad alone, with a vss ring, to check it against two devices."""
+    cell = gdstk.Cell("pair_quad")
+    sheet = Sheet(cell)
+    regions = pair_quad(sheet, devices["island"])
+    edge_x, edge_y = regions["edge"]
+    sheet.tap_ring("p", -edge_x - 3.0, -edge_y - 4.5, edge_x + 3.0, edge_y + 2.0)
+    for name in ("srcp", "srcn"):
+        x0, y0, x1, y1 = regions[name]
+        sheet.label("met4", name, (x0 + x1) / 2, 0.0)
+        sheet.label("met5", "tank" + name[-1], (x0 + x1) / 2, 0.0)
+    for name in ("gatep", "gaten", "vdd"):
+        x0, y0, x1, y1 = regions[name]
+        sheet.label("met4" if name != "vdd" else "met2", name, (x0 + x1) / 2, (y0 + y1) / 2)
+    sheet.label("met1", "vss", -edge_x - 2.75, 0.0)
+    return cell
+
+
 def write(cell, devices, path):
     library = gdstk.Library("vco_core", unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
@@ -260,12 +1062,23 @@ def write(cell, devices, path):
 def main():
     parser = argparse.ArgumentParser(description="Draw the VCO core.")
     parser.add_argument("--half", action="store_true", help="draw one varactor half alone")
+    parser.add_argument("--quad", action="store_true", help="draw the pair quad alone")
+    parser.add_argument("--pair", action="store_true", help="draw the pair alone")
+    parser.add_argument("--varactors", action="store_true", help="draw the varactor row alone")
+    parser.add_argument("--bank", action="store_true", help="draw the varactor row and bank alone")
     arguments = parser.parse_args()
 
     devices = generate(DEVICES, BUILD)
     if arguments.half:
         write(draw_half(devices), devices, BUILD / "varactor_half.gds")
-        return 0
+    if arguments.quad:
+        write(draw_quad(devices), devices, BUILD / "pair_quad.gds")
+    if arguments.pair:
+        write(draw_pair(devices), devices, BUILD / "colpitts_pair.gds")
+    if arguments.varactors:
+        write(draw_varactors(devices), devices, BUILD / "varactor_row.gds")
+    if arguments.bank:
+        write(draw_bank(devices), devices, BUILD / "varactor_bank.gds")
     return 0
 
 
