@@ -1,9 +1,11 @@
 # Tuning bench
 
+import os
 import sys
 
-from colpitts import testbench
+from colpitts import spice, testbench
 from colpitts.measure import MeasurementError
+from colpitts.netlist import NetlistError
 from colpitts.spice import SimulationError
 
 LOW_VOLTS = 0.2
@@ -14,6 +16,9 @@ SEARCH_STEPS = 4
 GAIN_POINTS = (0.5, 0.8, 1.1)
 STOP = 100e-9
 BANK_SWITCHES = ("bit0", "bit1", "bit2", "bit3")
+RAIL_LOW_VOLTS = 0.0
+RUNS = []
+STRESS = []
 
 
 def off_switch_probe(code):
@@ -27,12 +32,22 @@ def off_switch_probe(code):
     return lines
 
 
+def run(name, volts, code):
+    """One oscillating run with the off-switch and gate-stress probes."""
+    probes = {"stress": STRESS}
+    if off_switch_probe(code):
+        probes["off_switch"] = off_switch_probe(code)
+    result = testbench.oscillate(name, vtune=volts, code=code, stop=STOP, probes=probes)
+    RUNS.append(result)
+    return result
+
+
 def measure_code(code, results):
     if code in results:
         return results[code]
     print(f"tune: code {code} at {LOW_VOLTS} V and {HIGH_VOLTS} V", flush=True)
-    low = testbench.oscillate(f"code{code}_low", vtune=LOW_VOLTS, code=code, stop=STOP, probes=off_switch_probe(code))
-    high = testbench.oscillate(f"code{code}_high", vtune=HIGH_VOLTS, code=code, stop=STOP, probes=off_switch_probe(code))
+    low = run(f"code{code}_low", LOW_VOLTS, code)
+    high = run(f"code{code}_high", HIGH_VOLTS, code)
     results[code] = (low, high)
     print(f"tune: code {code} spans {low['f_hz'] / 1e9:.4f} to {high['f_hz'] / 1e9:.4f} GHz", flush=True)
     return results[code]
@@ -59,6 +74,8 @@ def next_code(code, results):
 
 
 def main():
+    STRESS.extend(testbench.gate_stress_probes())
+    print(f"tune: {len(STRESS)} gate-to-terminal pairs in the core are probed in every run", flush=True)
     results = {}
     code = 8
     for _ in range(SEARCH_STEPS):
@@ -79,9 +96,16 @@ def main():
     points = [(LOW_VOLTS, low["f_hz"])]
     for volts in GAIN_POINTS:
         print(f"tune: code {best} at {volts} V for the local gain", flush=True)
-        points.append((volts, testbench.oscillate(f"gain{volts}", vtune=volts, code=best, stop=STOP)["f_hz"]))
+        points.append((volts, run(f"gain{volts}", volts, best)["f_hz"]))
     points.append((HIGH_VOLTS, high["f_hz"]))
     gains = [(f2 - f1) / (v2 - v1) for (v1, f1), (v2, f2) in zip(points, points[1:])]
+
+    # rails, where a loop filter sits while it acquires
+    supply = float(os.environ.get("SIGNOFF_VDD", spice.CORNERS[testbench.corner()]["vdd"]))
+    print(f"tune: code {best} at {RAIL_LOW_VOLTS} V and at the supply, {supply} V", flush=True)
+    rail_low = run("rail_low", RAIL_LOW_VOLTS, best)
+    rail_high = run("rail_high", supply, best)
+    rising = rail_low["f_hz"] < low["f_hz"] and rail_high["f_hz"] > high["f_hz"]
 
     # frequency must fall with code
     ordered = sorted(results)
@@ -89,7 +113,8 @@ def main():
     falling = all(b < a for a, b in zip(centres, centres[1:]))
 
     # off switches must stay off at every negative peak
-    highest = max((pair[side]["probe_max_v"] for pair in results.values() for side in (0, 1) if pair[side]["probe_max_v"] is not None), default=None)
+    highest = max((result["probes"]["off_switch"] for result in RUNS if "off_switch" in result["probes"]), default=None)
+    stress = max(result["probes"]["stress"] for result in RUNS)
 
     print(f"tune: codes tried {ordered}, chosen {best}")
     print(f"bank_code = {best}")
@@ -102,12 +127,17 @@ def main():
         print("tune: every searched code had all switches on, so no off switch was probed")
     else:
         print(f"off_switch_margin_v = {-highest:.4f}")
-    print(f"vcm_pk_v = {max(pair[side]['vcm_pk_v'] for pair in results.values() for side in (0, 1)):.4f}")
+    print(f"gate_over_supply_v = {stress:.4f}")
+    print(f"f_rail_low_ghz = {rail_low['f_hz'] / 1e9:.5f}")
+    print(f"f_rail_high_ghz = {rail_high['f_hz'] / 1e9:.5f}")
+    print(f"rail_swing_v = {min(rail_low['vdiff_pk_v'], rail_high['vdiff_pk_v']):.4f}")
+    print(f"rail_gain_held = {int(rising)}")
+    print(f"vcm_pk_v = {max(result['vcm_pk_v'] for result in RUNS):.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MeasurementError) as error:
+    except (SimulationError, MeasurementError, NetlistError) as error:
         print(f"tune: failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -61,8 +61,8 @@ XC0p tankp bit0p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 + $ 50 fF, LSB of about 14 MHz at tt
 XC0n tankn bit0n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 + $ matched to XC0p
-XM0 bit0p bank0 bit0n vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-+ $ 6 um per LSB, 105 ohm on and a switched branch Q of 35 at tt
+XM0 bit0p bank0 bit0n vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
++ $ 10 um per LSB, 63 ohm on for a switched branch Q near 60 at tt
 XR0p bit0p bank0_b vss sky130_fd_pr__res_high_po_0p35 l=50
 + $ 51 kohm return, well above the MIM reactance
 XR0n bit0n bank0_b vss sky130_fd_pr__res_high_po_0p35 l=50
@@ -77,7 +77,7 @@ XC1p tankp bit1p sky130_fd_pr__cap_mim_m3_1 w=10 l=5
 + $ twice the LSB
 XC1n tankn bit1n sky130_fd_pr__cap_mim_m3_1 w=10 l=5
 + $ matched to XC1p
-XM1 bit1p bank1 bit1n vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=1 ps=14
+XM1 bit1p bank1 bit1n vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 + $ twice the LSB switch
 XR1p bit1p bank1_b vss sky130_fd_pr__res_high_po_0p35 l=50
 + $ 51 kohm return
@@ -93,7 +93,7 @@ XC2p tankp bit2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 + $ four times the LSB
 XC2n tankn bit2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 + $ matched to XC2p
-XM2 bit2p bank2 bit2n vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=2 ps=15
+XM2 bit2p bank2 bit2n vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 + $ four times the LSB switch
 XR2p bit2p bank2_b vss sky130_fd_pr__res_high_po_0p35 l=50
 + $ 51 kohm return
@@ -109,7 +109,7 @@ XC3p tankp bit3p sky130_fd_pr__cap_mim_m3_1 w=20 l=10
 + $ eight times the LSB
 XC3n tankn bit3n sky130_fd_pr__cap_mim_m3_1 w=20 l=10
 + $ matched to XC3p
-XM3 bit3p bank3 bit3n vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=4 ps=17
+XM3 bit3p bank3 bit3n vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 + $ eight times the LSB switch
 XR3p bit3p bank3_b vss sky130_fd_pr__res_high_po_0p35 l=50
 + $ 51 kohm return

@@ -6,11 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from colpitts import measure, spice
+from colpitts import measure, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("colpitts_pair", "varactor_bank", "tail_mirror", "bias", "output_buffer")
 CORE = "xvco.xtank.xcore"
+HARNESS_PORTS = ("vdd", "0", "ibias", "vtune", "bank0", "bank1", "bank2", "bank3", "bias_en", "fast", "outp", "outn")
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # A tank driven only by the start-up seed rings near its resonance at a few
 # millivolts, and would give a frequency as readily as a running oscillator.
@@ -105,16 +106,19 @@ def vco_deck(analysis, vtune=0.8, code=8, vdd=None, corner_name=None, enables="e
     )
 
 
-def oscillate(name, vtune=0.8, code=8, vdd=None, stop=100e-9, window=50e-9, extra="", probes=()):
+def oscillate(name, vtune=0.8, code=8, vdd=None, stop=100e-9, window=50e-9, extra="", probes=None):
     """Run the oscillating VCO from its operating point and measure the last window.
 
-    probes are extra expressions whose highest value over the run is returned.
+    probes maps a name to expressions, and the highest value of any of them
+    over the whole run is returned under that name in "probes".
     """
+    probes = probes or {}
     wave = "wave.txt"
     vectors = ["v(xvco.tankp)", "v(xvco.tankn)", "v(outp)", "v(outn)", "v(xvco.vvar)"]
-    lets = "".join(f"let probe{k} = {expression}\n" for k, expression in enumerate(probes))
-    vectors += [f"probe{k}" for k in range(len(probes))]
-    nodes = sorted(set(re.findall(r"v\([^)]*\)", " ".join(vectors + list(probes)))))
+    expressions = [(group, expression) for group, listed in probes.items() for expression in listed]
+    lets = "".join(f"let probe{k} = {expression}\n" for k, (_, expression) in enumerate(expressions))
+    vectors += [f"probe{k}" for k in range(len(expressions))]
+    nodes = sorted(set(re.findall(r"v\([^)]*\)", " ".join(vectors + [expression for _, expression in expressions]))))
     analysis = f"save {' '.join(nodes)}\nop\ntran 1p {stop} 0 {spice.TRAN_MAXSTEP}\n{lets}wrdata {wave} {' '.join(vectors)}"
     folder = run_folder(name)
     spice.run(vco_deck(analysis, vtune, code, vdd, extra=extra), folder)
@@ -125,14 +129,45 @@ def oscillate(name, vtune=0.8, code=8, vdd=None, stop=100e-9, window=50e-9, extr
     keep = time >= start
     swing = measure.amplitude(time, differential, start, stop)
     require_oscillation(swing, name)
+    highest = {}
+    for (group, _), column in zip(expressions, columns[5:]):
+        highest[group] = max(highest.get(group, -np.inf), float(np.max(column)))
     return {
         "f_hz": measure.frequency(time[keep], differential[keep]),
         "vdiff_pk_v": swing,
         "vcm_pk_v": measure.common_mode_amplitude(time, tankp, tankn, start, stop),
         "vout_pk_v": measure.amplitude(time, outp - outn, start, stop),
         "vvar_v": float(np.mean(vvar[keep])),
-        "probe_max_v": float(np.max(columns[5:])) if probes else None,
+        "probes": highest,
     }
+
+
+def simulated_library():
+    """Every subcircuit that a VCO bench simulates, the first definition of each winning as in ngspice."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    files = [Path(given)] if given else [ROOT / "cells" / f"{leaf}.sp" for leaf in LEAVES]
+    files += [ROOT / "cells" / f"{level}.sp" for level in ("vco", "tank", "vco_core")]
+    return netlist.read(files)
+
+
+def gate_stress_probes():
+    """How far each gate-to-terminal voltage of a MOS or varactor in the core rises above the supply."""
+    devices = netlist.gated_devices(simulated_library(), "vco", "xvco", HARNESS_PORTS)
+    pairs = set()
+    for device in devices:
+        if not device.name.lower().startswith("xtank.xcore."):
+            continue
+        gate = device.terminals["gate"]
+        for terminal, node in device.terminals.items():
+            if terminal != "gate" and node != gate:
+                pairs.add(tuple(sorted((gate, node))))
+    if not pairs:
+        raise netlist.NetlistError("the core holds no MOS device to probe")
+    return [f"abs({volts(a)} - {volts(b)}) - v(vdd)" for a, b in sorted(pairs)]
+
+
+def volts(node):
+    return "0" if node == "0" else f"v({node})"
 
 
 def require_oscillation(swing, name):

@@ -19,10 +19,6 @@ MISSES = {
     "bias:xpbufcas": "one PMOS unit needs W 24.58 um, the netlist has 20 um",
     "bias:xpvar": "5 PMOS units need W 122.88 um, the netlist has 100 um",
     "bias:xpvarcas": "5 PMOS units need W 122.88 um, the netlist has 100 um",
-    "varactor_bank:XM0": "Q 60 needs W 10.44 um, the netlist has 6 um (Ron 104.9 ohm, Q 34.5 at tt)",
-    "varactor_bank:XM1": "Q 60 needs W 20.87 um, the netlist has 12 um (Ron 52.4 ohm, Q 34.5 at tt)",
-    "varactor_bank:XM2": "Q 60 needs W 41.74 um, the netlist has 24 um (Ron 26.2 ohm, Q 34.5 at tt)",
-    "varactor_bank:XM3": "Q 60 needs W 83.49 um, the netlist has 48 um (Ron 13.1 ohm, Q 34.5 at tt)",
     "pair_gm:ff": "the drawn pair gives 18.9 mS at ff against 20 mS",
 }
 
