@@ -13,7 +13,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/vco.toml
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
 
 clean:
 	rm -rf build
