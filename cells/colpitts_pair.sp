@@ -13,9 +13,9 @@ XC1p tankp srcp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 + $ 1.25 pF, sets the centre at code 8 and 0.8 V with C2 and Cgs in series
 XC1n tankn srcn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 + $ matched to XC1p
-XC2p srcp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-+ $ 2.05 pF, n = C1/(C1+C2) near 0.4 keeps the source swing inside the tail headroom
-XC2n srcn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XC2p srcp vss sky130_fd_pr__cap_mim_m3_1 w=15.91 l=15.91 m=4
++ $ 2.05 pF, n = C1/(C1+C2) near 0.4 keeps the source swing inside the tail headroom, four MIMs with the area and edge of one 32 um square
+XC2n srcn vss sky130_fd_pr__cap_mim_m3_1 w=15.91 l=15.91 m=4
 + $ matched to XC2p
 
 * cross-coupled gates

@@ -41,9 +41,9 @@ XRbn welln vtune vss sky130_fd_pr__res_high_po_0p35 l=20
 * vvar decoupling
 * Hold vvar at the varactors, because the half-B gates on it carry the tanks'
 * common-mode ripple into the line and the bias filter is too weak at 16 MHz.
-XCvvar1 vvar vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-+ $ 5 pF, with XCvvar2 makes vvar 1 kohm to vss at 16 MHz
-XCvvar2 vvar vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCvvar1 vvar vss sky130_fd_pr__cap_mim_m3_1 w=24.91 l=24.91 m=4
++ $ 5 pF, with XCvvar2 makes vvar 1 kohm to vss at 16 MHz, four MIMs with the area and edge of one 50 um square
+XCvvar2 vvar vss sky130_fd_pr__cap_mim_m3_1 w=24.91 l=24.91 m=4
 + $ matched to XCvvar1
 
 * Each bank bit is a MIM pair with an NMOS switch between the MIMs. Both switch

@@ -51,19 +51,19 @@ DEVICES = {
     "varactor": "sky130_fd_pr__cap_var_lvt w 2 l 0.18 nf 1 m 1 guard 0 gshield 0",
     "island": "sky130_fd_pr__nfet_01v8 w 10 l 0.15 nf 22 m 1 guard 1",
     "c1": "sky130_fd_pr__cap_mim_m3_1 w 25 l 25 bconnect 0",
-    "c2": "sky130_fd_pr__cap_mim_m3_1 w 15.925 l 15.925 bconnect 0",
+    "c2": "sky130_fd_pr__cap_mim_m3_1 w 15.91 l 15.91 bconnect 0",
     "coupling": "sky130_fd_pr__cap_mim_m3_1 w 20 l 20 bconnect 0",
     "gate_resistor": "sky130_fd_pr__res_high_po_0p35 l 20 guard 0",
     "varactor_mim": "sky130_fd_pr__cap_mim_m3_1 w 22 l 22",
-    "decoupling": "sky130_fd_pr__cap_mim_m3_1 w 24.925 l 24.925",
+    "decoupling": "sky130_fd_pr__cap_mim_m3_1 w 24.91 l 24.91",
     "bank_mim0": "sky130_fd_pr__cap_mim_m3_1 w 5 l 5",
     "bank_mim1": "sky130_fd_pr__cap_mim_m3_1 w 10 l 5",
     "bank_mim2": "sky130_fd_pr__cap_mim_m3_1 w 10 l 10",
     "bank_mim3": "sky130_fd_pr__cap_mim_m3_1 w 20 l 10",
-    "switch0": "sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 1 m 1 guard 1",
-    "switch1": "sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 2 m 1 guard 1",
-    "switch2": "sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 4 m 1 guard 1",
-    "switch3": "sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 8 m 1 guard 1",
+    "switch0": "sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 m 1 guard 1",
+    "switch1": "sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 4 m 1 guard 1",
+    "switch2": "sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 8 m 1 guard 1",
+    "switch3": "sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 16 m 1 guard 1",
     "inverter_n": "sky130_fd_pr__nfet_01v8 w 0.5 l 0.15 nf 1 m 1 guard 1",
     "inverter_p": "sky130_fd_pr__pfet_01v8 w 1 l 0.15 nf 1 m 1 guard 1",
     "return_resistor": "sky130_fd_pr__res_high_po_0p35 l 50 guard 0",
@@ -514,7 +514,8 @@ def fill_pads(sheet, placed):
     for x0, y0, x1, y1 in placed.boxes("met1"):
         if (x1 - x0) * (y1 - y0) < 0.083:
             cy = (y0 + y1) / 2
-            grow = 0.045 if cy > placed.y else -0.045
+            need = snap(0.083 / (x1 - x0) - (y1 - y0) + 0.01)
+            grow = need if cy > placed.y else -need
             sheet.rect("met1", x0, min(y0, y0 + grow), x1, max(y1, y1 + grow))
 
 
@@ -560,11 +561,14 @@ def pair_side(sheet, devices):
     right = max(t[2] for t in tops)
     bottom = min(t[1] for t in tops)
     top = max(t[3] for t in tops)
-    sheet.rect("met3", min(C2_COLUMNS) - 8.895, min(C2_ROWS) - 8.165, max(C2_COLUMNS) + 8.895, max(C2_ROWS) + 8.165)
-    lower_top = C2_ROWS[0] + 7.77
-    upper_bottom = C2_ROWS[1] - 7.77
-    middle_left = C2_COLUMNS[0] + 8.5
-    middle_right = C2_COLUMNS[1] - 8.5
+    plate_x = max(b[2] for b in boxes(devices["c2"], "met3"))
+    plate_y = max(b[3] for b in boxes(devices["c2"], "met3"))
+    top_plate = max(boxes(devices["c2"], "met4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    sheet.rect("met3", min(C2_COLUMNS) - plate_x, min(C2_ROWS) - plate_y, max(C2_COLUMNS) + plate_x, max(C2_ROWS) + plate_y)
+    lower_top = C2_ROWS[0] + top_plate[3] - 0.2
+    upper_bottom = C2_ROWS[1] - top_plate[3] + 0.2
+    middle_left = C2_COLUMNS[0] - top_plate[0] - 0.2
+    middle_right = C2_COLUMNS[1] + top_plate[0] + 0.2
     sheet.rect("met4", left, lower_top, right, upper_bottom)
     sheet.rect("met4", middle_left, bottom, middle_right, top)
 
@@ -577,7 +581,7 @@ def pair_side(sheet, devices):
 
     # vss bus beyond the outer strips
     outer_strips = [b for flip, b in strips if flip]
-    bus = (min(b[0] for b in outer_strips) - 3.0, min(C2_ROWS) - 8.165, min(b[0] for b in outer_strips) - 1.0, max(C2_ROWS) + 8.165)
+    bus = (min(b[0] for b in outer_strips) - 3.0, min(C2_ROWS) - plate_y, min(b[0] for b in outer_strips) - 1.0, max(C2_ROWS) + plate_y)
     sheet.rect("met4", *bus)
     for b in outer_strips:
         sheet.rect("met4", bus[2], b[1], b[2], b[3])
@@ -806,7 +810,7 @@ def bank_switch(sheet, device, bit):
     y = BIT_Y[bit]
     placed = sheet.place(device, 0.0, y)
     fill_pads(sheet, placed)
-    stripes = sorted((b for b in placed.boxes("met1") if b[3] - b[1] > 5), key=lambda b: b[0])
+    stripes = sorted((b for b in placed.boxes("met1") if b[3] - b[1] > 4), key=lambda b: b[0])
     pads = [b for b in placed.boxes("met1") if b[3] - b[1] < 0.3]
     ring = max(b[2] for b in placed.boxes("tap"))
 
@@ -967,15 +971,18 @@ def bank(sheet, devices):
         # pfet ring to the vraw line and nfet ring to the vss line
         top_ring = max(p.boxes("li"), key=lambda b: b[3])
         sheet.cuts("mcon", top_ring[0] + 0.2, top_ring[1], top_ring[2] - 0.2, top_ring[3], metals=False, margin=0.0)
-        bottom_ring = min(n.boxes("li"), key=lambda b: b[1])
-        sheet.cuts("mcon", bottom_ring[0] + 0.2, bottom_ring[1], bottom_ring[2] - 0.2, bottom_ring[3], metals=False, margin=0.0)
     vraw = (INVERTER_X[3] - 0.9, INVERTER_P_Y + 1.185, INVERTER_X[0] + 0.9, INVERTER_P_Y + 1.475)
     sheet.rect("met1", *vraw)
-    ground = (INVERTER_X[3] - 0.9, INVERTER_Y - 1.18, INVERTER_X[0] + 0.9, INVERTER_Y - 0.89)
-    sheet.rect("met1", *ground)
-    sheet.cuts("via1", ground[0], ground[1] - 0.2, ground[0] + 0.6, ground[3], margin=0.085)
-    sheet.rect("met2", VSS_LINE_END, ground[1] - 0.2, ground[0] + 0.6, ground[3])
-    return {"sides": sides, "vraw": vraw, "ground": (VSS_LINE_END, ground[1] - 0.2, ground[0] + 0.6, ground[3])}
+
+    # nfet rings to vss on li, since the drains cross the line on met1
+    ground = (INVERTER_X[3] - 2.0, INVERTER_Y - 1.18, INVERTER_X[0] + 0.9, INVERTER_Y - 0.89)
+    sheet.rect("li", *ground)
+    pad = (ground[0], ground[1] - 0.2, ground[0] + 0.6, ground[3])
+    sheet.cuts("mcon", pad[0], ground[1], pad[2], ground[3], metals=False, margin=0.0)
+    sheet.rect("met1", *pad)
+    sheet.cuts("via1", *pad, margin=0.085)
+    sheet.rect("met2", VSS_LINE_END, pad[1], pad[2], pad[3])
+    return {"sides": sides, "vraw": vraw, "ground": (VSS_LINE_END, pad[1], pad[2], pad[3])}
 
 
 def varactor_bank(sheet, devices):
