@@ -13,23 +13,23 @@ Rn inductorn padn 3.54
 + $ matched to Rp
 
 * tank tracks from the inductor to the core
-Rtrackp padp tankp sky130_fd_pr__res_generic_m5 w=20 l=30
+Rtrackp padp tankp sky130_fd_pr__res_generic_m5 w=42.13 l=11
 + $ drawn width and length of the tankp track on met5
-Rtrackn padn tankn sky130_fd_pr__res_generic_m5 w=20 l=30
+Rtrackn padn tankn sky130_fd_pr__res_generic_m5 w=42.13 l=11
 + $ drawn width and length of the tankn track on met5
 
 Xcore tankp tankn srcp srcn vtune vvar vraw bank0 bank1 bank2 bank3 wellp welln vdd vss vco_core
 
 * junctions that the core's extraction leaves out
-XDp srcp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=360p perim=84u
+XDp srcp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=317.52p perim=100.8u
 + $ p-well of the pair's srcp islands over the deep n-well, in m and m2 since the diode takes no scale
-XDn srcn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=360p perim=84u
+XDn srcn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=317.52p perim=100.8u
 + $ matched to XDp
-XDdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1000p perim=130u
+XDdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1049.12p perim=129.6u
 + $ the pair's deep n-well over the substrate
-XDwellp vss wellp sky130_fd_pr__model__parasitic__diode_pd2nw area=400p perim=120u
+XDwellp vss wellp sky130_fd_pr__model__parasitic__diode_pd2nw area=809.18p perim=114.46u
 + $ n-well of half B on tankp over the substrate
-XDwelln vss welln sky130_fd_pr__model__parasitic__diode_pd2nw area=400p perim=120u
+XDwelln vss welln sky130_fd_pr__model__parasitic__diode_pd2nw area=809.18p perim=114.46u
 + $ matched to XDwellp
 
 .ends tank

@@ -801,7 +801,7 @@ STRAP_P = (0.8, 2.0)
 STRAP_N = (-2.0, -0.8)
 DECOUPLING_COLUMNS = (-86.6, -57.6)
 DECOUPLING_ROWS = (-140.0, -112.0)
-TANK_LINK = (-37.0, -33.0)
+TANK_LINK = (-37.5, -28.5)
 VSS_LINE_END = -106.0
 
 
@@ -1058,6 +1058,89 @@ def draw_quad(devices):
     return cell
 
 
+# core outline and tank tracks
+CORE_RING = (-106.0, -166.0, 106.0, 33.5)
+TRACK_END = 36.0
+
+
+def draw_core(devices):
+    """Draw the whole core with its tank tracks, vss ring and port labels.
+
+    Return the cell and the drawn geometry that the tank level needs.
+    """
+    cell = gdstk.Cell("vco_core")
+    sheet = Sheet(cell)
+    pair_regions = pair(sheet, devices)
+    bank_regions = varactor_bank(sheet, devices)
+    ring = CORE_RING
+    sheet.tap_ring("p", *ring)
+
+    tracks = {}
+    for side in ("p", "n"):
+        frame = sheet if side == "p" else sheet.moved(mirror=True)
+        sides = pair_regions["sides"][side]
+
+        # tank met5 from the hub down to the varactor MIMs, as wide as the hub
+        spine = sides["spine"]
+        hub = sides["hub"]
+        bar = bank_regions["row"][side]["bar"]
+        frame.rect("met5", spine[0], bar[3] - 1.0, hub[2], hub[1] + 0.5)
+
+        # tank track from the hub out through the top edge
+        track = (hub[0], hub[3] - 0.5, hub[2], TRACK_END)
+        frame.rect("met5", *track)
+        tracks["tank" + side] = (hub[2] - hub[0], TRACK_END - hub[3])
+        frame.label("met5", "tank" + side, (hub[0] + hub[2]) / 2, TRACK_END - 1.0)
+
+        # pair and bank vss buses out to the ring
+        for x0, y0, x1, y1 in (sides["vss"], bank_regions["bits"]["sides"][side]["vss"]):
+            frame.rect("met4", ring[0], y0, x1, y1)
+            frame.stack("met1", "met4", ring[0] + 0.04, y0, ring[0] + 0.46, y1)
+
+        src = pair_regions["quad"]["src" + side]
+        sheet.label("met4", "src" + side, (src[0] + src[2]) / 2, 0.0)
+        well = bank_regions["row"][side]["wellp"]
+        frame.label("met2", "well" + side, (well[0] + well[2]) / 2, (well[1] + well[3]) / 2)
+
+    # ports on the bias lines and bits
+    vdd = pair_regions["quad"]["vdd"]
+    sheet.label("met2", "vdd", 0.0, (vdd[1] + vdd[3]) / 2)
+    sheet.label("met3", "vtune", 0.0, sum(VTUNE_BUS) / 2)
+    sheet.label("met3", "vvar", 0.0, sum(VVAR_BUS) / 2)
+    for bit, x in BIT_LINE_X.items():
+        sheet.label("met3", f"bank{bit}", x, BANK_PORT_Y + 0.3)
+    vraw = bank_regions["bits"]["vraw"]
+    sheet.label("met1", "vraw", 0.0, (vraw[1] + vraw[3]) / 2)
+    ground = bank_regions["bits"]["ground"]
+    sheet.cuts("via1", ring[0] + 0.04, ground[1], ring[0] + 0.46, ground[3], margin=0.085)
+    sheet.label("met1", "vss", ring[0] + 0.25, -60.0)
+    return cell, {"tracks": tracks, "junctions": junctions(bank_regions)}
+
+
+def junctions(bank_regions):
+    """Drawn area in um2 and perimeter in um of each junction that Magic leaves out."""
+    island = 2 * HOLE
+    edge_x = ISLAND_X + HOLE + WELL_RING - 1.0
+    edge_y = ISLAND_Y + HOLE + WELL_RING - 1.0
+    found = {
+        "srcp": (2 * island * island, 2 * 4 * island),
+        "srcn": (2 * island * island, 2 * 4 * island),
+        "deep": (4 * edge_x * edge_y, 4 * (edge_x + edge_y)),
+    }
+    for side in ("p", "n"):
+        x0, y0, x1, y1 = bank_regions["row"][side]["halves"]["B"]["nwell"]
+        found["well" + side] = ((x1 - x0) * (y1 - y0), 2 * ((x1 - x0) + (y1 - y0)))
+    return found
+
+
+def report(geometry):
+    """Print the tank tracks and the junctions for the tank level."""
+    for name, (width, length) in geometry["tracks"].items():
+        print(f"layout: {name} track on met5, w = {width:.2f} um, l = {length:.2f} um, {length / width:.3f} squares")
+    for name, (area, perimeter) in geometry["junctions"].items():
+        print(f"layout: {name} junction, {area:.2f} um2 and {perimeter:.2f} um, area={area:.2f}p perim={perimeter:.2f}u")
+
+
 def write(cell, devices, path):
     library = gdstk.Library("vco_core", unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
@@ -1076,6 +1159,10 @@ def main():
     arguments = parser.parse_args()
 
     devices = generate(DEVICES, BUILD)
+    if not any(vars(arguments).values()):
+        cell, geometry = draw_core(devices)
+        write(cell, devices, BUILD / "vco_core.gds")
+        report(geometry)
     if arguments.half:
         write(draw_half(devices), devices, BUILD / "varactor_half.gds")
     if arguments.quad:
