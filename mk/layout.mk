@@ -9,3 +9,16 @@ layout:
 
 build/layout/vco_core.gds: layout/vco_core.py
 	$(PYTHON) layout/vco_core.py
+
+# Extracted core with its varactor units merged, for the benches
+.PHONY: merged
+
+all: build/layout/vco_core.spice
+
+merged: build/layout/vco_core.spice
+
+build/extracted/vco_core.spice: build/layout/vco_core.gds cells/vco_core.sp cells/colpitts_pair.sp cells/varactor_bank.sp
+	signoff extract -D merged= signoff/vco_core.toml vco_core
+
+build/layout/vco_core.spice: build/extracted/vco_core.spice layout/merge_units.py
+	$(PYTHON) layout/merge_units.py $< $@
