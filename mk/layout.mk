@@ -22,3 +22,11 @@ build/extracted/vco_core.spice: build/layout/vco_core.gds cells/vco_core.sp cell
 
 build/layout/vco_core.spice: build/extracted/vco_core.spice layout/merge_units.py
 	$(PYTHON) layout/merge_units.py $< $@
+
+# Picture of the core for the documents
+.PHONY: picture
+
+PYTHON_EXE ?= python3
+
+picture: build/layout/vco_core.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/vco_core.gds doc/vco_core.png
