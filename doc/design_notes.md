@@ -40,4 +40,16 @@ The pair's p-well to deep n-well diodes were given area=360 and perim=84 as if t
 
 ## The extracted varactors simulated 270 times slower
 
-Magic extracts every drawn varactor unit as its own cap_var_lvt instance. One half of 170 units, drawn with `python3 layout/vco_core.py --half` and extracted by signoff, took 78.2 s for a 20 ns transient at tt with 5.7 ps steps, against 0.29 s for one kit instance with m = 170 (`PYTHONPATH=. python3 layout/simulation_time.py half`, one ngspice thread). The whole core holds four halves, so its extraction would take the wake bench to hours a corner. The netlist that the benches simulate therefore merges identical parallel units into one instance with m set to their count.
+Magic extracts every drawn varactor unit as its own cap_var_lvt instance. One half of 170 units, drawn with `python3 layout/vco_core.py --half` and extracted by signoff, took 78.2 s for a 20 ns transient at tt with 5.7 ps steps, against 0.29 s for one kit instance with m = 170 (`PYTHONPATH=. python3 layout/simulation_time.py half`, one ngspice thread). The whole core holds four halves, so its extraction would take the wake bench to hours a corner. The netlist that the benches simulate therefore merges identical parallel units into one instance with m set to their count. With the units merged (`make merged`), the whole extracted core in its tank took 3.71 s for the same 20 ns transient, against 1.01 s for the schematic core (`PYTHONPATH=. python3 layout/simulation_time.py core`).
+
+## The kit's MIM stops at 30 µm a side
+
+Magic's cap_mim_m3_1 generator draws no side longer than 30 µm, so C2 (32 µm) and the vvar decoupling MIMs (50 µm) could not be drawn as one device each. Each is now four MIMs in parallel, 15.91 µm and 24.91 µm a side, whose area and edge give the capacitance of the single square within 0.1% at the kit's 2 fF/µm² and 0.19 fF/µm.
+
+## The extracted core resonates 9% low
+
+The passive-tank bench at code 8, 0.8 V and tt reads 1.619 GHz and 275.4 ohm per side on the merged extraction of the core, against 1.778 GHz and 311.6 ohm on the schematic core, both with the drawn tank tracks (`PYTHONPATH=. SIGNOFF_NETLIST=build/layout/vco_core.spice python3 benches/core_tank.py`). The extraction holds 3.04 pF of wiring capacitance. The largest parts on each side are 187 fF from the tank to the pair's source, where the drain straps and met5 run over the source straps and plate, 82 fF across each half's varactor from its gate wiring to its well wiring, 98 fF from each half-B well to the substrate, 75 fF from the tank to the far gate, and 50 fF at the edge of each varactor MIM. The lower frequency also lowers Rp, since the inductor's loss is fixed. The tank has to be centred again on the extracted core before the extraction replaces the schematic in the benches.
+
+## The well diodes held no capacitance
+
+The tank level gives its well junction diodes their area in square metres and their perimeter in metres. The kit's diode models take both in micrometres: an .ac at 1.76 GHz and tt reads 101.6 fF for a pd2nw diode with area=809.18 and perim=114.46 at 0.8 V of reverse bias, and 5.3e-20 F with area=809.18p and perim=114.46u. A pw2dn diode with area=360 and perim=84 at 0.46 V reads 140 fF and 0.46 pA at tt, and 6.4 pA at ff, so the current noted above did not come from the unit of the area. While the tank level keeps square metres, the pair's p-well junctions are missing from every bench, and the half-B well junctions count once, as the extraction's plain capacitors from each well to vss (97.5 fF each).
