@@ -23,6 +23,7 @@ def deck(analysis):
         "Vtune vtune_set 0 {vtune}\nRtune vtune_set vtune 1k\n"
         + "".join(f"Vbank{k} bank{k}_set 0 {{b{k}*vdd}}\nRbank{k} bank{k}_set bank{k} 1k\n" for k in range(4))
         + "Itestp 0 tankp dc 0 ac 1\nItestn 0 tankn dc 0 ac 1 180\n"
+        f"{testbench.TANK_NODESETS}{spice.TRAN_OPTIONS}\n"
         f".control\n{analysis}\n.endc\n.end\n"
     )
 

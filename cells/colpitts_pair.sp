@@ -9,19 +9,19 @@ XMn tankn gaten srcn srcn sky130_fd_pr__nfet_01v8 W=400 L=0.15 nf=40 ad=58 as=64
 + $ matched to XMp
 
 * capacitive divider
-XC1p tankp srcp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-+ $ 1.25 pF, sets the centre at code 8 and 0.8 V with C2 and Cgs in series
-XC1n tankn srcn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1p tankp srcp sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
++ $ 0.78 pF, with the drawn core's 0.19 pF from tank to source in parallel it centres code 8 and 0.8 V
+XC1n tankn srcn sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
 + $ matched to XC1p
-XC2p srcp vss sky130_fd_pr__cap_mim_m3_1 w=15.91 l=15.91 m=4
-+ $ 2.05 pF, n = C1/(C1+C2) near 0.4 keeps the source swing inside the tail headroom, four MIMs with the area and edge of one 32 um square
-XC2n srcn vss sky130_fd_pr__cap_mim_m3_1 w=15.91 l=15.91 m=4
+XC2p srcp vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 m=4
++ $ 1.25 pF in four MIMs, n = C1/(C1+C2) near 0.4 with the drawn core's wiring keeps the source swing inside the tail headroom
+XC2n srcn vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 m=4
 + $ matched to XC2p
 
 * cross-coupled gates
-XCcp gatep tankn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-+ $ 0.8 pF, differential loop gain 2.9 at ff and code 15, where 0.3 pF gave 1.6
-XCcn gaten tankp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCcp gatep tankn sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
++ $ 0.64 pF, with the drawn core's 75 fF from tank to far gate keeps the differential loop gain above 2.2 at ff, where 0.3 pF gave 1.6
+XCcn gaten tankp sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
 + $ matched to XCcp
 XRgp gatep vdd vss sky130_fd_pr__res_high_po_0p35 l=20
 + $ 21 kohm to vdd, corner near 7 MHz with the coupling MIM and Cgs

@@ -20,16 +20,16 @@ Rtrackn padn tankn sky130_fd_pr__res_generic_m5 w=42.13 l=11
 
 Xcore tankp tankn srcp srcn vtune vvar vraw bank0 bank1 bank2 bank3 wellp welln vdd vss vco_core
 
-* junctions that the core's extraction leaves out
-XDp srcp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=317.52p perim=100.8u
-+ $ p-well of the pair's srcp islands over the deep n-well, in m and m2 since the diode takes no scale
-XDn srcn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=317.52p perim=100.8u
-+ $ matched to XDp
-XDdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1049.12p perim=129.6u
-+ $ the pair's deep n-well over the substrate
-XDwellp vss wellp sky130_fd_pr__model__parasitic__diode_pd2nw area=809.18p perim=114.46u
-+ $ n-well of half B on tankp over the substrate
-XDwelln vss welln sky130_fd_pr__model__parasitic__diode_pd2nw area=809.18p perim=114.46u
-+ $ matched to XDwellp
+* p-well to deep n-well junctions
+* Magic extracts no junction between the pair's p-well islands and the deep
+* n-well, so it is added here. The kit's pw2dn diode puts a series resistance
+* of about 3e-12 ohm on a junction of this area, which leaves its inner node
+* singular in ngspice's operating point, so each junction is written as its
+* capacitance at 0.7 V of reverse bias, scaled by the kit's junction corner.
+* The bias across it stays near one VGS, which is why a fixed value serves.
+Cpwellp srcp vdd {123f*sw_func_pw_dnw_cj}
++ $ drawn p-well of the two srcp islands, 317.52 um2 and 100.8 um, at the kit's cj and cjsw of pw2dn
+Cpwelln srcn vdd {123f*sw_func_pw_dnw_cj}
++ $ matched to Cpwellp
 
 .ends tank

@@ -100,6 +100,8 @@ def run(deck, folder, name="run", timeout=1800):
             raise SimulationError(f"{path}: {line.strip()}")
         if "failed" in lowered and ("meas" in lowered or "timestep too small" in lowered):
             raise SimulationError(f"{path}: {line.strip()}")
+        if "transient op started" in lowered:
+            raise SimulationError(f"{path}: the operating point failed and ngspice fell back on a transient one")
     return result.stdout
 
 

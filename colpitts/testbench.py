@@ -11,6 +11,9 @@ from colpitts import measure, netlist, spice
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("colpitts_pair", "varactor_bank", "tail_mirror", "bias", "output_buffer")
 CORE = "xvco.xtank.xcore"
+# Start the operating point at the varactors' bias levels, for the same reason
+# that the benches use source stepping.
+TANK_NODESETS = ".nodeset v(xtank.wellp)=0.8 v(xtank.welln)=0.8\n"
 HARNESS_PORTS = ("vdd", "0", "ibias", "vtune", "bank0", "bank1", "bank2", "bank3", "bias_en", "fast", "outp", "outn")
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # A tank driven only by the start-up seed rings near its resonance at a few
@@ -206,6 +209,7 @@ def tank_deck(analysis, vtune, code, bias, drive):
         "Vtune vtune_set 0 {vtune}\nRtune vtune_set vtune 1k\n"
         + "".join(f"Vbank{k} bank{k}_set 0 {{b{k}*vdd}}\nRbank{k} bank{k}_set bank{k} 1k\n" for k in range(4))
         + f"Itestp 0 tankp dc 0 ac 1\nItestn 0 tankn dc 0 ac 1 {phase}\n"
+        f"{TANK_NODESETS}{spice.TRAN_OPTIONS}\n"
         f".control\n{analysis}\n.endc\n.end\n"
     )
 

@@ -1138,7 +1138,7 @@ def report(geometry):
     for name, (width, length) in geometry["tracks"].items():
         print(f"layout: {name} track on met5, w = {width:.2f} um, l = {length:.2f} um, {length / width:.3f} squares")
     for name, (area, perimeter) in geometry["junctions"].items():
-        print(f"layout: {name} junction, {area:.2f} um2 and {perimeter:.2f} um, area={area:.2f}p perim={perimeter:.2f}u")
+        print(f"layout: {name} junction, area={area:.2f} perim={perimeter:.2f} (um2 and um)")
 
 
 def write(cell, devices, path):

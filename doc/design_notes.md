@@ -34,9 +34,9 @@ With the varactor halves split, the spur bench at tt still read −38.4 dBc for 
 
 At every corner the wake bench stopped with a timestep too small at 2.135 µs, the 34th edge of the reference clock, while a deck without the macro and its seed ran through. The start-up seed's trrandom steps fell on whole nanoseconds, so half the clock edges shared a breakpoint with them, which is the likely cause. The seed's steps are now offset by 0.37 ns. The bench current source and the divider input also ran from a fixed supply while the macro's supply ramped, so the bench current flowed into the unpowered bias block during the ramp. They now ramp with the macro.
 
-## The deep n-well diodes drew 128 µA
+## The deep n-well diodes stalled the operating point
 
-The pair's p-well to deep n-well diodes were given area=360 and perim=84 as if the kit's scale of 1 µm applied, as it does for MOS junctions. The diode model takes its area in square metres, so each diode drew 64 µA at 0.46 V of reverse bias, which showed as 60 µA in the power-down bench at ff. They now read 360p and 84u, and draw 0.5 pA at ff. The wake bench then took 530 s a corner in the sign-off run, where the runs before the fix had taken over 40 minutes of CPU, so the diodes' bad area had also been slowing every transient.
+The first cut gave the pair's p-well to deep n-well diodes area=360 and perim=84, saw 60 µA in the power-down bench at ff and a wake bench of over 40 minutes, and moved to area=360p and perim=84u, which ended both. The kit's diode models take area in µm² and perimeter in µm (an .ac of a pd2nw diode of 809.18 µm² and 114.46 µm reads 101.6 fF at 0.8 V and tt, and 5.3e-20 F when written with p and u), so the second form held no junction at all. The real cause was the model's series resistance, which the kit scales so that a junction of a few hundred µm² gets about 3e-12 ohm. ngspice then finds the diode's inner node singular: a pw2dn diode fed through 1 Mohm never finishes its operating point, and in the VCO the operating point fails and ngspice falls back on a transient one, which also explains the slow runs and the false current. The pair's p-well junctions are therefore written as their capacitance at the bias (123 fF each at tt, scaled by the kit's junction corner), and ngspice's fallback to a transient operating point now fails a run.
 
 ## The extracted varactors simulated 270 times slower
 
@@ -50,6 +50,10 @@ Magic's cap_mim_m3_1 generator draws no side longer than 30 µm, so C2 (32 µm) 
 
 The passive-tank bench at code 8, 0.8 V and tt reads 1.619 GHz and 275.4 ohm per side on the merged extraction of the core, against 1.778 GHz and 311.6 ohm on the schematic core, both with the drawn tank tracks (`PYTHONPATH=. SIGNOFF_NETLIST=build/layout/vco_core.spice python3 benches/core_tank.py`). The extraction holds 3.04 pF of wiring capacitance. The largest parts on each side are 187 fF from the tank to the pair's source, where the drain straps and met5 run over the source straps and plate, 82 fF across each half's varactor from its gate wiring to its well wiring, 98 fF from each half-B well to the substrate, 75 fF from the tank to the far gate, and 50 fF at the edge of each varactor MIM. The lower frequency also lowers Rp, since the inductor's loss is fixed. The tank has to be centred again on the extracted core before the extraction replaces the schematic in the benches.
 
-## The well diodes held no capacitance
+## The extracted core was centred again
 
-The tank level gives its well junction diodes their area in square metres and their perimeter in metres. The kit's diode models take both in micrometres: an .ac at 1.76 GHz and tt reads 101.6 fF for a pd2nw diode with area=809.18 and perim=114.46 at 0.8 V of reverse bias, and 5.3e-20 F with area=809.18p and perim=114.46u. A pw2dn diode with area=360 and perim=84 at 0.46 V reads 140 fF and 0.46 pA at tt, and 6.4 pA at ff, so the current noted above did not come from the unit of the area. While the tank level keeps square metres, the pair's p-well junctions are missing from every bench, and the half-B well junctions count once, as the extraction's plain capacitors from each well to vss (97.5 fF each).
+The passive-tank bench then read 1.626 GHz at code 8 and 0.8 V on the extraction. Scaling the extracted MIMs in a copy of the merged netlist showed that the divider, the coupling MIMs, the varactor MIMs and the bank together had to lose about a fifth of their capacitance. C1 went from 1.25 to 0.78 pF and C2 from 2.05 to 1.25 pF, which keeps n near 0.4 with the wiring in parallel, the coupling MIMs from 0.8 to 0.64 pF, the varactor MIMs from 0.97 to 0.72 pF and the bank MIMs by a tenth. On the scaled copy this gave 1.765 GHz and 322 ohm per side at tt and a lowest differential loop gain of 2.24 at ff, against 2.23 before.
+
+## The half-B well junctions are counted once
+
+Magic holds each half-B well's capacitance to the substrate as a plain capacitor (97.5 fF), which a pd2nw diode of the drawn well (809.18 µm² and 114.46 µm) matches at 101.6 fF. Given the kit diode's singular series resistance, the tank level adds no diode there, and the extraction's capacitor is the junction. The schematic core, which is no longer what the benches judge, has no well junction.
