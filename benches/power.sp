@@ -1,6 +1,7 @@
 Power bench
 
 .param vtune=0.8 b0=0 b1=0 b2=0 b3=1
+.param ibias_scale=1
 Vsupply vdd 0 {vdd}
 Vload vdd_load 0 {vdd}
 .include parts/vco_harness.sp

@@ -1,6 +1,7 @@
 Wake bench
 
 .param vtune=0.8 b0=0 b1=0 b2=0 b3=1
+.param ibias_scale=1
 .param t_en=150n
 
 * Ramp both supplies from zero and start with no operating point

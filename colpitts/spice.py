@@ -29,6 +29,9 @@ set numdgt=12
 TRAN_OPTIONS = ".options method=trap gminsteps=0"
 TRAN_MAXSTEP = "5.7p"
 
+# Bench parameters that only some corners set, with the value that the others take
+BENCH_PARAMETERS = {"ibias_scale": 1}
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -40,7 +43,8 @@ def header(corner):
     """Model header for a corner, the one signoff gives a command bench when it runs us."""
     given = os.environ.get("SIGNOFF_HEADER")
     if given and os.environ.get("SIGNOFF_CORNER", corner) == corner:
-        return Path(given).read_text()
+        text = Path(given).read_text()
+        return text.rstrip("\n") + "\n" + bench_defaults(text)
     settings = CORNERS[corner]
     continuous = KIT / "continuous"
     lines = [
@@ -65,7 +69,20 @@ def header(corner):
         f".temp {settings['temp']}",
         f".param vdd={settings['vdd']}",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + bench_defaults("")
+
+
+def bench_defaults(header_text):
+    """.param lines for the bench parameters that a header leaves unset.
+
+    A command bench's deck includes its parts after the header, so a default
+    written in a part would override the corner's value.
+    """
+    lines = []
+    for name, value in BENCH_PARAMETERS.items():
+        if not re.search(rf"(?im)^\.param\b.*\b{name}\s*=", header_text):
+            lines.append(f".param {name}={value}\n")
+    return "".join(lines)
 
 
 def run(deck, folder, name="run", timeout=1800):

@@ -1,9 +1,9 @@
 * bench bias source
 
-.subckt bias_source ibias vdd vss
+.subckt bias_source ibias vdd vss scale=1
 
-* reference, the one ideal element, sets both gates
-iref gcas vss dc 20u
+* reference, the one ideal element, sets both gates at scale times 20 uA
+iref gcas vss dc {20u*scale}
 
 * Rcas holds the source of the output device at about 0.25 V below vdd.
 * $ 53/1.41 high poly, 12.5 kohm, 0.25 V at 20 uA

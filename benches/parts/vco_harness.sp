@@ -14,7 +14,8 @@ Xvco vdd 0 ibias vtune bank0 bank1 bank2 bank3 bias_en fast outp outn vco
 Xdivider outp outn divp divn vdd_load 0 divider_input
 
 * bench current, read by a 0 V source at the bias input
-Xsource ibias_source vdd_load 0 bias_source
+* ibias_scale comes from the corner, or else from the deck or the command bench's header, which set 1.
+Xsource ibias_source vdd_load 0 bias_source scale={ibias_scale}
 Vbias_sense ibias_source ibias 0
 
 * tuning voltage through the loop filter's 1 kohm
