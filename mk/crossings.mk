@@ -5,7 +5,7 @@ CROSSING_CORNERS := ss_hot,ff_cold,ff_low_supply,ss_low_passives,ff_high_passive
 CROSSING_BENCHES := swing tank core_tank tune power wake
 CROSSING_JOBS ?= 3
 
-.PHONY: crossings crossings-table spur-mismatch
+.PHONY: crossings crossings-table spur-mismatch tank-mismatch
 
 # Run each bench once at each crossing, then tabulate every figure
 crossings: all
@@ -20,3 +20,8 @@ crossings-table:
 spur-mismatch: all
 	@mkdir -p build/crossings
 	bash -o pipefail -c 'signoff sim $(CROSSING_CONFIG) spur --corner ss --samples 8 -j $(CROSSING_JOBS) --out build/crossings/spur_mismatch 2>&1 | tee build/crossings/spur_mismatch.log'
+
+# Run the tank bench's mismatch rows, 8 samples at ss and at ff
+tank-mismatch: all
+	@mkdir -p build/crossings
+	bash -o pipefail -c 'signoff sim signoff/vco.toml tank --corner ss,ff --samples 8 -j $(CROSSING_JOBS) --out build/crossings/mismatch_tank 2>&1 | tee build/crossings/mismatch_tank.log'
