@@ -4,8 +4,9 @@ CROSSING_CONFIG := benches/crossings.toml
 CROSSING_CORNERS := ss_hot,ff_cold,ff_low_supply,ss_low_passives,ff_high_passives,ss_low_bias,ff_high_bias
 CROSSING_BENCHES := swing tank core_tank tune power wake
 CROSSING_JOBS ?= 3
+comma := ,
 
-.PHONY: crossings crossings-table spur-mismatch tank-mismatch
+.PHONY: crossings crossings-table spur-mismatch tank-mismatch divider-swing bias-range
 
 # Run each bench once at each crossing, then tabulate every figure
 crossings: all
@@ -25,3 +26,13 @@ spur-mismatch: all
 tank-mismatch: all
 	@mkdir -p build/crossings
 	bash -o pipefail -c 'signoff sim signoff/vco.toml tank --corner ss,ff --samples 8 -j $(CROSSING_JOBS) --out build/crossings/mismatch_tank 2>&1 | tee build/crossings/mismatch_tank.log'
+
+# Drive the divider input model alone at the sign-off corners and the crossings
+divider-swing:
+	bash -o pipefail -c '$(PYTHON) benches/divider_swing.py tt ss ff $(subst $(comma), ,$(CROSSING_CORNERS)) 2>&1 | tee build/crossings/divider_swing.log'
+
+# Run power at typical and phase noise at ss with the bench current 20% off
+bias-range: all
+	@mkdir -p build/crossings
+	bash -o pipefail -c 'signoff sim $(CROSSING_CONFIG) power --corner tt --at ibias_scale=0.8,1,1.2 -j 1 --out build/crossings/power_tt 2>&1 | tee build/crossings/power_tt.log'
+	bash -o pipefail -c 'signoff sim $(CROSSING_CONFIG) noise --corner ss --at ibias_scale=0.8 -j 1 --out build/crossings/noise_low_bias 2>&1 | tee build/crossings/noise_low_bias.log'
