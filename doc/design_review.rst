@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The plan's swing was above the Colpitts current limit, the start-up margin ignored the source pole, and long varactor units have a Q near 1.
      - moderate
      - Budgets use the current-limited swing and the full start-up expression. Varactor units are 2 µm by 0.18 µm.
-     - The tank bench prints Rp per side at codes 0, 8 and 15 and at 0.2, 0.8 and 1.4 V (242 ohm at the least, code 15 and 0.2 V at ss). The crossing runs with the bench current at 0.8 times nominal are not made yet and are listed.
+     - The tank bench prints Rp per side at codes 0, 8 and 15 and at 0.2, 0.8 and 1.4 V (248.3 ohm at the least, code 15 and 0.2 V at ss, in `make tank-mismatch`). The crossing runs, recorded in Crossing runs, hold the bench current at 0.8 times nominal at ss and 1.2 times at ff. At ss with 0.8 times the current the swing reads 0.7385 V and the phase noise −117.49 dBc/Hz, and every row of the swing, tank, tune, power and wake benches holds.
    * - R7
      - No bench fixed its time step, so trapezoidal integration read frequency low by up to 0.37%, and no CPU budget existed.
      - serious

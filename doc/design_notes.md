@@ -37,3 +37,15 @@ At every corner the wake bench stopped with a timestep too small at 2.135 µs, t
 ## The deep n-well diodes drew 128 µA
 
 The pair's p-well to deep n-well diodes were given area=360 and perim=84 as if the kit's scale of 1 µm applied, as it does for MOS junctions. The diode model takes its area in square metres, so each diode drew 64 µA at 0.46 V of reverse bias, which showed as 60 µA in the power-down bench at ff. They now read 360p and 84u, and draw 0.5 pA at ff. The wake bench then took 530 s a corner in the sign-off run, where the runs before the fix had taken over 40 minutes of CPU, so the diodes' bad area had also been slowing every transient.
+
+## The spur with mismatch missed by 11 dB
+
+With 8 mismatch samples at ss, the spur bench read −48.7 to −34.1 dBc against −45 dBc, where the run without mismatch reads −45.9 dBc (`make spur-mismatch`). Each varactor half is written as one instance with m=170, and m copies share one mismatch draw, so a half mismatches like a single unit and the split halves no longer cancel the supply ripple. A copy with vm=170 on the halves, whose mismatch is that of 170 units, read −46.8 to −44.6 dBc. The spur with mismatch is to be judged on the extracted core, or on halves split into separate instances, and the halves keep m=170 for the nominal runs and LVS.
+
+## The divider check failed at ff and low supply
+
+The first crossing run failed the wake bench at ff, 85 °C and 1.62 V, with 0.288 V at the divider's CML output against the 0.29 V that the bench takes as switching. The divider input model's tail runs from a poly resistor to the supply, so its full swing is 0.40 V there against 0.49 V at tt (`make divider-swing`), and the fixed 0.29 V asks for 72% of it. After the bank switches were widened and the tank tracks shortened, the carrier grew and the check passes with 0.2939 V. A threshold taken as a fraction of the model's own full swing at each corner is the fix proposed for the bench.
+
+## The core's Rp fell under its budget at ff with high passives
+
+The core's passive Rp per side at code 8 and 0.8 V reads 254.5 ohm at ff, 85 °C and 1.98 V with high passives, against a 300 ohm budget that holds at tt, ss and ff. The high MIM capacitance moves the passive resonance from 1.790 to 1.656 GHz, and the inductor's fixed series resistance then costs Rp as the square of frequency. Loop gain (2.172), swing (0.7524 V) and phase noise (−114.43 dBc/Hz) still hold there, so no change was made. The tank tracks can't win it back, because they cost only about 9 ohm a side.
