@@ -59,6 +59,8 @@ signoff run signoff/vco.toml
 
 `bash .ci/run` does both, then prints signoff/pending and the time of each bench run. It took 755 s on 8 cores for the results above.
 
+The crossing runs, outside CI, run each block's shortest bench where supply, temperature, passives and the bench current fall against the process (`make crossings`, with `make tank-mismatch` and `make spur-mismatch` for the mismatch runs). The document Crossing runs lists the crossings, their figures and what is still open.
+
 ## Ports
 
 | Port | Direction | Description |

@@ -20,7 +20,7 @@ The crossings are defined in benches/crossings.toml, which includes the sign-off
 
 | Command | What it runs | Output in build/crossings |
 |---|---|---|
-| `make crossings` | swing, tank, core_tank, tune, power and wake at every crossing, three runs at a time (about 45 minutes, most of it the wake bench) | sim.log with signoff's verdict on every row, figures.md and figures.csv |
+| `make crossings` | swing, tank, core_tank, tune, power and wake at every crossing, three runs at a time (24 minutes on 8 cores, most of it the wake bench) | sim.log with signoff's verdict on every row, figures.md and figures.csv |
 | `make tank-mismatch` | the tank bench with 8 mismatch samples at ss and ff (rows loop_gain_dm_mismatch and loop_gain_cm_mismatch) | mismatch_tank.log |
 | `make spur-mismatch` | the spur bench with 8 mismatch samples at ss (stretch row spur_mismatch of benches/crossings.toml) | spur_mismatch.log |
 | `make bias-range` | power at tt and phase noise at ss with the bench current 20% off | power_tt.log, noise_low_bias.log |
