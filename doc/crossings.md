@@ -14,7 +14,7 @@ The VCO is signed off at three corners: tt, ss at 1.62 V and −20 °C with high
 | ss_low_bias | ss | 1.62 V | −20 °C | high | 16 µA |
 | ff_high_bias | ff | 1.98 V | 85 °C | low | 24 µA |
 
-The crossings are defined in benches/crossings.toml, which includes the sign-off configuration and is never run by CI. The bench current comes from benches/parts/bias_source.sp, whose reference is 20 µA times its parameter `scale`. The harness sets `scale` from the corner parameter `ibias_scale`. Every deck that uses the harness sets `ibias_scale=1` itself, and signoff's own value follows it in the deck and wins. A command bench gets the corner's value through $SIGNOFF_HEADER, and colpitts/spice.py adds `ibias_scale=1` to a header that leaves it unset, so the benches built on colpitts/testbench.py see the bench current without a change of their own. The power bench confirms it, at 4.20 mW for ss_low_bias against 5.24 mW for ss_hot.
+The crossings are defined in benches/crossings.toml, which includes the sign-off configuration and is never run by CI. The bench current comes from benches/parts/bias_source.sp, whose reference is 20 µA times its parameter `scale`. The harness sets `scale` from the corner parameter `ibias_scale`. Every deck that uses the harness sets `ibias_scale=1` itself, and signoff's own value follows it in the deck and wins. A command bench gets the corner's value through $SIGNOFF_HEADER, and colpitts/spice.py adds `ibias_scale=1` to a header that leaves it unset, so the benches built on colpitts/testbench.py see the bench current without a change of their own. The power bench confirms it, at 4.20 mW for ss_low_bias against 5.24 mW for ss_low_passives, which differs from it only in the passives.
 
 ## Running them
 
@@ -175,7 +175,7 @@ benches/tune.py and benches/push.py read the supply as `os.environ.get("SIGNOFF_
 
 ### The core's Rp falls under 300 ohm with ff transistors and high passives
 
-At ff_high_passives the core reads 254.5 ohm per side at code 8 and 0.8 V, against 306.5 ohm at ff. The MIM capacitance at its high corner is 25% above its low corner, and it pulls the passive resonance down to 1.656 GHz from 1.790 GHz. The Rp of an inductor with a fixed series resistance falls as the square of frequency, which alone brings 306.5 ohm down to 262 ohm. The other 8 ohm come from the passives' higher losses at their high corner, and were not split further. The 300 ohm budget is held at tt, ss and ff, and the rows that it protects all hold at this crossing: the loop gain reads 2.172 (2.116 with mismatch), the swing 0.7524 V and the phase noise −114.43 dBc/Hz. No track geometry can bring this crossing back to 300 ohm, because the tracks at 1.5 squares a side cost about 9 ohm. No change to the core is proposed. If the budget must also hold here, the inductor's Q at the low end of the band is what has to rise, and that lies outside the drawn core.
+At ff_high_passives the core reads 254.5 ohm per side at code 8 and 0.8 V, against 306.5 ohm at ff. The MIM capacitance at its high corner is 25% above its low corner, and it pulls the passive resonance down to 1.656 GHz from 1.790 GHz. The Rp of an inductor with a fixed series resistance falls as the square of frequency, which alone brings 306.5 ohm down to 262 ohm. The other 8 ohm come from the passives' higher losses at their high corner, and were not split further. The 300 ohm budget is held at tt, ss and ff, and the rows that it protects all hold at this crossing: the loop gain reads 2.172 (2.116 with mismatch), the swing 0.7524 V and the phase noise −114.43 dBc/Hz. No track geometry can bring this crossing back to 300 ohm, because the tracks at 1.5 squares a side cost about 9 ohm. No change to the core is proposed. The specification fixes the inductor (6.4 nH with a Q of 10), and its model's fixed series resistance gives it a Q of 9.4 at 1.656 GHz, so nothing inside the core can hold the budget at this crossing.
 
 ### The wake bench's divider check has 4 mV to spare at ff and low supply
 
@@ -197,7 +197,7 @@ Each varactor half is written as one instance with m=170, and m copies share one
 | 8 samples | −48.72 to −34.14 dBc (σ 5.29) | −46.75 to −44.57 dBc (σ 0.62) |
 | samples above −45 dBc | 6 | 1 (sample 5) |
 
-With the matching of 170 independent units the spread shrinks by a factor of eight, so the shared draw of the m=170 halves causes nearly all of the miss. The drawn core holds every unit as its own instance, and its extracted netlist will give each its own draw. The proposed mend is in the varactor bank's schematic, which is edited elsewhere. Keep m=170 for the nominal runs and LVS, and judge the spur with mismatch either on the extracted core or with the halves split into separate instances. vm is not a mend for LVS, because LVS compares it as a size, and it also drops the model's fixed 0.15 fF from gate to substrate for all but one unit, which is why the copy's carrier at ss sits 10 MHz higher. Even with realistic matching, one sample in eight reads −44.57 dBc, so the stretch row stays marginal at ss.
+With the matching of 170 independent units the spread shrinks by a factor of eight, so the shared draw of the m=170 halves causes nearly all of the miss. The drawn core holds every unit as its own instance, and its extracted netlist will give each its own draw. The proposed mend is in the varactor bank's schematic. Keep m=170 for the nominal runs and LVS, and judge the spur with mismatch either on the extracted core or with the halves split into separate instances. vm is not a mend for LVS, because LVS compares it as a size, and it also drops the model's fixed 0.15 fF from gate to substrate for all but one unit, which is why the copy's carrier at ss sits 10 MHz higher. Even with realistic matching, one sample in eight reads −44.57 dBc, so the stretch row stays marginal at ss.
 
 ## What is left open
 
