@@ -57,3 +57,15 @@ The passive-tank bench then read 1.626 GHz at code 8 and 0.8 V on the extraction
 ## The half-B well junctions are counted once
 
 Magic holds each half-B well's capacitance to the substrate as a plain capacitor (97.5 fF), which a pd2nw diode of the drawn well (809.18 µm² and 114.46 µm) matches at 101.6 fF. Given the kit diode's singular series resistance, the tank level adds no diode there, and the extraction's capacitor is the junction. The schematic core, which is no longer what the benches judge, has no well junction.
+
+## The spur with mismatch missed by 11 dB
+
+With 8 mismatch samples at ss, the spur bench read −48.7 to −34.1 dBc against −45 dBc, where the run without mismatch reads −45.9 dBc (`make spur-mismatch`). Each varactor half is written as one instance with m=170, and m copies share one mismatch draw, so a half mismatches like a single unit and the split halves no longer cancel the supply ripple. A copy with vm=170 on the halves, whose mismatch is that of 170 units, read −46.8 to −44.6 dBc. The spur with mismatch is to be judged on the extracted core, or on halves split into separate instances, and the halves keep m=170 for the nominal runs and LVS.
+
+## The divider check failed at ff and low supply
+
+The first crossing run failed the wake bench at ff, 85 °C and 1.62 V, with 0.288 V at the divider's CML output against the 0.29 V that the bench takes as switching. The divider input model's tail runs from a poly resistor to the supply, so its full swing is 0.40 V there against 0.49 V at tt (`make divider-swing`), and the fixed 0.29 V asks for 72% of it. After the bank switches were widened and the tank tracks shortened, the carrier grew and the check passes with 0.2939 V. A threshold taken as a fraction of the model's own full swing at each corner is the fix proposed for the bench.
+
+## The core's Rp fell under its budget at ff with high passives
+
+The core's passive Rp per side at code 8 and 0.8 V reads 254.5 ohm at ff, 85 °C and 1.98 V with high passives, against a 300 ohm budget that holds at tt, ss and ff. The high MIM capacitance moves the passive resonance from 1.790 to 1.656 GHz, and the inductor's fixed series resistance then costs Rp as the square of frequency. Loop gain (2.172), swing (0.7524 V) and phase noise (−114.43 dBc/Hz) still hold there, so no change was made. The tank tracks can't win it back, because they cost only about 9 ohm a side.
