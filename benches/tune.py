@@ -1,9 +1,8 @@
 # Tuning bench
 
-import os
 import sys
 
-from colpitts import spice, testbench
+from colpitts import testbench
 from colpitts.measure import MeasurementError
 from colpitts.netlist import NetlistError
 from colpitts.spice import SimulationError
@@ -101,7 +100,7 @@ def main():
     gains = [(f2 - f1) / (v2 - v1) for (v1, f1), (v2, f2) in zip(points, points[1:])]
 
     # rails, where a loop filter sits while it acquires
-    supply = float(os.environ.get("SIGNOFF_VDD", spice.CORNERS[testbench.corner()]["vdd"]))
+    supply = testbench.supply()
     print(f"tune: code {best} at {RAIL_LOW_VOLTS} V and at the supply, {supply} V", flush=True)
     rail_low = run("rail_low", RAIL_LOW_VOLTS, best)
     rail_high = run("rail_high", supply, best)

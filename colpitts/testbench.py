@@ -29,6 +29,18 @@ def corner():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
+def supply():
+    """The corner's supply, from signoff where it runs the bench."""
+    given = os.environ.get("SIGNOFF_VDD")
+    return float(given) if given else spice.CORNERS[corner()]["vdd"]
+
+
+def kelvin():
+    """The corner's temperature in kelvin, from signoff where it runs the bench."""
+    given = os.environ.get("SIGNOFF_TEMP")
+    return (float(given) if given else spice.CORNERS[corner()]["temp"]) + 273.15
+
+
 def run_folder(name):
     return Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "benches" / corner())) / name
 

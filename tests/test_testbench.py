@@ -16,3 +16,17 @@ def test_running_swing_passes():
     print("checking that a 0.9 V swing is accepted, and the limit itself")
     testbench.require_oscillation(0.9, "running")
     testbench.require_oscillation(testbench.OSCILLATING_V, "limit")
+
+
+def test_corner_supply_and_temperature(monkeypatch):
+    print("reading the supply and temperature from signoff, and from the corner table without it")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_low_supply")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    assert testbench.supply() == 1.62
+    assert abs(testbench.kelvin() - 358.15) < 1e-9
+    monkeypatch.delenv("SIGNOFF_VDD")
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert testbench.supply() == 1.62
+    assert abs(testbench.kelvin() - 253.15) < 1e-9
