@@ -14,6 +14,11 @@ BUILD = ROOT / "build" / "layout"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 GRID = 0.005
 
+# Keep via4 this far inside a MIM's top plate. Magic splits the top plate's
+# via3 contact where via4 lands over it, and a ring of via3 narrower than
+# 0.32 um outside the via4 array fails its MiM contact width.
+TOP_VIA4_MARGIN = 0.6
+
 LAYER = {
     "dnwell": (64, 18),
     "nwell": (64, 20),
@@ -50,16 +55,16 @@ CUT = {
 DEVICES = {
     "varactor": "sky130_fd_pr__cap_var_lvt w 2 l 0.18 nf 1 m 1 guard 0 gshield 0",
     "island": "sky130_fd_pr__nfet_01v8 w 10 l 0.15 nf 22 m 1 guard 1",
-    "c1": "sky130_fd_pr__cap_mim_m3_1 w 25 l 25 bconnect 0",
-    "c2": "sky130_fd_pr__cap_mim_m3_1 w 15.91 l 15.91 bconnect 0",
-    "coupling": "sky130_fd_pr__cap_mim_m3_1 w 20 l 20 bconnect 0",
+    "c1": "sky130_fd_pr__cap_mim_m3_1 w 19.7 l 19.7 bconnect 0",
+    "c2": "sky130_fd_pr__cap_mim_m3_1 w 12.5 l 12.5 bconnect 0",
+    "coupling": "sky130_fd_pr__cap_mim_m3_1 w 17.9 l 17.9 bconnect 0",
     "gate_resistor": "sky130_fd_pr__res_high_po_0p35 l 20 guard 0",
-    "varactor_mim": "sky130_fd_pr__cap_mim_m3_1 w 22 l 22",
+    "varactor_mim": "sky130_fd_pr__cap_mim_m3_1 w 19 l 19",
     "decoupling": "sky130_fd_pr__cap_mim_m3_1 w 24.91 l 24.91",
-    "bank_mim0": "sky130_fd_pr__cap_mim_m3_1 w 5 l 5",
-    "bank_mim1": "sky130_fd_pr__cap_mim_m3_1 w 10 l 5",
-    "bank_mim2": "sky130_fd_pr__cap_mim_m3_1 w 10 l 10",
-    "bank_mim3": "sky130_fd_pr__cap_mim_m3_1 w 20 l 10",
+    "bank_mim0": "sky130_fd_pr__cap_mim_m3_1 w 4.75 l 4.75",
+    "bank_mim1": "sky130_fd_pr__cap_mim_m3_1 w 9.5 l 4.75",
+    "bank_mim2": "sky130_fd_pr__cap_mim_m3_1 w 9.5 l 9.5",
+    "bank_mim3": "sky130_fd_pr__cap_mim_m3_1 w 19 l 9.5",
     "switch0": "sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 m 1 guard 1",
     "switch1": "sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 4 m 1 guard 1",
     "switch2": "sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 8 m 1 guard 1",
@@ -598,11 +603,11 @@ def pair_side(sheet, devices):
     # tank met5 over the quad column, C1 and the coupling strip
     hub = (c1["top"][0], -ISLAND_Y - HOLE + 1.0, -PLATE_INNER, c1["top"][3] + 0.4)
     sheet.rect("met5", *hub)
-    sheet.rect("met5", pad[0] - 0.4, cy0, pad[2] + 0.6, hub[1])
+    sheet.rect("met5", pad[0] - 0.4, cy0, pad[2] + 0.6, max(hub[1], cy1))
     tx0, ty0, tx1, ty1 = c1["top"]
-    sheet.cuts("via4", tx0, ty0, tx1, ty1, metals=False, margin=0.31)
+    sheet.cuts("via4", tx0, ty0, tx1, ty1, metals=False, margin=TOP_VIA4_MARGIN)
     regions["hub"] = hub
-    regions["spine"] = (pad[0] - 0.4, cy0, pad[2] + 0.6, hub[1])
+    regions["spine"] = (pad[0] - 0.4, cy0, pad[2] + 0.6, max(hub[1], cy1))
 
     # gate resistor turned under the coupling MIM
     resistor = sheet.place(devices["gate_resistor"], *GATE_RESISTOR_CENTRE, turn=True)
@@ -618,7 +623,7 @@ def pair(sheet, devices):
     sides = {"p": pair_side(sheet, devices), "n": pair_side(sheet.moved(mirror=True), devices)}
 
     # gaten down and left to the coupling MIM on the tankp side
-    gaten = (-20.6, -20.4, GATE_LINE[1], -19.6)
+    gaten = (sides["p"]["coupling_top"][2] - 0.4, -20.4, GATE_LINE[1], -19.6)
     sheet.rect("met4", GATE_LINE[0], gaten[1], GATE_LINE[1], quad["gaten"][3])
     sheet.rect("met4", *gaten)
 
@@ -627,7 +632,7 @@ def pair(sheet, devices):
     sheet.cuts("via3", -GATE_LINE[1], y0, -GATE_LINE[0], y1, margin=0.1)
     sheet.rect("met3", -GATE_LINE[1], y0, 18.0, y1)
     sheet.cuts("via3", 17.2, y0, 18.0, y1, margin=0.1)
-    sheet.rect("met4", 17.2, y0, 20.6, y1)
+    sheet.rect("met4", 17.2, y0, -sides["n"]["coupling_top"][2] + 0.4, y1)
 
     # gate resistors, inner ends to the gate lines and outer ends to vdd
     vdd = quad["vdd"]
@@ -716,7 +721,7 @@ def varactor_side(sheet, devices):
     bar = (regions["plateB"][0], regions["plateB"][1], regions["plateA"][2], regions["plateA"][3])
     sheet.rect("met5", *bar)
     for top in tops:
-        sheet.cuts("via4", *top, metals=False, margin=0.31)
+        sheet.cuts("via4", *top, metals=False, margin=TOP_VIA4_MARGIN)
     regions["bar"] = bar
 
     # bias resistors between the halves
