@@ -665,7 +665,8 @@ def draw_pair(devices):
     for side in ("p", "n"):
         frame = sheet if side == "p" else sheet.moved(mirror=True)
         x0, y0, x1, y1 = regions["sides"][side]["vss"]
-        frame.stack("met1", "met4", -89.0 + 0.04, y0, -88.5 - 0.04, y1)
+        frame.rect("met4", ring[0], y0, x1, y1)
+        frame.stack("met1", "met4", ring[0] + 0.04, y0, ring[0] + 0.46, y1)
         hub = regions["sides"][side]["hub"]
         frame.label("met5", "tank" + side, (hub[0] + hub[2]) / 2, 20.0)
         src = regions["quad"]["src" + side]
