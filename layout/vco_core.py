@@ -175,6 +175,12 @@ class Sheet:
         points = [self.point(x, y) for x, y in shape.points]
         self.cell.add(gdstk.Polygon(points, layer=layer_number, datatype=datatype))
 
+    def area(self, layer, box, holes):
+        """Draw a box on one layer less the holes, all in the sheet's frame."""
+        shape = gdstk.rectangle(box[:2], box[2:])
+        for part in gdstk.boolean(shape, [gdstk.rectangle(h[:2], h[2:]) for h in holes], "not"):
+            self.polygon(layer, part)
+
     def label(self, layer, text, x, y):
         layer_number, _ = LAYER[layer]
         self.cell.add(gdstk.Label(text, self.point(x, y), layer=layer_number, texttype=5))
@@ -336,16 +342,22 @@ def varactor_half(sheet, unit, columns=HALF_COLUMNS, rows=HALF_ROWS):
 
 # pair quad
 # Islands sit on the diagonals, P at top left and bottom right. Each row has
-# eight straps on met2 and met3 across both islands, and each column collects
-# its own side's source on a met4 plate and drain through met4 pads to met5.
+# one strap a net on met2 and met3, and each column collects its own side's
+# source on a met4 plate and drain through met4 pads to met5 fingers. The top
+# row's islands sit under their own plates, so its straps stay in their own
+# column. Straps are few, narrow and 2.5 um apart, because every strap that
+# crosses a finger or runs beside a strap of the other net loads the tank.
 ISLAND_X = 7.5
 ISLAND_Y = 8.3
 HOLE = 6.3
 WELL_RING = 3.0
 STRAP_EDGE = 13.6
-STRAP_HALF = 0.4
-STRAPS_TOP = ("Dp", "Sp", "Dn", "Sn", "Dp", "Sp", "Dn", "Sn")
+STRAP_HALF = 0.3
+STRAPS_TOP = ("Dp", "Sp", "Dn", "Sn")
+STRAP_PITCH = 2.5
 PLATE_INNER = 1.9
+FINGER_HALF = 0.8
+FINGER_OVERLAP = 0.5
 GATE_LINE = (0.3, 1.2)
 RISER = 1.4
 
@@ -355,8 +367,15 @@ def strap_rows():
     rows = []
     for centre, pattern in ((-ISLAND_Y, tuple(reversed(STRAPS_TOP))), (ISLAND_Y, STRAPS_TOP)):
         for k, net in enumerate(pattern):
-            rows.append((centre - 4.375 + 1.25 * k, net))
+            rows.append((centre + STRAP_PITCH * (k - (len(pattern) - 1) / 2), net))
     return rows
+
+
+def strap_span(y, net):
+    """The x range of one strap, across both islands only in the bottom row."""
+    if y < 0:
+        return -STRAP_EDGE, STRAP_EDGE
+    return (-STRAP_EDGE, -PLATE_INNER) if net[1] == "p" else (PLATE_INNER, STRAP_EDGE)
 
 
 def island(sheet, device, cx, cy, side, gate_rows):
@@ -439,7 +458,8 @@ def pair_quad(sheet, device):
 
     # straps on met2 and met3
     for y, net in strap_rows():
-        sheet.cuts("via2", -STRAP_EDGE, y - STRAP_HALF, STRAP_EDGE, y + STRAP_HALF)
+        x0, x1 = strap_span(y, net)
+        sheet.cuts("via2", x0, y - STRAP_HALF, x1, y + STRAP_HALF)
 
     # source plates on met4 with drain pads up to met5
     plates = {}
@@ -461,8 +481,12 @@ def pair_quad(sheet, device):
         for y, net in strap_rows():
             if net == "S" + side:
                 sheet.cuts("via3", x0, y - STRAP_HALF, x1, y + STRAP_HALF, metals=False, margin=0.09, avoid=holes)
-        sheet.rect("met5", x0, -edge_y + WELL_RING + 1.0, x1, edge_y - WELL_RING - 1.0)
         plates["src" + side] = (x0, -edge_y + WELL_RING + 1.0, x1, edge_y - WELL_RING - 1.0)
+
+        # drain fingers on met5 from the outer edge over the pad rows only
+        for y, net in strap_rows():
+            if net == "D" + side:
+                sheet.rect("met5", outer + sign * FINGER_OVERLAP, y - FINGER_HALF, near + sign * 0.6, y + FINGER_HALF)
 
     # gate lines on met4 down the centre, gatep left of gaten
     bottom = -edge_y - 1.0
@@ -600,9 +624,17 @@ def pair_side(sheet, devices):
     sheet.cuts("via4", *pad, metals=False, margin=0.19)
     regions["coupling_top"] = coupling["top"]
 
-    # tank met5 over the quad column, C1 and the coupling strip
+    # tank met5 over C1, the coupling strip and the top of the quad column
+    # Keep it off the quad's source plates, which the drain fingers cross, and
+    # 1.5 um clear of the coupling MIM's top, which is the far gate, except on
+    # the strip's side. The plate's hole runs 0.25 um past the plate, so that
+    # the outer fingers keep met5 spacing to the hub.
     hub = (c1["top"][0], -ISLAND_Y - HOLE + 1.0, -PLATE_INNER, c1["top"][3] + 0.4)
-    sheet.rect("met5", *hub)
+    plate_y = ISLAND_Y + HOLE - 1.0 + 0.25
+    gx0, gy0, gx1, gy1 = coupling["top"]
+    holes = [(-STRAP_EDGE, -plate_y, -PLATE_INNER, plate_y), (gx0 - 0.5, gy0 - 1.5, gx1 + 1.5, gy1 + 1.5)]
+    sheet.area("met5", hub, holes)
+    regions["holes"] = holes
     sheet.rect("met5", pad[0] - 0.4, cy0, pad[2] + 0.6, max(hub[1], cy1))
     tx0, ty0, tx1, ty1 = c1["top"]
     sheet.cuts("via4", tx0, ty0, tx1, ty1, metals=False, margin=TOP_VIA4_MARGIN)
@@ -1056,7 +1088,14 @@ def draw_quad(devices):
     for name in ("srcp", "srcn"):
         x0, y0, x1, y1 = regions[name]
         sheet.label("met4", name, (x0 + x1) / 2, 0.0)
-        sheet.label("met5", "tank" + name[-1], (x0 + x1) / 2, 0.0)
+
+        # join the drain fingers beyond the plate, as the hub does in the core
+        side = name[-1]
+        frame = sheet if side == "p" else sheet.moved(mirror=True)
+        fingers = [y for y, net in strap_rows() if net == "D" + side]
+        outer = -STRAP_EDGE - FINGER_OVERLAP
+        frame.rect("met5", outer - 1.6, min(fingers) - FINGER_HALF, outer + 0.2, max(fingers) + FINGER_HALF)
+        sheet.label("met5", "tank" + side, (x0 + x1) / 2, fingers[0])
     for name in ("gatep", "gaten", "vdd"):
         x0, y0, x1, y1 = regions[name]
         sheet.label("met4" if name != "vdd" else "met2", name, (x0 + x1) / 2, (y0 + y1) / 2)
@@ -1090,7 +1129,7 @@ def draw_core(devices):
         spine = sides["spine"]
         hub = sides["hub"]
         bar = bank_regions["row"][side]["bar"]
-        frame.rect("met5", spine[0], bar[3] - 1.0, hub[2], hub[1] + 0.5)
+        frame.area("met5", (spine[0], bar[3] - 1.0, hub[2], hub[1] + 0.5), sides["holes"])
 
         # tank track from the hub out through the top edge
         track = (hub[0], hub[3] - 0.5, hub[2], TRACK_END)
