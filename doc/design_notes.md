@@ -57,3 +57,31 @@ The passive-tank bench then read 1.626 GHz at code 8 and 0.8 V on the extraction
 ## The half-B well junctions are counted once
 
 Magic holds each half-B well's capacitance to the substrate as a plain capacitor (97.5 fF), which a pd2nw diode of the drawn well (809.18 µm² and 114.46 µm) matches at 101.6 fF. Given the kit diode's singular series resistance, the tank level adds no diode there, and the extraction's capacitor is the junction. The schematic core, which is no longer what the benches judge, has no well junction.
+
+## The smaller MIMs broke three joins
+
+Drawn at the centred sizes, the core failed DRC and LVS in three places. Magic splits a MIM's top-plate via3 contact where via4 lands over it, and on the 19.7 µm C1 the via3 left outside the via4 array formed a ring 0.3 µm wide, under the 0.32 µm minimum of a MiM contact. The tank met5 shrank with C1 and no longer covered the via4 on the coupling MIM's strip. The gate lines ended where the larger coupling MIMs had been and left both gates open. Via4 now stays 0.6 µm inside every MIM top, the met5 over the coupling strip runs the strip's whole length, and the gate lines end on the coupling MIM tops wherever those are.
+
+## The drawn tank loaded the source and the far gate
+
+After the redraw at the centred sizes, the extraction still held 167 fF from each tank to its own source and 62 fF to the far gate. Every row of the quad had eight straps across both islands, so each strap crossed the fingers and ran 0.45 µm beside straps of the other net, even in the top row, where each island sits under its own plate. Met5 also covered each whole source plate and each coupling MIM's top. The quad now has one 0.6 µm strap a net in each row of islands, 2.5 µm apart, the top row's straps stay in their own column, met5 crosses the source plate only in fingers over the drain pads, and it keeps 1.5 µm clear of the coupling MIM tops. The table gives the extraction's pairs on each side (`make merged`, then `PYTHONPATH=. python3 layout/wiring.py build/extracted/vco_core.spice`).
+
+| Pair, p side and n side | Old sizes (fF) | Centred sizes (fF) | Cut (fF) |
+|---|---|---|---|
+| Tank to own source | 186.7 and 186.3 | 167.4 and 167.1 | 132.6 and 132.5 |
+| Tank to far gate | 74.7 and 71.7 | 61.9 and 58.8 | 37.9 and 36.6 |
+| Tank to other source | 24.0 and 32.0 | 23.9 and 32.0 | 4.9 and 6.3 |
+| Source to source | 21.3 | 21.3 | 8.7 |
+| All wiring | 3041.5 | 2872.1 | 2687.6 |
+
+What is left of the tank to own source is mostly the devices' own. Extracted alone in Magic (`extract all`, then `ext2spice cthresh 0`), a generated island holds 1.5 fF between each pair of neighbouring drain and source fingers, 60 fF a device, and a generated 19.7 µm MIM holds 35 fF between its plates besides the kit device. Of the tank to far gate, 29 fF is that edge term of the 17.9 µm coupling MIM.
+
+The cut raised the passive tank's resonance above its target (`PYTHONPATH=. SIGNOFF_NETLIST=$PWD/build/layout/vco_core.spice python3 benches/core_tank.py` with SIGNOFF_CORNER at each corner, code 8 and 0.8 V).
+
+| Corner | f0 (GHz) | Rp per side (ohm) |
+|---|---|---|
+| tt | 1.790 | 331.0 |
+| ss | 1.761 | 328.9 |
+| ff | 1.814 | 333.9 |
+
+Scaling the MIMs in a copy of the merged netlist, C1 at 20.7 µm, the coupling MIMs at 18.3 µm and C2 at 12.9 µm give 1.770 GHz and 325.1 ohm at tt, 1.741 GHz and 322.3 ohm at ss, and 1.795 GHz and 328.5 ohm at ff. On that copy with the tail, bias and buffer cells, `benches/tank.py` reads a lowest differential loop gain of 2.27 at ff, against 2.23 on the cut drawing as it stands.
