@@ -630,9 +630,9 @@ def pair_side(sheet, devices):
     # the strip's side. The plate's hole runs 0.25 um past the plate, so that
     # the outer fingers keep met5 spacing to the hub.
     hub = (c1["top"][0], -ISLAND_Y - HOLE + 1.0, -PLATE_INNER, c1["top"][3] + 0.4)
-    plate_y = ISLAND_Y + HOLE - 1.0 + 0.25
+    hole_y = ISLAND_Y + HOLE - 1.0 + 0.25
     gx0, gy0, gx1, gy1 = coupling["top"]
-    holes = [(-STRAP_EDGE, -plate_y, -PLATE_INNER, plate_y), (gx0 - 0.5, gy0 - 1.5, gx1 + 1.5, gy1 + 1.5)]
+    holes = [(-STRAP_EDGE, -hole_y, -PLATE_INNER, hole_y), (gx0 - 0.5, gy0 - 1.5, gx1 + 1.5, gy1 + 1.5)]
     sheet.area("met5", hub, holes)
     regions["holes"] = holes
     sheet.rect("met5", pad[0] - 0.4, cy0, pad[2] + 0.6, max(hub[1], cy1))
