@@ -14,6 +14,11 @@ BUILD = ROOT / "build" / "layout"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 GRID = 0.005
 
+# Keep via4 this far inside a MIM's top plate. Magic splits the top plate's
+# via3 contact where via4 lands over it, and a ring of via3 narrower than
+# 0.32 um outside the via4 array fails its MiM contact width.
+TOP_VIA4_MARGIN = 0.6
+
 LAYER = {
     "dnwell": (64, 18),
     "nwell": (64, 20),
@@ -50,16 +55,16 @@ CUT = {
 DEVICES = {
     "varactor": "sky130_fd_pr__cap_var_lvt w 2 l 0.18 nf 1 m 1 guard 0 gshield 0",
     "island": "sky130_fd_pr__nfet_01v8 w 10 l 0.15 nf 22 m 1 guard 1",
-    "c1": "sky130_fd_pr__cap_mim_m3_1 w 25 l 25 bconnect 0",
-    "c2": "sky130_fd_pr__cap_mim_m3_1 w 15.91 l 15.91 bconnect 0",
-    "coupling": "sky130_fd_pr__cap_mim_m3_1 w 20 l 20 bconnect 0",
+    "c1": "sky130_fd_pr__cap_mim_m3_1 w 19.7 l 19.7 bconnect 0",
+    "c2": "sky130_fd_pr__cap_mim_m3_1 w 12.5 l 12.5 bconnect 0",
+    "coupling": "sky130_fd_pr__cap_mim_m3_1 w 17.9 l 17.9 bconnect 0",
     "gate_resistor": "sky130_fd_pr__res_high_po_0p35 l 20 guard 0",
-    "varactor_mim": "sky130_fd_pr__cap_mim_m3_1 w 22 l 22",
+    "varactor_mim": "sky130_fd_pr__cap_mim_m3_1 w 19 l 19",
     "decoupling": "sky130_fd_pr__cap_mim_m3_1 w 24.91 l 24.91",
-    "bank_mim0": "sky130_fd_pr__cap_mim_m3_1 w 5 l 5",
-    "bank_mim1": "sky130_fd_pr__cap_mim_m3_1 w 10 l 5",
-    "bank_mim2": "sky130_fd_pr__cap_mim_m3_1 w 10 l 10",
-    "bank_mim3": "sky130_fd_pr__cap_mim_m3_1 w 20 l 10",
+    "bank_mim0": "sky130_fd_pr__cap_mim_m3_1 w 4.75 l 4.75",
+    "bank_mim1": "sky130_fd_pr__cap_mim_m3_1 w 9.5 l 4.75",
+    "bank_mim2": "sky130_fd_pr__cap_mim_m3_1 w 9.5 l 9.5",
+    "bank_mim3": "sky130_fd_pr__cap_mim_m3_1 w 19 l 9.5",
     "switch0": "sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 m 1 guard 1",
     "switch1": "sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 4 m 1 guard 1",
     "switch2": "sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 8 m 1 guard 1",
@@ -169,6 +174,12 @@ class Sheet:
         layer_number, datatype = LAYER[layer]
         points = [self.point(x, y) for x, y in shape.points]
         self.cell.add(gdstk.Polygon(points, layer=layer_number, datatype=datatype))
+
+    def area(self, layer, box, holes):
+        """Draw a box on one layer less the holes, all in the sheet's frame."""
+        shape = gdstk.rectangle(box[:2], box[2:])
+        for part in gdstk.boolean(shape, [gdstk.rectangle(h[:2], h[2:]) for h in holes], "not"):
+            self.polygon(layer, part)
 
     def label(self, layer, text, x, y):
         layer_number, _ = LAYER[layer]
@@ -331,16 +342,22 @@ def varactor_half(sheet, unit, columns=HALF_COLUMNS, rows=HALF_ROWS):
 
 # pair quad
 # Islands sit on the diagonals, P at top left and bottom right. Each row has
-# eight straps on met2 and met3 across both islands, and each column collects
-# its own side's source on a met4 plate and drain through met4 pads to met5.
+# one strap a net on met2 and met3, and each column collects its own side's
+# source on a met4 plate and drain through met4 pads to met5 fingers. The top
+# row's islands sit under their own plates, so its straps stay in their own
+# column. Straps are few, narrow and 2.5 um apart, because every strap that
+# crosses a finger or runs beside a strap of the other net loads the tank.
 ISLAND_X = 7.5
 ISLAND_Y = 8.3
 HOLE = 6.3
 WELL_RING = 3.0
 STRAP_EDGE = 13.6
-STRAP_HALF = 0.4
-STRAPS_TOP = ("Dp", "Sp", "Dn", "Sn", "Dp", "Sp", "Dn", "Sn")
+STRAP_HALF = 0.3
+STRAPS_TOP = ("Dp", "Sp", "Dn", "Sn")
+STRAP_PITCH = 2.5
 PLATE_INNER = 1.9
+FINGER_HALF = 0.8
+FINGER_OVERLAP = 0.5
 GATE_LINE = (0.3, 1.2)
 RISER = 1.4
 
@@ -350,8 +367,15 @@ def strap_rows():
     rows = []
     for centre, pattern in ((-ISLAND_Y, tuple(reversed(STRAPS_TOP))), (ISLAND_Y, STRAPS_TOP)):
         for k, net in enumerate(pattern):
-            rows.append((centre - 4.375 + 1.25 * k, net))
+            rows.append((centre + STRAP_PITCH * (k - (len(pattern) - 1) / 2), net))
     return rows
+
+
+def strap_span(y, net):
+    """The x range of one strap, across both islands only in the bottom row."""
+    if y < 0:
+        return -STRAP_EDGE, STRAP_EDGE
+    return (-STRAP_EDGE, -PLATE_INNER) if net[1] == "p" else (PLATE_INNER, STRAP_EDGE)
 
 
 def island(sheet, device, cx, cy, side, gate_rows):
@@ -434,7 +458,8 @@ def pair_quad(sheet, device):
 
     # straps on met2 and met3
     for y, net in strap_rows():
-        sheet.cuts("via2", -STRAP_EDGE, y - STRAP_HALF, STRAP_EDGE, y + STRAP_HALF)
+        x0, x1 = strap_span(y, net)
+        sheet.cuts("via2", x0, y - STRAP_HALF, x1, y + STRAP_HALF)
 
     # source plates on met4 with drain pads up to met5
     plates = {}
@@ -456,8 +481,12 @@ def pair_quad(sheet, device):
         for y, net in strap_rows():
             if net == "S" + side:
                 sheet.cuts("via3", x0, y - STRAP_HALF, x1, y + STRAP_HALF, metals=False, margin=0.09, avoid=holes)
-        sheet.rect("met5", x0, -edge_y + WELL_RING + 1.0, x1, edge_y - WELL_RING - 1.0)
         plates["src" + side] = (x0, -edge_y + WELL_RING + 1.0, x1, edge_y - WELL_RING - 1.0)
+
+        # drain fingers on met5 from the outer edge over the pad rows only
+        for y, net in strap_rows():
+            if net == "D" + side:
+                sheet.rect("met5", outer + sign * FINGER_OVERLAP, y - FINGER_HALF, near + sign * 0.6, y + FINGER_HALF)
 
     # gate lines on met4 down the centre, gatep left of gaten
     bottom = -edge_y - 1.0
@@ -595,14 +624,22 @@ def pair_side(sheet, devices):
     sheet.cuts("via4", *pad, metals=False, margin=0.19)
     regions["coupling_top"] = coupling["top"]
 
-    # tank met5 over the quad column, C1 and the coupling strip
+    # tank met5 over C1, the coupling strip and the top of the quad column
+    # Keep it off the quad's source plates, which the drain fingers cross, and
+    # 1.5 um clear of the coupling MIM's top, which is the far gate, except on
+    # the strip's side. The plate's hole runs 0.25 um past the plate, so that
+    # the outer fingers keep met5 spacing to the hub.
     hub = (c1["top"][0], -ISLAND_Y - HOLE + 1.0, -PLATE_INNER, c1["top"][3] + 0.4)
-    sheet.rect("met5", *hub)
-    sheet.rect("met5", pad[0] - 0.4, cy0, pad[2] + 0.6, hub[1])
+    hole_y = ISLAND_Y + HOLE - 1.0 + 0.25
+    gx0, gy0, gx1, gy1 = coupling["top"]
+    holes = [(-STRAP_EDGE, -hole_y, -PLATE_INNER, hole_y), (gx0 - 0.5, gy0 - 1.5, gx1 + 1.5, gy1 + 1.5)]
+    sheet.area("met5", hub, holes)
+    regions["holes"] = holes
+    sheet.rect("met5", pad[0] - 0.4, cy0, pad[2] + 0.6, max(hub[1], cy1))
     tx0, ty0, tx1, ty1 = c1["top"]
-    sheet.cuts("via4", tx0, ty0, tx1, ty1, metals=False, margin=0.31)
+    sheet.cuts("via4", tx0, ty0, tx1, ty1, metals=False, margin=TOP_VIA4_MARGIN)
     regions["hub"] = hub
-    regions["spine"] = (pad[0] - 0.4, cy0, pad[2] + 0.6, hub[1])
+    regions["spine"] = (pad[0] - 0.4, cy0, pad[2] + 0.6, max(hub[1], cy1))
 
     # gate resistor turned under the coupling MIM
     resistor = sheet.place(devices["gate_resistor"], *GATE_RESISTOR_CENTRE, turn=True)
@@ -618,7 +655,7 @@ def pair(sheet, devices):
     sides = {"p": pair_side(sheet, devices), "n": pair_side(sheet.moved(mirror=True), devices)}
 
     # gaten down and left to the coupling MIM on the tankp side
-    gaten = (-20.6, -20.4, GATE_LINE[1], -19.6)
+    gaten = (sides["p"]["coupling_top"][2] - 0.4, -20.4, GATE_LINE[1], -19.6)
     sheet.rect("met4", GATE_LINE[0], gaten[1], GATE_LINE[1], quad["gaten"][3])
     sheet.rect("met4", *gaten)
 
@@ -627,7 +664,7 @@ def pair(sheet, devices):
     sheet.cuts("via3", -GATE_LINE[1], y0, -GATE_LINE[0], y1, margin=0.1)
     sheet.rect("met3", -GATE_LINE[1], y0, 18.0, y1)
     sheet.cuts("via3", 17.2, y0, 18.0, y1, margin=0.1)
-    sheet.rect("met4", 17.2, y0, 20.6, y1)
+    sheet.rect("met4", 17.2, y0, -sides["n"]["coupling_top"][2] + 0.4, y1)
 
     # gate resistors, inner ends to the gate lines and outer ends to vdd
     vdd = quad["vdd"]
@@ -660,7 +697,8 @@ def draw_pair(devices):
     for side in ("p", "n"):
         frame = sheet if side == "p" else sheet.moved(mirror=True)
         x0, y0, x1, y1 = regions["sides"][side]["vss"]
-        frame.stack("met1", "met4", -89.0 + 0.04, y0, -88.5 - 0.04, y1)
+        frame.rect("met4", ring[0], y0, x1, y1)
+        frame.stack("met1", "met4", ring[0] + 0.04, y0, ring[0] + 0.46, y1)
         hub = regions["sides"][side]["hub"]
         frame.label("met5", "tank" + side, (hub[0] + hub[2]) / 2, 20.0)
         src = regions["quad"]["src" + side]
@@ -716,7 +754,7 @@ def varactor_side(sheet, devices):
     bar = (regions["plateB"][0], regions["plateB"][1], regions["plateA"][2], regions["plateA"][3])
     sheet.rect("met5", *bar)
     for top in tops:
-        sheet.cuts("via4", *top, metals=False, margin=0.31)
+        sheet.cuts("via4", *top, metals=False, margin=TOP_VIA4_MARGIN)
     regions["bar"] = bar
 
     # bias resistors between the halves
@@ -1050,7 +1088,14 @@ def draw_quad(devices):
     for name in ("srcp", "srcn"):
         x0, y0, x1, y1 = regions[name]
         sheet.label("met4", name, (x0 + x1) / 2, 0.0)
-        sheet.label("met5", "tank" + name[-1], (x0 + x1) / 2, 0.0)
+
+        # join the drain fingers beyond the plate, as the hub does in the core
+        side = name[-1]
+        frame = sheet if side == "p" else sheet.moved(mirror=True)
+        fingers = [y for y, net in strap_rows() if net == "D" + side]
+        outer = -STRAP_EDGE - FINGER_OVERLAP
+        frame.rect("met5", outer - 1.6, min(fingers) - FINGER_HALF, outer + 0.2, max(fingers) + FINGER_HALF)
+        sheet.label("met5", "tank" + side, (x0 + x1) / 2, fingers[0])
     for name in ("gatep", "gaten", "vdd"):
         x0, y0, x1, y1 = regions[name]
         sheet.label("met4" if name != "vdd" else "met2", name, (x0 + x1) / 2, (y0 + y1) / 2)
@@ -1084,7 +1129,7 @@ def draw_core(devices):
         spine = sides["spine"]
         hub = sides["hub"]
         bar = bank_regions["row"][side]["bar"]
-        frame.rect("met5", spine[0], bar[3] - 1.0, hub[2], hub[1] + 0.5)
+        frame.area("met5", (spine[0], bar[3] - 1.0, hub[2], hub[1] + 0.5), sides["holes"])
 
         # tank track from the hub out through the top edge
         track = (hub[0], hub[3] - 0.5, hub[2], TRACK_END)
