@@ -9,19 +9,19 @@ XMn tankn gaten srcn srcn sky130_fd_pr__nfet_01v8 W=400 L=0.15 nf=40 ad=58 as=64
 + $ matched to XMp
 
 * capacitive divider
-XC1p tankp srcp sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
-+ $ 0.78 pF, with the drawn core's 0.19 pF from tank to source in parallel it centres code 8 and 0.8 V
-XC1n tankn srcn sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
+XC1p tankp srcp sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7
++ $ 0.86 pF, with the drawn core's 0.13 pF from tank to source in parallel it centres code 8 and 0.8 V
+XC1n tankn srcn sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7
 + $ matched to XC1p
-XC2p srcp vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 m=4
-+ $ 1.25 pF in four MIMs, n = C1/(C1+C2) near 0.4 with the drawn core's wiring keeps the source swing inside the tail headroom
-XC2n srcn vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 m=4
+XC2p srcp vss sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9 m=4
++ $ 1.33 pF in four MIMs, n = C1/(C1+C2) near 0.4 with the drawn core's wiring keeps the source swing inside the tail headroom
+XC2n srcn vss sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9 m=4
 + $ matched to XC2p
 
 * cross-coupled gates
-XCcp gatep tankn sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
-+ $ 0.64 pF, with the drawn core's 75 fF from tank to far gate keeps the differential loop gain above 2.2 at ff, where 0.3 pF gave 1.6
-XCcn gaten tankp sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
+XCcp gatep tankn sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
++ $ 0.67 pF, with the drawn core's 37 fF from tank to far gate keeps the differential loop gain above 2.2 at ff, where 0.3 pF gave 1.6
+XCcn gaten tankp sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 + $ matched to XCcp
 XRgp gatep vdd vss sky130_fd_pr__res_high_po_0p35 l=20
 + $ 21 kohm to vdd, corner near 7 MHz with the coupling MIM and Cgs

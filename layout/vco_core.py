@@ -55,9 +55,9 @@ CUT = {
 DEVICES = {
     "varactor": "sky130_fd_pr__cap_var_lvt w 2 l 0.18 nf 1 m 1 guard 0 gshield 0",
     "island": "sky130_fd_pr__nfet_01v8 w 10 l 0.15 nf 22 m 1 guard 1",
-    "c1": "sky130_fd_pr__cap_mim_m3_1 w 19.7 l 19.7 bconnect 0",
-    "c2": "sky130_fd_pr__cap_mim_m3_1 w 12.5 l 12.5 bconnect 0",
-    "coupling": "sky130_fd_pr__cap_mim_m3_1 w 17.9 l 17.9 bconnect 0",
+    "c1": "sky130_fd_pr__cap_mim_m3_1 w 20.7 l 20.7 bconnect 0",
+    "c2": "sky130_fd_pr__cap_mim_m3_1 w 12.9 l 12.9 bconnect 0",
+    "coupling": "sky130_fd_pr__cap_mim_m3_1 w 18.3 l 18.3 bconnect 0",
     "gate_resistor": "sky130_fd_pr__res_high_po_0p35 l 20 guard 0",
     "varactor_mim": "sky130_fd_pr__cap_mim_m3_1 w 19 l 19",
     "decoupling": "sky130_fd_pr__cap_mim_m3_1 w 24.91 l 24.91",
