@@ -112,6 +112,42 @@ def frequency(time, signal, cycles=50, start=None, stop=None):
     return (span.size - 1) / (span[-1] - span[0])
 
 
+def frequency_track(time, signal, start, stop, window=32e-9, step=100e-9):
+    """Frequency in windows of `window` every `step` from start to stop.
+
+    Return the window centres and their frequencies. Each window must hold
+    50 whole cycles, as frequency() requires.
+    """
+    if window <= 0 or step <= 0:
+        raise MeasurementError(f"window {window:g} s and step {step:g} s must be positive")
+    if stop - start < window:
+        raise MeasurementError(f"{(stop - start) * 1e9:.1f} ns from start to stop is shorter than one {window * 1e9:.1f} ns window")
+    time, signal = check_record(time, signal)
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"windows from {start:g} s to {stop:g} s leave the record, {time[0]:g} s to {time[-1]:g} s")
+    count = int(np.floor((stop - start - window) / step + 1e-9)) + 1
+    centres = []
+    values = []
+    for first in start + step * np.arange(count):
+        # Slice by search first, since the record may hold millions of points
+        low = max(int(np.searchsorted(time, first)) - 1, 0)
+        high = int(np.searchsorted(time, first + window, side="right")) + 1
+        values.append(frequency(time[low:high], signal[low:high], start=first, stop=first + window))
+        centres.append(first + window / 2)
+    return np.array(centres), np.array(values)
+
+
+def slope(time, values):
+    """Least-squares slope of values against time."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size < 2 or time.size != values.size:
+        raise MeasurementError(f"a slope needs two or more points of each, not {time.size} and {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("values hold NaN or infinite entries")
+    return float(np.polyfit(time, values, 1)[0])
+
+
 def peak(time, signal, index, sign):
     """Extremum near a sample, refined by a parabola through three neighbours."""
     if index == 0 or index == signal.size - 1:

@@ -131,3 +131,56 @@ def read_wrdata(path, columns):
     if data.shape[1] != 2 * columns:
         raise SimulationError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
     return data[:, 0], data[:, 1::2].T
+
+
+def read_raw(path, names):
+    """Read vectors `names` of a binary ngspice raw file of real data.
+
+    Return the scale and an array of shape (len(names), points). Long runs use
+    this format, since their text waveforms would take gigabytes.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: no raw file was written")
+    with path.open("rb") as handle:
+        head = {}
+        variables = []
+
+        # Read the text header up to the binary block
+        while True:
+            line = handle.readline()
+            if not line:
+                raise SimulationError(f"{path}: no binary block in the raw file")
+            text = line.decode("ascii", errors="replace").strip()
+            if text == "Binary:":
+                break
+            if text == "Values:":
+                raise SimulationError(f"{path}: an ASCII raw file, binary expected")
+            if ":" in text and not line.startswith((b"\t", b" ")):
+                key, value = text.split(":", 1)
+                head[key.strip().lower()] = value.strip()
+            elif text:
+                variables.append(text.split()[1].lower())
+        offset = handle.tell()
+
+    if head.get("flags", "").lower() != "real":
+        raise SimulationError(f"{path}: flags '{head.get('flags')}', only real data is read")
+    try:
+        count = int(head["no. variables"])
+        points = int(head["no. points"])
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"{path}: no variable or point count in the header") from error
+    if len(variables) != count:
+        raise SimulationError(f"{path}: {len(variables)} variables listed, {count} declared")
+    if points < 2:
+        raise SimulationError(f"{path}: {points} points")
+    size = path.stat().st_size - offset
+    if size != points * count * 8:
+        raise SimulationError(f"{path}: {size} bytes of data, {points * count * 8} expected for {points} points")
+
+    data = np.fromfile(path, dtype="<f8", offset=offset).reshape(points, count)
+    missing = [name for name in names if name.lower() not in variables]
+    if missing:
+        raise SimulationError(f"{path}: no vector {', '.join(missing)}")
+    columns = [variables.index(name.lower()) for name in names]
+    return data[:, 0].copy(), data[:, columns].T.copy()

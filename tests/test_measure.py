@@ -11,8 +11,10 @@ from colpitts.measure import (
     amplitude,
     common_mode_amplitude,
     frequency,
+    frequency_track,
     read_waveform,
     rising_crossings,
+    slope,
     spur,
     worst,
 )
@@ -116,6 +118,61 @@ def test_frequency_rejects_bad_records():
     with pytest.raises(MeasurementError, match="does not increase"):
         frequency(time[::-1], signal)
     print("empty, NaN, unequal lengths and non-increasing time all fail")
+
+
+# Frequency drift
+
+def chirp(time, start, rate):
+    """Sine whose frequency moves linearly from start by rate in Hz/s."""
+    return np.sin(2 * np.pi * (start * time + rate * time ** 2 / 2))
+
+
+def test_frequency_track_reads_a_falling_carrier():
+    # Fall by 0.6 MHz each microsecond, as a carrier left with a drifting control
+    time = steps(1.2e-6, seed=4, shortest=1e-12)
+    rate = -0.6e12
+    centres, values = frequency_track(time, chirp(time, CARRIER, rate), 0.1e-6, 1.15e-6)
+    expected = CARRIER + rate * centres
+    measured = slope(centres, values)
+    print(f"{centres.size} windows, slope {measured / 1e12:+.4f} MHz/us against {rate / 1e12:+.4f}")
+    print(f"largest window error {np.max(np.abs(values / expected - 1)) * 1e6:.2f} ppm")
+    assert centres.size == 11
+    assert np.allclose(centres, 0.1e-6 + 16e-9 + 100e-9 * np.arange(11), rtol=0, atol=1e-15)
+    assert np.allclose(values, expected, rtol=2e-6, atol=0)
+    assert measured == pytest.approx(rate, rel=0.01)
+
+
+def test_frequency_track_of_a_steady_carrier():
+    time = steps(0.6e-6, seed=5, shortest=1e-12)
+    centres, values = frequency_track(time, np.sin(2 * np.pi * CARRIER * time), 0.0, time[-1])
+    measured = slope(centres, values)
+    print(f"steady carrier drifts {measured / 1e12:+.6f} MHz/us")
+    assert abs(measured) < 1e9
+
+
+def test_frequency_track_rejects_bad_windows():
+    time = steps(0.3e-6, seed=6, shortest=1e-12)
+    signal = np.sin(2 * np.pi * CARRIER * time)
+    with pytest.raises(MeasurementError, match="shorter than one"):
+        frequency_track(time, signal, 0.0, 20e-9)
+    with pytest.raises(MeasurementError, match="leave the record"):
+        frequency_track(time, signal, 0.0, 0.5e-6)
+    with pytest.raises(MeasurementError, match="must be positive"):
+        frequency_track(time, signal, 0.0, 0.2e-6, step=0)
+    with pytest.raises(MeasurementError, match="rising crossings"):
+        frequency_track(time, np.full(time.size, 0.9), 0.0, 0.2e-6)
+    print("a short span, a span past the record, a zero step and a flat record all fail")
+
+
+def test_slope_rejects_bad_input():
+    assert slope([0.0, 1.0, 2.0], [1.0, 3.0, 5.0]) == pytest.approx(2.0)
+    with pytest.raises(MeasurementError, match="two or more"):
+        slope([1.0], [2.0])
+    with pytest.raises(MeasurementError, match="two or more"):
+        slope([1.0, 2.0], [2.0])
+    with pytest.raises(MeasurementError, match="NaN"):
+        slope([1.0, 2.0], [2.0, math.nan])
+    print("one point, unequal lengths and NaN fail")
 
 
 # Amplitude
