@@ -15,10 +15,10 @@ CML_SWITCHING = 0.29
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def swing(stop=100e-9, window=50e-9):
+def swing(stop=100e-9, window=50e-9, folder=FOLDER):
     """Differential and common-mode tank amplitude over the last window."""
     names = ("tankp", "tankn", "outp", "outn")
-    time, wave = measure.read_waveform(FOLDER / "swing.txt", names)
+    time, wave = measure.read_waveform(folder / "swing.txt", names)
     start = stop - window
     differential = wave["tankp"] - wave["tankn"]
     print(f"vdiff_pk_v = {measure.amplitude(time, differential, start, stop):.4f}")
@@ -27,10 +27,10 @@ def swing(stop=100e-9, window=50e-9):
     print(f"vout_pk_v = {measure.amplitude(time, wave['outp'] - wave['outn'], start, stop):.4f}")
 
 
-def wake(window=32e-9, later=1e-6):
+def wake(window=32e-9, later=1e-6, folder=FOLDER):
     """Wake time, settling and the carrier at the divider input 1 us after ready."""
     names = ("en", "ready", "tankp", "tankn", "carrier", "divider")
-    time, wave = measure.read_waveform(FOLDER / "wake.txt", names)
+    time, wave = measure.read_waveform(folder / "wake.txt", names)
     supply = float(np.max(wave["en"]))
     enabled = first_rise(time, wave["en"], supply / 2, "en")
     ready = first_rise(time, wave["ready"], supply / 2, "ready")
@@ -48,7 +48,11 @@ def wake(window=32e-9, later=1e-6):
     print(f"f_error_pct = {abs(at_ready - settled) / settled * 100:.4f}")
     print(f"fout_ghz = {settled / 1e9:.5f}")
     print(f"vout_pk_v = {measure.amplitude(time, carrier, start, stop):.4f}")
-    print(f"vdiff_pk_v = {measure.amplitude(time, tank, start, stop):.4f}")
+    swing = measure.amplitude(time, tank, start, stop)
+    swing_at_ready = measure.amplitude(time, tank, ready, ready + window)
+    print(f"vdiff_pk_v = {swing:.4f}")
+    print(f"vdiff_ready_v = {swing_at_ready:.4f}")
+    print(f"amplitude_error_pct = {abs(swing_at_ready - swing) / swing * 100:.3f}")
     print(f"vcm_pk_v = {measure.common_mode_amplitude(time, wave['tankp'], wave['tankn'], start, stop):.4f}")
     switching = measure.amplitude(time, divider, start, stop)
     print(f"divider_pk_v = {switching:.4f}")
