@@ -10,7 +10,7 @@ all:
 -include mk/*.mk
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 
 signoff: all
 	signoff run signoff/vco.toml
