@@ -18,13 +18,15 @@ HALVES = ("gatep", "gaten")
 # .noise needs an input source with an AC value, and no bench source may carry one
 NOISE_INPUT = "Vnoise_input noise_input 0 dc 0 ac 1\nRnoise_input noise_input 0 1k\n"
 WELLS = ("wellp", "welln")
+PAIR = ("xpair.xmp", "xpair.xmn")
 
 
 def active_noise(f0):
-    """Differential noise current that the active circuit injects into AC-shorted tank nodes, in A²/Hz.
+    """Differential noise current of AC-shorted tank nodes, in A²/Hz, in all and from the tank's own losses.
 
     Large capacitors to vdd short both tank nodes at the carrier, and 0 V sources
-    in series read the currents. The output is half their difference.
+    in series read the currents. The output is half their difference. The tank's
+    share is every device of the tank level except the pair's two transistors.
     """
     extra = (
         "Cshortp xvco.tankp shortp 1u\nVshortp shortp vdd 0\n"
@@ -32,9 +34,15 @@ def active_noise(f0):
         "Hdiff idiff 0 poly(2) Vshortp Vshortn 0 0.5 -0.5\n"
         f"{NOISE_INPUT}"
     )
-    analysis = f"noise v(idiff) Vnoise_input lin 1 {f0} {f0}\nsetplot noise1\nprint onoise_spectrum"
+    analysis = f"noise v(idiff) Vnoise_input lin 1 {f0} {f0} 1\nsetplot noise1\nprint all"
     log = spice.run(testbench.vco_deck(analysis, VTUNE, CODE, extra=extra), testbench.run_folder("tank_noise"))
-    return spectrum_value(log) ** 2
+    total, devices = spice.noise_contributions(log)
+    pair = [f".{testbench.core_node(path)}." for path in PAIR]
+    found = [name for name in devices if any(device in f".{name}." for device in pair)]
+    if len(found) != len(PAIR):
+        raise spice.SimulationError(f"the noise summary holds {len(found)} of the pair's {len(PAIR)} transistors")
+    tank = sum(value for name, value in devices.items() if ".xvco.xtank." in f".{name}." and name not in found)
+    return total, tank
 
 
 def control_noise():
@@ -81,9 +89,9 @@ def main():
     bias = testbench.operating_point("bias", VTUNE, CODE)
     resonance, parallel, quality = passive_tank(bias, f0)
 
-    print("noise: .noise of the active circuit into the shorted tank", flush=True)
-    injected = active_noise(f0)
-    factor = 1 + injected * parallel / (4 * budget.BOLTZMANN * temperature)
+    print("noise: .noise of the circuit into the shorted tank", flush=True)
+    injected, tank = active_noise(f0)
+    factor = 1 + (injected - tank) * parallel / (4 * budget.BOLTZMANN * temperature)
 
     print("noise: two runs for the local gain", flush=True)
     below = testbench.oscillate("gain_below", VTUNE - GAIN_STEP, CODE, stop=100e-9)["f_hz"]
@@ -99,6 +107,8 @@ def main():
     total = budget.add_dbc(leeson, fm)
 
     print("noise: pn_1mhz_dbc is a Leeson estimate from .noise and the tank Q, not a periodic noise analysis")
+    print(f"noise: noise_factor_db counts the active circuit alone. The tank's own loss noise, {tank / injected * 100:.1f}% "
+          "of the shorted-tank .noise, is taken out, since the 1 in the noise factor already stands for it")
     print(f"f0_ghz = {f0 / 1e9:.5f}")
     print(f"vdiff_pk_v = {swing:.4f}")
     print(f"vcm_pk_v = {running['vcm_pk_v']:.4f}")
@@ -106,6 +116,7 @@ def main():
     print(f"rp_diff_ohm = {parallel:.1f}")
     print(f"tank_q = {quality:.3f}")
     print(f"noise_factor_db = {10 * math.log10(factor):.2f}")
+    print(f"tank_noise_pct = {tank / injected * 100:.2f}")
     print(f"local_gain_mhz_per_v = {gain / 1e6:.1f}")
     print(f"control_noise_nv = {math.sqrt(density) * 1e9:.2f}")
     print(f"leeson_1mhz_dbc = {leeson:.2f}")

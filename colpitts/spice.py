@@ -184,3 +184,29 @@ def read_raw(path, names):
         raise SimulationError(f"{path}: no vector {', '.join(missing)}")
     columns = [variables.index(name.lower()) for name in names]
     return data[:, 0].copy(), data[:, columns].T.copy()
+
+
+NOISE_LINE = re.compile(r"^\s*onoise[._](\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def noise_contributions(log):
+    """Total output noise and each device's share from a printed .noise summary, in squared units per Hz.
+
+    The log must print the noise1 plot of a .noise run with a summary point
+    (`print all`). A device's total is the entry that has a 1/f part beside it.
+    """
+    found = {}
+    for line in log.splitlines():
+        match = NOISE_LINE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    if "spectrum" not in found:
+        raise SimulationError("noise analysis printed no onoise_spectrum")
+    total = found.pop("spectrum") ** 2
+    devices = {name: value ** 2 for name, value in found.items() if f"{name}.1overf" in found or f"{name}_1overf" in found}
+    if not devices:
+        raise SimulationError("noise analysis printed no device contributions")
+    summed = sum(devices.values())
+    if abs(summed - total) > 0.01 * total:
+        raise SimulationError(f"device noise adds to {summed:.4e}, the printed total is {total:.4e}")
+    return total, devices
