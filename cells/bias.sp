@@ -3,112 +3,117 @@
 .subckt bias ibias bias_en fast vtail_ref vtail_gate vcas vbuf vvar vraw vdd vss
 
 * inverters
-* $ minimum inverter, L 0.5 to cut its leakage in power-down
 xenp bias_en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* $ minimum inverter, L 0.5 to cut its leakage in power-down
++ $ minimum inverter, L 0.5 to cut its leakage in power-down
 xenn bias_en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* $ drives the two transmission gates' PMOS, L 0.5 to cut its leakage
++ $ matched to xenp
 xfastp fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* $ drives the two transmission gates' PMOS, L 0.5 to cut its leakage
++ $ drives the two transmission gates' PMOS, L 0.5 to cut its leakage
 xfastn fast_b fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ $ matched to xfastp
 
 * bench current input
 * The enable switch is a low-threshold PMOS, because an NMOS with its source at vcas (1.12 V) would see only 0.5 V of drive at ss.
-* $ 8/1 lvt, drops 70 mV at 20 uA at ss, L 1 to hold its leakage at ff near 10 nA
 xenable vcas bias_en_b ibias vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ $ 8/1 lvt, drops 70 mV at 20 uA at ss, L 1 to hold its leakage at ff near 10 nA
 
-* reference branch, 20 uA, makes the mirror gate nbias and the cascode gate vcas
+* reference branch
 * Rcas lifts vcas above nbias, so every NMOS sink in this block and in the tail sits at 0.21 to 0.27 V of drain.
-* $ 70.4/1.41 high poly, 16.5 kohm, 0.33 V at 20 uA
 xrcas vcas nbias vss sky130_fd_pr__res_high_po w=1.41 l=70.4
-* $ 2 fingers of 2/0.5, 10 uA a finger, the cascode unit
++ $ 70.4/1.41 high poly, 16.5 kohm, 0.33 V at 20 uA
 xrefcas nbias vcas nref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* $ 2 fingers of 4/1, 10 uA a finger, gm/ID 12.5, the NMOS unit shared with the tail and buffer
++ $ 2 fingers of 2/0.5, 10 uA a finger, the cascode unit
 xref nref nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
++ $ 2 fingers of 4/1, 10 uA a finger, gm/ID 12.5, the NMOS unit shared with the tail and buffer
 
-* PMOS reference branch, 10 uA
-* $ one NMOS unit, 4/1
+* PMOS reference branch
 xpsink psink nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* $ 2/1 at 10 uA, L 1 for gain against vdd, narrow so its VGS and psink's drain match the reference cascode's
++ $ one NMOS unit, 10 uA
 xpsinkcas vpc vcas psink vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ $ 2/1, L 1 for gain against vdd, narrow so its VGS and psink's drain match the reference cascode's
 * Rpcas sets vpc 0.3 V below vp, so every PMOS unit in this block has 0.22 to 0.27 V across it.
-* $ 129/1.41 high poly, 30 kohm, 0.3 V at 10 uA
 xrpcas vp vpc vss sky130_fd_pr__res_high_po w=1.41 l=129
-* $ 20/1 lvt at 10 uA, gm/ID 11.3, the PMOS unit; lvt because the regular PMOS needs 1.25 V of gate at ss
++ $ 129/1.41 high poly, 30 kohm
 xpref pref vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* $ 20/1 lvt at 10 uA, the PMOS cascode unit, L 1 for a gain of 40
++ $ 20/1 lvt, gm/ID 11.3, the PMOS unit, lvt because the regular PMOS needs 1.25 V of gate at ss
 xprefcas vp vpc pref vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ $ one PMOS unit, the cascode, L 1 for a gain of 40
 
-* tail reference, 50 uA into the tail mirror's diode
-* $ 5 PMOS units
+* tail reference
 xptail ptail vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7
-* $ 5 PMOS cascode units
++ $ 5 PMOS units, 50 uA into the tail mirror's diode
 xptailcas vtail_ref vpc ptail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7
++ $ matched to xptail
 
-* buffer bias, 10 uA into a diode that the buffer's 0.3 mA sinks (30 fingers of 4/1) copy
-* $ one PMOS unit
+* buffer bias
 xpbuf pbuf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* $ one PMOS cascode unit
++ $ one PMOS unit
 xpbufcas vbuf vpc pbuf vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* $ one NMOS unit, the 4/1 finger of the buffer's sinks
++ $ matched to xpbuf
 xbuf vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ $ one NMOS unit, the diode that the buffer's 30-finger sinks copy
 
-* varactor level, 50 uA into Rvar
-* $ 5 PMOS units
+* varactor level
 xpvar pvar vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7
-* $ 5 PMOS cascode units, hold dvvar/dvdd under 0.01 V/V
++ $ 5 PMOS units, 50 uA into Rvar
 xpvarcas vraw vpc pvar vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7
++ $ matched to xpvar, holds dvvar/dvdd under 0.01 V/V
 * A diode under Rvar gives most of the 1.0 V, so vvar's source is 7 kohm instead of 20 kohm.
 * That cuts the fast-charge time constant with the varactor bank's 5 pF to 40 ns, and the noise and vdd gain by three.
 * Trim vvar with Rvar's length alone. Each micrometre moves vvar by about 11.5 mV.
-* $ 23.4/1.41 high poly, 5.6 kohm, 0.28 V at 50 uA
 xrvar vraw vdiode vss sky130_fd_pr__res_high_po w=1.41 l=23.4
-* $ 5 NMOS units, 0.72 V at 50 uA and 1.6 kohm
++ $ 23.4/1.41 high poly, 5.6 kohm, 0.28 V at 50 uA
 xvardiode vdiode vdiode vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
++ $ 5 NMOS units, 0.72 V and 1.6 kohm at 50 uA
 
 * varactor filter
 * The filter's capacitance is mostly the varactor bank's 4.7 pF on vvar, so the corner is about 45 kHz in the macro.
 * Settling after fast charge sets the resistor, because the bank's gate nodes lag vvar through their own 21 kohm.
-* $ 2 x 323/0.35 high poly in series, 600 kohm
 xrfilt1 vraw vfilt vss sky130_fd_pr__res_high_po w=0.35 l=323
++ $ 323/0.35 high poly, 300 kohm, half of the filter's 600 kohm
 xrfilt2 vfilt vvar vss sky130_fd_pr__res_high_po w=0.35 l=323
-* $ 1 pF, a floor for the filter when the bank's varactors are small
++ $ matched to xrfilt1
 xcvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
++ $ 1 pF, a floor for the filter when the bank's varactors are small
 
-* tail gate filter resistor, its capacitor is in the tail mirror
-* $ 214/0.35 high poly, 200 kohm
+* tail gate filter resistor
 xrtail vtail_ref vtail_gate vss sky130_fd_pr__res_high_po w=0.35 l=214
++ $ 214/0.35 high poly, 200 kohm, its capacitor is in the tail mirror
 
 * fast-charge transmission gates
-* $ 2/0.35 lvt, kept small because its channel charge lands on the gate when fast falls
 xtailn vtail_ref fast vtail_gate vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* $ 10/0.35 lvt, carries the gate near 0.8 V where the NMOS is weak at ss
++ $ 2/0.35 lvt, kept small because its channel charge lands on the gate when fast falls
 xtailp vtail_ref fast_b vtail_gate vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* $ 2/0.35 lvt, about 2 kohm with the PMOS, small next to the 7 kohm source
++ $ 10/0.35 lvt, carries the gate near 0.8 V where the NMOS is weak at ss
 xvarn vraw fast vvar vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* $ 8/0.35 lvt, 1.5 kohm, carries vvar near 1 V where the NMOS is off at ss
++ $ 2/0.35 lvt, about 2 kohm with the PMOS, small next to the 7 kohm source
 xvarp vraw fast_b vvar vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ $ 8/0.35 lvt, 1.5 kohm, carries vvar near 1 V where the NMOS is off at ss
 
 * power-down clamps
-* $ 1/0.5, leaks 5 pA when off at ff
 xoffcas vcas bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* $ 1/0.5, as above
++ $ 1/0.5, leaks 5 pA when off at ff
 xoffref vtail_ref bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* $ 1/0.5, as above
++ $ matched to xoffcas
 xoffgate vtail_gate bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* $ 1/0.5, as above
++ $ matched to xoffcas
 xoffbuf vbuf bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* $ 1/0.5, as above
++ $ matched to xoffcas
 xoffvar vvar bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* $ 2/0.5, turns the PMOS mirror off, regular threshold so it leaks nothing into vp
++ $ matched to xoffcas
 xoffvp vp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* $ 2/0.5, turns the PMOS cascodes off
++ $ 2/0.5, turns the PMOS mirror off, regular threshold so it leaks nothing into vp
 xoffvpc vpc bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ $ matched to xoffvp, turns the PMOS cascodes off
 
-* wire loads of the lines to the core, tail and buffer
+* wire loads
 Cwire_vvar vvar vss 30f
++ $ the vvar line from the bias block to the bank
 Cwire_vtail_ref vtail_ref vss 20f
++ $ the reference line to the tail mirror's diode
 Cwire_vcas vcas vss 20f
++ $ the cascode gate line to the tail mirror
 Cwire_vbuf vbuf vss 20f
++ $ the sink gate line to the output buffer
 
 .ends bias

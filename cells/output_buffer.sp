@@ -16,6 +16,8 @@ XMsn outn vbuf vss vss sky130_fd_pr__nfet_01v8 W=120 L=1 nf=30 ad=17.4 as=18 pd=
 
 * wire loads
 Cwire_outp outp vss 30f
++ $ the output line from the follower to the macro's pin
 Cwire_outn outn vss 30f
++ $ matched to Cwire_outp
 
 .ends output_buffer

@@ -2,34 +2,40 @@
 
 .subckt tail_mirror srcp srcn vtail_ref vtail_gate vcas vss
 
-* reference, low-voltage cascode so its drain sits where the sinks' drains sit
-* $ 5 fingers of 4/1 at 10 uA each, gm/ID 12.5, the unit of the 1:25 ratio
+* reference
 xref dref vtail_ref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-* $ 5 fingers of 2/0.5 at 10 uA each, same density as the sink cascodes
++ $ 5 fingers of 4/1 at 10 uA each, gm/ID 12.5, the unit of the 1:25 ratio
 xrefcas vtail_ref vcas dref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
++ $ 5 fingers of 2/0.5, a low-voltage cascode that holds dref where the sinks' drains sit
 
 * sink for srcp
-* $ 125 fingers of 4/1, 1.25 mA, vdsat 0.12 to 0.16 V, L 1 for output resistance and matching
 xsinkp sinkp vtail_gate vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=125 ad=73.08 as=73.08 pd=540.5 ps=540.5
-* $ 125 fingers of 2/0.5, vdsat 0.12 to 0.16 V, half the sink's width, puts 0.13 pF on srcp
++ $ 125 fingers of 4/1, 1.25 mA, vdsat 0.12 to 0.16 V, L 1 for output resistance and matching
 xcasp srcp vcas sinkp vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=125 ad=36.54 as=36.54 pd=288.5 ps=288.5
++ $ 125 fingers of 2/0.5, half the sink's width, puts 0.13 pF on srcp
 
 * sink for srcn
-* $ as the srcp sink
 xsinkn sinkn vtail_gate vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=125 ad=73.08 as=73.08 pd=540.5 ps=540.5
-* $ as the srcp cascode
++ $ matched to xsinkp
 xcasn srcn vcas sinkn vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=125 ad=36.54 as=36.54 pd=288.5 ps=288.5
++ $ matched to xcasp
 
-* gate filter capacitor, bottom plate on vss
-* $ 4 x 1.8 pF, with the sinks' 5.5 pF of gate the corner behind 200 kohm is 48 to 65 kHz
+* gate filter capacitor
 xfilter1 vtail_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
++ $ 1.8 pF, four of them with the sinks' 5.5 pF of gate set the corner behind 200 kohm at 48 to 65 kHz
 xfilter2 vtail_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
++ $ matched to xfilter1
 xfilter3 vtail_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
++ $ matched to xfilter1
 xfilter4 vtail_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
++ $ matched to xfilter1
 
 * wire loads
 Cwire_srcp srcp vss 10f
++ $ the source line from the pair's island to the cascode drains
 Cwire_srcn srcn vss 10f
++ $ matched to Cwire_srcp
 Cwire_vcas vcas vss 15f
++ $ the cascode gate line across both sinks
 
 .ends tail_mirror

@@ -15,8 +15,11 @@ asequencer [en_d rst_n_d clk_d] [ready_d fast_d bias_en_d] sequencer
 aoutputs [ready_d fast_d bias_en_d] [%vd(ready_a vss) %vd(fast_a vss) %vd(bias_en_a vss)] sequencer_out
 
 * Drive each port from a kit buffer
-xready ready_a vss vss vdd vdd ready sky130_fd_sc_hd__buf_2    $ drives the ready flag off the macro
-xfast fast_a vss vss vdd vdd fast sky130_fd_sc_hd__buf_2       $ drives the fast-charge switch gates
-xbias_en bias_en_a vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2    $ drives the bias enable switches
+xready ready_a vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
++ $ drives the ready flag off the macro
+xfast fast_a vss vss vdd vdd fast sky130_fd_sc_hd__buf_2
++ $ drives the fast-charge switch gates
+xbias_en bias_en_a vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
++ $ drives the bias enable switches
 
 .ends wake_sequencer_cosim
