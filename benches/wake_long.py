@@ -17,6 +17,7 @@ WINDOW = 32e-9
 LATER = 1e-6
 STEP = 100e-9
 SEGMENT = 2e-6
+PROBE_WINDOW = 100e-9
 
 # Slow nodes of the bias block and the varactors, as the bench names them
 PROBES = {
@@ -64,6 +65,8 @@ def configuration(name, deck_path):
 
 def start(arguments):
     stamp = arguments.corner + "".join(f"_{item.replace('=', '')}" for item in arguments.at)
+    if arguments.label:
+        stamp += f"_{arguments.label}"
     folder = ROOT / "build" / "wake_long" / stamp
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / "wake.sp"
@@ -79,10 +82,16 @@ def start(arguments):
     return subprocess.run(command, cwd=ROOT).returncode
 
 
-def window_mean(time, signal, first, width=WINDOW):
+def cycle_mean(time, signal, reference, first, width=PROBE_WINDOW):
+    """Mean of signal over the whole carrier cycles in a window, so the tank's swing on a node averages out."""
     low = max(int(np.searchsorted(time, first)) - 1, 0)
     high = int(np.searchsorted(time, first + width, side="right")) + 1
-    return measure.mean(*measure.window(time[low:high], signal[low:high], first, first + width))
+    part, cut = measure.window(time[low:high], reference[low:high], first, first + width)
+    crossings = measure.rising_crossings(part, cut, measure.mean(part, cut))
+    if crossings.size < 2:
+        raise measure.MeasurementError(f"no whole carrier cycle in the window at {first:g} s")
+    inside = (time >= crossings[0]) & (time <= crossings[-1])
+    return measure.mean(time[inside], signal[inside])
 
 
 def edge(time, signal, level, rising=True):
@@ -120,9 +129,12 @@ def post(folder):
     later = measure.frequency(time, carrier, start=ready + LATER, stop=ready + LATER + WINDOW)
     swing_ready = measure.amplitude(time, wave["tank"], ready, ready + WINDOW)
     swing_later = measure.amplitude(time, wave["tank"], ready + LATER, ready + LATER + WINDOW)
+    print(f"t_ready_us = {(ready - enabled) * 1e6:.4f}")
     print(f"f_ready_ghz = {at_ready / 1e9:.6f}")
     print(f"f_later_ghz = {later / 1e9:.6f}")
     print(f"f_error_pct = {abs(at_ready - later) / later * 100:.4f}")
+    print(f"fout_ghz = {later / 1e9:.6f}")
+    print(f"vout_pk_v = {measure.amplitude(time, carrier, ready + LATER, ready + LATER + WINDOW):.4f}")
     print(f"vdiff_ready_v = {swing_ready:.4f}")
     print(f"amplitude_error_pct = {abs(swing_ready - swing_later) / swing_later * 100:.3f}")
 
@@ -142,10 +154,11 @@ def post(folder):
 
     # Slow nodes at fast off, ready, 1 us later and the end, and their slope after ready
     spans = np.arange(ready, ready + LATER + 1e-12, STEP)
+    last = time[-1] - PROBE_WINDOW
     for name in PROBES:
         signal = wave[name]
-        values = [window_mean(time, signal, when) for when in (fast_off, ready, ready + LATER, end)]
-        rate = measure.slope(spans, [window_mean(time, signal, when) for when in spans]) * 1e-3
+        values = [cycle_mean(time, signal, wave["tank"], when) for when in (fast_off, ready, ready + LATER, last)]
+        rate = measure.slope(spans, [cycle_mean(time, signal, wave["tank"], when) for when in spans]) * 1e-3
         print(f"wake_long: {name:10s} {values[0]:.5f} V at fast off, {values[1]:.5f} at ready, "
               f"{values[2]:.5f} 1 us later, {values[3]:.5f} at the end, {rate:+.3f} mV/us after ready")
         print(f"{name}_ready_v = {values[1]:.5f}")
@@ -159,6 +172,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--stop", default="20u")
     parser.add_argument("--at", action="append", default=[])
+    parser.add_argument("--label", default="", help="kept in the run's folder name, to keep two runs apart")
     arguments = parser.parse_args()
     if arguments.action == "post":
         post(Path(os.environ.get("SIGNOFF_DIR", ".")))

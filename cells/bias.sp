@@ -54,21 +54,21 @@ xbuf vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 + $ one NMOS unit, the diode that the buffer's 30-finger sinks copy
 
 * varactor level
-xpvar pvar vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7
-+ $ 5 PMOS units, 50 uA into Rvar
-xpvarcas vraw vpc pvar vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7
+xpvar pvar vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
++ $ 20 PMOS units, 200 uA into Rvar
+xpvarcas vraw vpc pvar vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
 + $ matched to xpvar, holds dvvar/dvdd under 0.01 V/V
-* A diode under Rvar gives most of the 1.0 V, so vvar's source is 7 kohm instead of 20 kohm.
-* That cuts the fast-charge time constant with the varactor bank's 5 pF to 40 ns, and the noise and vdd gain by three.
-* Trim vvar with Rvar's length alone. Each micrometre moves vvar by about 11.5 mV.
-xrvar vraw vdiode vss sky130_fd_pr__res_high_po w=1.41 l=23.4
-+ $ 23.4/1.41 high poly, 5.6 kohm, 0.28 V at 50 uA
-xvardiode vdiode vdiode vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-+ $ 5 NMOS units, 0.72 V and 1.6 kohm at 50 uA
+* The fast phase must charge vvar's 16 pF from 0 V to within 1 mV in 0.5 us, which sets this branch's
+* 200 uA and its 1.8 kohm source. A diode under Rvar gives most of the 1.0 V.
+* Trim vvar with Rvar's length alone. Each micrometre moves vvar by about 12 mV.
+xrvar vraw vdiode vss sky130_fd_pr__res_high_po w=5.73 l=23.8
++ $ 23.8/5.73 high poly, 1.4 kohm, 0.28 V at 200 uA
+xvardiode vdiode vdiode vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
++ $ 20 NMOS units, 0.72 V and 0.4 kohm at 200 uA
 
 * varactor filter
-* The filter's capacitance is mostly the varactor bank's 4.7 pF on vvar, so the corner is about 45 kHz in the macro.
-* Settling after fast charge sets the resistor, because the bank's gate nodes lag vvar through their own 21 kohm.
+* Most of the filter's 15 pF is the bank's 10 pF of vvar decoupling, so the corner is 17 kHz and the time
+* constant 9.5 us, far longer than the settle phase. vvar must be right when fast falls.
 xrfilt1 vraw vfilt vss sky130_fd_pr__res_high_po w=0.35 l=323
 + $ 323/0.35 high poly, 300 kohm, half of the filter's 600 kohm
 xrfilt2 vfilt vvar vss sky130_fd_pr__res_high_po w=0.35 l=323
@@ -85,10 +85,10 @@ xtailn vtail_ref fast vtail_gate vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0
 + $ 2/0.35 lvt, kept small because its channel charge lands on the gate when fast falls
 xtailp vtail_ref fast_b vtail_gate vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ 10/0.35 lvt, carries the gate near 0.8 V where the NMOS is weak at ss
-xvarn vraw fast vvar vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ $ 2/0.35 lvt, about 2 kohm with the PMOS, small next to the 7 kohm source
-xvarp vraw fast_b vvar vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ $ 8/0.35 lvt, 1.5 kohm, carries vvar near 1 V where the NMOS is off at ss
+xvarn vraw fast vvar vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ $ 4/0.35 lvt, about 0.6 kohm with the PMOS, small next to the 1.8 kohm source
+xvarp vraw fast_b vvar vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
++ $ 16/0.35 lvt, carries vvar near 1 V where the NMOS is off at ss
 
 * power-down clamps
 xoffcas vcas bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
