@@ -1,9 +1,10 @@
 # Supply-pushing bench
 
 import os
+import re
 import sys
 
-from colpitts import spice, testbench
+from colpitts import measure, spice, testbench
 from colpitts.measure import MeasurementError
 
 STEP = 0.02
@@ -12,6 +13,45 @@ VTUNE = 0.8
 CODE = 8
 STOP = 120e-9
 WINDOW = 60e-9
+
+# Supply pins of the split copy of the vco level, one a group of blocks
+GROUPS = ("pair", "tail", "bank", "var", "buffer")
+FIGURE = {"pair": "pair", "tail": "tail", "bank": "bank", "var": "vvar", "buffer": "buffer"}
+HARNESS_VCO = re.compile(r"^Xvco vdd 0 ibias (.*) vco$", re.M)
+
+
+def split_deck(analysis, supplies):
+    """The VCO bench with the vco level replaced by its split-supply copy."""
+    harness, count = HARNESS_VCO.subn(
+        r"Xvco vdd_pair vdd_tail vdd_bank vdd_var vdd_buffer vdd_load 0 ibias \1 vco_split", testbench.part("vco_harness.sp")
+    )
+    if count != 1:
+        raise spice.SimulationError(f"push: {count} vco instances in the bench harness, one expected")
+    sources = "".join(f"Vsupply_{group} vdd_{group} 0 {supplies[group]}\n" for group in GROUPS)
+    return (
+        f"VCO split-supply bench\n{spice.header(testbench.corner())}{testbench.cells()}"
+        f".include {testbench.ROOT / 'benches' / 'parts' / 'vco_split.sp'}\n"
+        f".param vtune={VTUNE} {testbench.bits(CODE)}\n"
+        f"Vsupply vdd 0 {{vdd}}\nVload vdd_load 0 {{vdd}}\n{sources}"
+        f"{harness}\n{testbench.part('seed.sp')}\n{testbench.part('enabled.sp')}\n"
+        f"{spice.TRAN_OPTIONS}\n.control\n{analysis}\n.endc\n.end\n"
+    )
+
+
+def split_frequency(name, supplies):
+    """Frequency of the split-supply VCO over the last window, from its operating point."""
+    wave = "wave.txt"
+    analysis = (
+        f"save v(xvco.tankp) v(xvco.tankn)\nop\ntran 1p {STOP} 0 {spice.TRAN_MAXSTEP}\n"
+        f"wrdata {wave} v(xvco.tankp) v(xvco.tankn)"
+    )
+    folder = testbench.run_folder(name)
+    spice.run(split_deck(analysis, supplies), folder)
+    time, vectors = measure.read_waveform(folder / wave, ("tankp", "tankn"))
+    differential = vectors["tankp"] - vectors["tankn"]
+    start = STOP - WINDOW
+    testbench.require_oscillation(measure.amplitude(time, differential, start, STOP), name)
+    return measure.frequency(time, differential, start=start, stop=STOP)
 
 
 def main():
@@ -28,17 +68,27 @@ def main():
     above = testbench.oscillate("gain_above", VTUNE + GAIN_STEP, CODE, stop=STOP, window=WINDOW)["f_hz"]
     gain = (above - below) / (2 * GAIN_STEP)
 
-    # Raising vvar raises both halves' control voltage as vtune lowers it, so the
-    # vvar path pushes by its supply slope times minus the tuning gain.
-    through_vvar = -vvar_slope * gain
+    # Step one group's supply at a time, with the others at nominal
+    parts = {}
+    for group in GROUPS:
+        found = {}
+        for name, sign in (("low", -1), ("high", 1)):
+            supplies = {other: nominal for other in GROUPS}
+            supplies[group] = nominal + sign * STEP
+            print(f"push: {group} supply at {supplies[group]:.3f} V, the others at {nominal:.3f} V", flush=True)
+            found[name] = split_frequency(f"{group}_{name}", supplies)
+        parts[group] = (found["high"] - found["low"]) / (2 * STEP)
+    residual = pushing - sum(parts.values())
 
-    print(f"push: {pushing / 1e6:+.2f} MHz/V in all, {through_vvar / 1e6:+.2f} MHz/V of it through vvar")
+    print(f"push: {pushing / 1e6:+.2f} MHz/V in all, " + ", ".join(f"{FIGURE[group]} {parts[group] / 1e6:+.2f}" for group in GROUPS)
+          + f", {residual / 1e6:+.2f} not accounted for")
     print(f"mhz_per_v = {abs(pushing) / 1e6:.3f}")
     print(f"signed_mhz_per_v = {pushing / 1e6:.3f}")
     print(f"dvvar_dvdd = {vvar_slope:.5f}")
     print(f"local_gain_mhz_per_v = {gain / 1e6:.1f}")
-    print(f"vvar_mhz_per_v = {through_vvar / 1e6:.3f}")
-    print(f"other_mhz_per_v = {(pushing - through_vvar) / 1e6:.3f}")
+    for group in GROUPS:
+        print(f"{FIGURE[group]}_mhz_per_v = {parts[group] / 1e6:.3f}")
+    print(f"residual_mhz_per_v = {residual / 1e6:.3f}")
     print(f"vdiff_pk_v = {runs['low']['vdiff_pk_v']:.4f}")
     print(f"vcm_pk_v = {max(run['vcm_pk_v'] for run in runs.values()):.4f}")
 
