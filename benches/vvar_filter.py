@@ -1,11 +1,10 @@
 # vvar filter and fast charge
 
-import math
 import sys
 
 import numpy as np
 
-from colpitts import spice, testbench
+from colpitts import measure, spice, testbench
 from colpitts.measure import MeasurementError
 
 VTUNE = 0.8
@@ -19,20 +18,7 @@ def impedance(name, enables):
     folder = testbench.run_folder(name)
     spice.run(testbench.vco_deck(analysis, VTUNE, CODE, enables=enables, extra=PROBE, seed=False), folder)
     frequency, (real, imaginary) = spice.read_wrdata(folder / "impedance.txt", 2)
-    magnitude = np.hypot(real, imaginary)
-    resistance = float(magnitude[0])
-    if np.max(np.abs(magnitude[:5] / resistance - 1)) > 0.01:
-        raise MeasurementError(f"{name}: |Z| is not flat at the lowest frequencies")
-    below = np.nonzero(magnitude < resistance / math.sqrt(2))[0]
-    if below.size == 0 or below[0] == 0:
-        raise MeasurementError(f"{name}: |Z| never falls 3 dB below {resistance:.0f} ohm")
-    i = below[0]
-
-    # Interpolate the 3 dB point on a log frequency scale
-    level = resistance / math.sqrt(2)
-    share = (magnitude[i - 1] - level) / (magnitude[i - 1] - magnitude[i])
-    corner = float(10 ** (math.log10(frequency[i - 1]) + share * (math.log10(frequency[i]) - math.log10(frequency[i - 1]))))
-    return resistance, 1 / (2 * math.pi * corner * resistance), corner
+    return measure.one_pole(frequency, np.hypot(real, imaginary))
 
 
 def main():

@@ -82,18 +82,6 @@ def start(arguments):
     return subprocess.run(command, cwd=ROOT).returncode
 
 
-def cycle_mean(time, signal, reference, first, width=PROBE_WINDOW):
-    """Mean of signal over the whole carrier cycles in a window, so the tank's swing on a node averages out."""
-    low = max(int(np.searchsorted(time, first)) - 1, 0)
-    high = int(np.searchsorted(time, first + width, side="right")) + 1
-    part, cut = measure.window(time[low:high], reference[low:high], first, first + width)
-    crossings = measure.rising_crossings(part, cut, measure.mean(part, cut))
-    if crossings.size < 2:
-        raise measure.MeasurementError(f"no whole carrier cycle in the window at {first:g} s")
-    inside = (time >= crossings[0]) & (time <= crossings[-1])
-    return measure.mean(time[inside], signal[inside])
-
-
 def edge(time, signal, level, rising=True):
     """Time of the first crossing of level in the given direction."""
     side = signal > level if rising else signal < level
@@ -155,10 +143,13 @@ def post(folder):
     # Slow nodes at fast off, ready, 1 us later and the end, and their slope after ready
     spans = np.arange(ready, ready + LATER + 1e-12, STEP)
     last = time[-1] - PROBE_WINDOW
+
+    def level(signal, when):
+        return measure.cycle_mean(time, signal, wave["tank"], when, when + PROBE_WINDOW)
+
     for name in PROBES:
-        signal = wave[name]
-        values = [cycle_mean(time, signal, wave["tank"], when) for when in (fast_off, ready, ready + LATER, last)]
-        rate = measure.slope(spans, [cycle_mean(time, signal, wave["tank"], when) for when in spans]) * 1e-3
+        values = [level(wave[name], when) for when in (fast_off, ready, ready + LATER, last)]
+        rate = measure.slope(spans, [level(wave[name], when) for when in spans]) * 1e-3
         print(f"wake_long: {name:10s} {values[0]:.5f} V at fast off, {values[1]:.5f} at ready, "
               f"{values[2]:.5f} 1 us later, {values[3]:.5f} at the end, {rate:+.3f} mV/us after ready")
         print(f"{name}_ready_v = {values[1]:.5f}")

@@ -137,6 +137,54 @@ def frequency_track(time, signal, start, stop, window=32e-9, step=100e-9):
     return np.array(centres), np.array(values)
 
 
+def cycle_mean(time, signal, reference, start, stop):
+    """Mean of signal over the whole cycles of reference between start and stop.
+
+    A slow node that carries some of the tank's swing then reads its level
+    without the part cycle at either end of the window.
+    """
+    time, signal = check_record(time, signal)
+    time, reference = check_record(time, reference, "reference")
+
+    # Slice by search first, since the record may hold millions of points
+    low = max(int(np.searchsorted(time, start)) - 1, 0)
+    high = int(np.searchsorted(time, stop, side="right")) + 1
+    time, signal, reference = time[low:high], signal[low:high], reference[low:high]
+    selected, cut = window(time, reference, start, stop)
+    crossings = rising_crossings(selected, cut, mean(selected, cut))
+    if crossings.size < 2:
+        raise MeasurementError(f"no whole cycle of the reference between {start:g} s and {stop:g} s")
+    inside = (time >= crossings[0]) & (time <= crossings[-1])
+    return mean(time[inside], signal[inside])
+
+
+def one_pole(frequency, magnitude):
+    """Resistance, capacitance and corner of a parallel RC from its impedance magnitude.
+
+    The lowest frequencies must be flat to 1%, and the corner is where the
+    magnitude falls 3 dB below them, interpolated on a log frequency scale.
+    """
+    frequency, magnitude = check_record(frequency, magnitude, "impedance")
+    if frequency[0] <= 0:
+        raise MeasurementError("impedance: frequencies must be positive")
+    if magnitude.size < 6:
+        raise MeasurementError(f"impedance: {magnitude.size} points, 6 or more needed")
+    resistance = float(magnitude[0])
+    if resistance <= 0 or np.max(np.abs(magnitude[:5] / resistance - 1)) > 0.01:
+        raise MeasurementError("impedance: not flat at the lowest frequencies")
+    level = resistance / math.sqrt(2)
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0:
+        raise MeasurementError(f"impedance: never falls 3 dB below {resistance:.4g} ohm")
+
+    # Interpolate the 3 dB point on a log frequency scale
+    i = below[0]
+    share = (magnitude[i - 1] - level) / (magnitude[i - 1] - magnitude[i])
+    low, high = math.log10(frequency[i - 1]), math.log10(frequency[i])
+    corner = 10 ** (low + share * (high - low))
+    return resistance, 1 / (2 * math.pi * corner * resistance), corner
+
+
 def slope(time, values):
     """Least-squares slope of values against time."""
     time = np.asarray(time, dtype=float)

@@ -10,8 +10,10 @@ from colpitts.measure import (
     MeasurementError,
     amplitude,
     common_mode_amplitude,
+    cycle_mean,
     frequency,
     frequency_track,
+    one_pole,
     read_waveform,
     rising_crossings,
     slope,
@@ -306,3 +308,91 @@ def test_read_waveform_fails(name, message):
     with pytest.raises(MeasurementError, match=message) as error:
         read_waveform(CASES / name, ["outp", "outn"])
     print(f"{name}: {error.value}")
+
+
+# Slow node levels
+
+def test_cycle_mean_drops_the_part_cycles():
+    # Put 0.2 V of the carrier on a 1 V node, and cut the window 0.3 cycles past a whole number
+    time = steps(60e-9, seed=7, shortest=1e-12)
+    tank = np.sin(2 * np.pi * CARRIER * time)
+    node = 1.0 + 0.2 * np.cos(2 * np.pi * CARRIER * time)
+    stop = 10e-9 + 50.3 * PERIOD
+    measured = cycle_mean(time, node, tank, 10e-9, stop)
+    inside = (time >= 10e-9) & (time <= stop)
+    naive = float(np.mean(node[inside]))
+    print(f"cycle mean {measured:.6f} V, plain mean {naive:.6f} V, against 1 V")
+    assert measured == pytest.approx(1.0, abs=2e-4)
+    assert abs(naive - 1.0) > 5 * abs(measured - 1.0)
+
+
+def test_cycle_mean_follows_the_level():
+    time = steps(60e-9, seed=8, shortest=1e-12)
+    tank = np.sin(2 * np.pi * CARRIER * time)
+    measured = cycle_mean(time, 0.5 + 0.1 * tank, tank, 10e-9, 40e-9)
+    print(f"a 0.5 V node reads {measured:.6f} V")
+    assert measured == pytest.approx(0.5, abs=1e-4)
+
+
+def test_cycle_mean_rejects_bad_input():
+    time = steps(20e-9, seed=9, shortest=1e-12)
+    tank = np.sin(2 * np.pi * CARRIER * time)
+    node = np.full(time.size, 1.0)
+    with pytest.raises(MeasurementError, match="no whole cycle"):
+        cycle_mean(time, node, tank, 5e-9, 5e-9 + 0.8 * PERIOD)
+    with pytest.raises(MeasurementError, match="no whole cycle"):
+        cycle_mean(time, node, np.zeros(time.size), 5e-9, 15e-9)
+    broken = node.copy()
+    broken[100] = math.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        cycle_mean(time, broken, tank, 5e-9, 15e-9)
+    with pytest.raises(MeasurementError, match="samples"):
+        cycle_mean(time, node[:-1], tank, 5e-9, 15e-9)
+    print("a window shorter than a cycle, a flat reference, NaN and unequal lengths fail")
+
+
+# One-pole impedance
+
+def parallel_rc(frequency, resistance, capacitance):
+    return resistance / np.sqrt(1 + (2 * np.pi * frequency * resistance * capacitance) ** 2)
+
+
+def test_one_pole_reads_a_filter():
+    # The vvar filter's 600 kohm and 15 pF, on the bench's 40 points a decade
+    frequency = np.logspace(2, 8, 241)
+    resistance, capacitance, corner = one_pole(frequency, parallel_rc(frequency, 600e3, 15e-12))
+    expected = 1 / (2 * math.pi * 600e3 * 15e-12)
+    print(f"read {resistance / 1e3:.2f} kohm, {capacitance * 1e12:.3f} pF, corner {corner / 1e3:.3f} kHz "
+          f"against {expected / 1e3:.3f}")
+    assert resistance == pytest.approx(600e3, rel=1e-3)
+    assert capacitance == pytest.approx(15e-12, rel=0.01)
+    assert corner == pytest.approx(expected, rel=0.01)
+
+
+def test_one_pole_reads_the_fast_charge_source():
+    frequency = np.logspace(2, 8, 241)
+    resistance, capacitance, _ = one_pole(frequency, parallel_rc(frequency, 2.4e3, 15e-12))
+    print(f"read {resistance:.0f} ohm and {capacitance * 1e12:.3f} pF, tau {resistance * capacitance * 1e9:.2f} ns")
+    assert resistance * capacitance == pytest.approx(36e-9, rel=0.01)
+
+
+def test_one_pole_rejects_bad_input():
+    frequency = np.logspace(2, 8, 241)
+    magnitude = parallel_rc(frequency, 600e3, 15e-12)
+    with pytest.raises(MeasurementError, match="never falls"):
+        one_pole(frequency[:40], magnitude[:40])
+    rising = magnitude.copy()
+    rising[:5] *= np.linspace(1, 1.1, 5)
+    with pytest.raises(MeasurementError, match="not flat"):
+        one_pole(frequency, rising)
+    broken = magnitude.copy()
+    broken[50] = math.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        one_pole(frequency, broken)
+    with pytest.raises(MeasurementError, match="does not increase"):
+        one_pole(frequency[::-1], magnitude[::-1])
+    with pytest.raises(MeasurementError, match="positive"):
+        one_pole(np.linspace(0, 1e8, 241), magnitude)
+    with pytest.raises(MeasurementError, match="samples"):
+        one_pole(frequency, magnitude[:-1])
+    print("a record that never falls 3 dB, a slope at the low end, NaN, falling or zero frequencies and unequal lengths fail")
