@@ -8,11 +8,16 @@ from colpitts import measure, spice, testbench
 from colpitts.measure import MeasurementError
 
 STEP = 0.02
+GROUP_STEP = 0.04
 GAIN_STEP = 0.05
 VTUNE = 0.8
 CODE = 8
-STOP = 120e-9
 WINDOW = 60e-9
+
+# Measure 250 ns after the operating point, because how soon the oscillation
+# grows out of the seed varies from run to run, and the frequency still falls
+# by over 1 MHz/us at 120 ns. At 250 ns that leaves about 3 kHz between runs.
+STOP = 250e-9
 
 # Supply pins of the split copy of the vco level, one a group of blocks
 GROUPS = ("pair", "tail", "bank", "var", "buffer")
@@ -69,15 +74,14 @@ def main():
     gain = (above - below) / (2 * GAIN_STEP)
 
     # Step one group's supply at a time, with the others at nominal
+    supplies = {group: nominal for group in GROUPS}
+    print(f"push: split supplies all at {nominal:.3f} V", flush=True)
+    reference = split_frequency("split_nominal", supplies)
     parts = {}
     for group in GROUPS:
-        found = {}
-        for name, sign in (("low", -1), ("high", 1)):
-            supplies = {other: nominal for other in GROUPS}
-            supplies[group] = nominal + sign * STEP
-            print(f"push: {group} supply at {supplies[group]:.3f} V, the others at {nominal:.3f} V", flush=True)
-            found[name] = split_frequency(f"{group}_{name}", supplies)
-        parts[group] = (found["high"] - found["low"]) / (2 * STEP)
+        stepped = dict(supplies, **{group: nominal + GROUP_STEP})
+        print(f"push: {group} supply at {stepped[group]:.3f} V, the others at {nominal:.3f} V", flush=True)
+        parts[group] = (split_frequency(f"split_{group}", stepped) - reference) / GROUP_STEP
     residual = pushing - sum(parts.values())
 
     print(f"push: {pushing / 1e6:+.2f} MHz/V in all, " + ", ".join(f"{FIGURE[group]} {parts[group] / 1e6:+.2f}" for group in GROUPS)
