@@ -58,19 +58,19 @@ xpvar pvar vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 
 + $ 20 PMOS units, 200 uA into Rvar
 xpvarcas vraw vpc pvar vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
 + $ matched to xpvar, holds dvvar/dvdd under 0.01 V/V
-* The fast phase must charge vvar's 16 pF from 0 V to within 1 mV in 0.5 us, which sets this branch's
-* 200 uA and its 1.8 kohm source. A diode under Rvar gives most of the 1.0 V.
+* Size this branch for the fast phase, which must bring vvar from 0 V to within 1 mV of vraw in 0.5 us.
+* With fast high, vvar sees 16.1 pF behind 2.35 kohm at tt, a time constant of 38 ns (benches/vvar_filter.py).
 * Trim vvar with Rvar's length alone. Each micrometre moves vvar by about 12 mV.
 xrvar vraw vdiode vss sky130_fd_pr__res_high_po w=5.73 l=23.8
-+ $ 23.8/5.73 high poly, 1.4 kohm, 0.28 V at 200 uA
++ $ 23.8/5.73 high poly, 1.4 kohm, 0.28 V
 xvardiode vdiode vdiode vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
-+ $ 20 NMOS units, 0.72 V and 0.4 kohm at 200 uA
++ $ 20 NMOS units, most of the 1.0 V at 0.4 kohm
 
 * varactor filter
-* Most of the filter's 15 pF is the bank's 10 pF of vvar decoupling, so the corner is 17 kHz and the time
-* constant 9.5 us, far longer than the settle phase. vvar must be right when fast falls.
+* The filter is 646 kohm and 14.7 pF at tt, mostly the bank's vvar decoupling, so its time constant is
+* 9.5 us and its corner 16.7 kHz. It cannot finish vvar's charge in the settle phase, so the fast phase must.
 xrfilt1 vraw vfilt vss sky130_fd_pr__res_high_po w=0.35 l=323
-+ $ 323/0.35 high poly, 300 kohm, half of the filter's 600 kohm
++ $ 323/0.35 high poly, half of the filter's resistance
 xrfilt2 vfilt vvar vss sky130_fd_pr__res_high_po w=0.35 l=323
 + $ matched to xrfilt1
 xcvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
@@ -78,7 +78,7 @@ xcvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * tail gate filter resistor
 xrtail vtail_ref vtail_gate vss sky130_fd_pr__res_high_po w=0.35 l=214
-+ $ 214/0.35 high poly, 200 kohm, its capacitor is in the tail mirror
++ $ 214/0.35 high poly, 214 kohm, its capacitor is in the tail mirror
 
 * fast-charge transmission gates
 xtailn vtail_ref fast vtail_gate vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -86,7 +86,7 @@ xtailn vtail_ref fast vtail_gate vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0
 xtailp vtail_ref fast_b vtail_gate vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ 10/0.35 lvt, carries the gate near 0.8 V where the NMOS is weak at ss
 xvarn vraw fast vvar vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ 4/0.35 lvt, about 0.6 kohm with the PMOS, small next to the 1.8 kohm source
++ $ 4/0.35 lvt, about 0.6 kohm with the PMOS, a quarter of the fast-charge resistance
 xvarp vraw fast_b vvar vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 + $ 16/0.35 lvt, carries vvar near 1 V where the NMOS is off at ss
 

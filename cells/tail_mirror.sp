@@ -22,7 +22,7 @@ xcasn srcn vcas sinkn vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=125 ad=36.54 as
 
 * gate filter capacitor
 xfilter1 vtail_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-+ $ 1.8 pF, four of them with the sinks' 5.5 pF of gate set the corner behind 200 kohm at 48 to 65 kHz
++ $ 1.8 pF, four of them with the sinks' 5.5 pF of gate set the corner behind 214 kohm near 59 kHz at tt
 xfilter2 vtail_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 + $ matched to xfilter1
 xfilter3 vtail_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
