@@ -1,8 +1,5 @@
 * VCO with split supplies
 
-* The vco level with one supply pin a group of blocks, so that a bench can step
-* one group's supply at a time. Each bias copy feeds one group, runs from its own
-* bench current, and leaves its other outputs unloaded.
 .subckt vco_split vdd_pair vdd_tail vdd_bank vdd_var vdd_buffer vdd_load vss ibias vtune bank0 bank1 bank2 bank3
 + bias_en fast outp outn
 Xtank tankp tankn srcp srcn vtune vvar vraw bank0 bank1 bank2 bank3 vdd_pair vss tank
@@ -10,6 +7,8 @@ Xtail srcp srcn vtail_ref vtail_gate vcas vss tail_mirror
 Xbuffer tankp tankn outp outn vbuf vdd_buffer vss output_buffer
 
 * bias copies
+* Each copy feeds one group and leaves its other outputs unloaded, which moves
+* nothing that the group sees.
 Xbias_tail ibias bias_en fast vtail_ref vtail_gate vcas tail_vbuf tail_vvar tail_vraw vdd_tail vss bias
 Xbias_bank bank_ibias bias_en fast bank_vtail_ref bank_vtail_gate bank_vcas bank_vbuf bank_vvar vraw vdd_bank vss bias
 Xbias_var var_ibias bias_en fast var_vtail_ref var_vtail_gate var_vcas var_vbuf vvar var_vraw vdd_var vss bias

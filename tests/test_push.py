@@ -1,0 +1,41 @@
+"""Split-supply push bench deck"""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from colpitts import spice, testbench
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_push():
+    spec = importlib.util.spec_from_file_location("push", ROOT / "benches" / "push.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+push = load_push()
+
+
+def test_split_deck_replaces_the_vco_level():
+    supplies = {group: 1.8 for group in push.GROUPS}
+    supplies["var"] = 1.84
+    deck = push.split_deck("op", supplies)
+    instances = [line for line in deck.splitlines() if line.startswith("Xvco ")]
+    print(instances[0])
+    assert len(instances) == 1
+    assert instances[0].split()[-1] == "vco_split"
+    assert instances[0].split()[1:8] == ["vdd_pair", "vdd_tail", "vdd_bank", "vdd_var", "vdd_buffer", "vdd_load", "0"]
+    assert "Vsupply_var vdd_var 0 1.84" in deck
+    assert sum(f"Vsupply_{group} vdd_{group} 0 1.8\n" in deck for group in push.GROUPS) == 4
+
+
+def test_split_deck_needs_the_harness_instance(monkeypatch):
+    harness = testbench.part("vco_harness.sp").replace("Xvco vdd 0 ibias", "Xother vdd 0 ibias")
+    monkeypatch.setattr(push.testbench, "part", lambda name: harness if name == "vco_harness.sp" else "")
+    with pytest.raises(spice.SimulationError, match="0 vco instances"):
+        push.split_deck("op", {group: 1.8 for group in push.GROUPS})
+    print("a harness without the vco instance fails")
