@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete failing cases through it. A second review of the plan added cases S1 to S3. Each case below holds for the plan as it was reviewed. The last column says where the case stands in the design as built, and names the bench or test that covers it.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete failing cases through it. A second review of the plan added cases S1 to S3, and the review of the first cut added cases from T1 on. Each case below holds for the plan as it was reviewed. The last column says where the case stands in the design as built, and names the bench or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With the pair's body at vss its junctions move with vdd and push the frequency by 10 to 23 MHz/V at ss.
      - serious
      - Each pair device sits in an isolated p-well over deep n-well with its body tied to its source.
-     - The push bench runs at every corner and prints the total (1.5 to 2.2 MHz/V), the part through vvar and the rest. A split of the rest into pair, tail and bank is not built yet and is listed.
+     - The push bench runs at every corner and prints the total, and splits it by stepping the supply of one group of blocks at a time through a bench-side copy of the vco level (benches/parts/vco_split.sp). With `signoff sim signoff/vco.toml push` on commit 0d394f4 it read 0.75, 0.94 and 0.33 MHz/V in all at tt, ss and ff, of which the pair carries 1.18, 1.65 and 0.71 MHz/V, and the parts add up to the total within 0.08 MHz/V.
    * - R5
      - The local varactor gain at 0.8 V is 170 to 300 MHz/V, so vvar from an uncascoded source adds about 9 MHz/V of pushing, and an NMOS fast-charge switch is off at ss.
      - serious
      - vvar comes from a cascoded PMOS source, and the fast-charge switches are transmission gates.
-     - The push bench prints dvvar/dvdd (0.007 V/V or less) and the local gain (166 to 244 MHz/V at 0.8 V), and the tune bench prints the largest local gain. A wake run at 0.7 V, near the steepest local gain, was made outside CI with `signoff sim signoff/vco.toml wake --at vtune=0.7` and read a frequency error of 0.040% at tt and 0.062% at ss against 0.1%. It was not made at ff.
+     - The push bench prints dvvar/dvdd (0.006 V/V or less) and the local gain (162 to 237 MHz/V at 0.8 V), and the tune bench prints the largest local gain. A wake run at 0.7 V, near the steepest local gain, is made outside CI with `signoff sim signoff/vco.toml wake --corner CORNER --at vtune=0.7`. On commit 0d394f4 it read a frequency error of 0.0002% at tt, 0.0001% at ss and under 0.0001% at ff against 0.1%, and vvar stood 0.8 mV below its source at ready at tt.
    * - R6
      - The plan's swing was above the Colpitts current limit, the start-up margin ignored the source pole, and long varactor units have a Q near 1.
      - moderate
@@ -62,3 +62,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - moderate
      - The outputs are AC-coupled into the divider input, which has its own bias.
      - benches/parts/divider_input.sp holds the kit MIMs and input bias, and the wake bench fails unless the CML pair's output switches (80% of its full swing).
+   * - T7
+     - In the wake run at tt the carrier still fell by about 0.6 MHz each microsecond at ready, and "settled at ready" rested on a drift that no row bounded.
+     - moderate
+     - The fast phase left vvar 34 mV short of its source, because the 10 pF of vvar decoupling had outgrown the varactor branch, and the 600 kohm filter then pulled vvar up with a time constant of 9.6 µs. The branch now carries 200 µA from a 1.8 kohm source, so fast charge has a time constant of 38 ns.
+     - `make wake-long` runs the wake bench to 20 µs outside CI and tracks the carrier and the slow nodes. At tt the carrier fell by 0.69 MHz/µs after ready before the change and by 0.009 MHz/µs after it (0.0005% over the first microsecond).
+   * - T8
+     - The specification says that frequency and amplitude are settled at ready, and the wake bench measured only the frequency.
+     - moderate
+     - The wake bench measures the tank amplitude at ready against 1 µs later.
+     - Row wake_amplitude, 2% or less at every corner. `signoff sim signoff/vco.toml wake` on commit 0d394f4 read 0.045%, 0.243% and 0.016% at tt, ss and ff.

@@ -37,3 +37,15 @@ At every corner the wake bench stopped with a timestep too small at 2.135 µs, t
 ## The deep n-well diodes drew 128 µA
 
 The pair's p-well to deep n-well diodes were given area=360 and perim=84 as if the kit's scale of 1 µm applied, as it does for MOS junctions. The diode model takes its area in square metres, so each diode drew 64 µA at 0.46 V of reverse bias, which showed as 60 µA in the power-down bench at ff. They now read 360p and 84u, and draw 0.5 pA at ff. The wake bench then took 530 s a corner in the sign-off run, where the runs before the fix had taken over 40 minutes of CPU, so the diodes' bad area had also been slowing every transient.
+
+## The carrier drifted after ready because vvar was left short by the fast phase
+
+In the wake bench at tt the carrier still fell by 0.69 MHz each microsecond at ready, and over the 20 µs of a long wake run it fell from 1.786667 GHz at ready to 1.780664 GHz (`python3 benches/wake_long.py run --corner tt --stop 20u` on commit 350818d). The run's slow nodes showed the cause. vvar stood at 0.9654 V at ready against 0.9994 V on vraw, and rose by 3.4 mV/µs, while vtail_gate, vraw and the wells stayed within 0.1 mV. The varactor level had been sized for the bank's 5 pF, and after the 10 pF of vvar decoupling was added, its 50 µA branch and 8.3 kohm of source and switch charged vvar's 16 pF with a time constant of 133 ns after slewing (`SIGNOFF_CORNER=tt python3 benches/vvar_filter.py`). The 0.5 µs fast phase left vvar 34 mV short, and the 600 kohm filter, whose time constant with 14.7 pF is 9.6 µs, then pulled it up through the settle phase and long after. The varactor branch now carries 200 µA into a quarter of the resistance and a diode of 20 units, and the transmission gate is twice as wide. The fast-charge source is then 2.4 kohm and its time constant 38 ns, vvar ends the fast phase 0.7 mV below vraw, and the long run at tt drifts by 0.009 MHz/µs after ready (0.0005% over the first microsecond, commit ed24bab). The branch adds 0.15 mA to the bias block's current.
+
+## Oscillation onset pulls charge from vvar
+
+In a 2 µs oscillating run from the operating point at tt (`testbench.oscillate` with `stop=2e-6`, saving vvar), vvar drops by 4.4 mV within 30 ns of the oscillation starting and then recovers through the filter at about 0.5 mV/µs, so some 7 nA flow into vvar for tens of microseconds and the carrier falls by 0.11 MHz/µs. The varactors' charge depends on their swing as well as on their bias, and the half-B gates and the half-A gate resistors take that charge from vvar when the swing grows. In the wake sequence the swing grows while the fast-charge switches are closed, which replace the charge at once. Benches that start from an operating point must measure late enough, or in differences between runs.
+
+## The push bench's split did not add up at 120 ns
+
+The first per-node split of the push bench left 0.63 MHz/V of the 0.54 MHz/V total unaccounted for at tt. At 120 ns after the operating point the frequency still fell by over 1 MHz/µs, and how soon each run grew out of its seed moved its frequency by up to 40 kHz, which is 1 MHz/V for a 40 mV step. The bench now measures over 190 to 250 ns, where runs differ by about 3 kHz, and the parts add up to the total within 0.07 MHz/V at tt (`signoff sim signoff/vco.toml push --corner tt`).
