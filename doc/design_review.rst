@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - T7
      - In the wake run at tt the carrier still fell by about 0.6 MHz each microsecond at ready, and "settled at ready" rested on a drift that no row bounded.
      - moderate
-     - The fast phase left vvar 34 mV short of its source, because the 10 pF of vvar decoupling had outgrown the varactor branch, and the 600 kohm filter then pulled vvar up with a time constant of 9.6 µs. The branch now carries 200 µA from a 1.8 kohm source, so fast charge has a time constant of 38 ns.
+     - The fast phase left vvar 34 mV short of its source, because the 10 pF of vvar decoupling had outgrown the varactor branch, and the filter (652 kohm and 14.7 pF) then pulled vvar up with a time constant of 9.6 µs. The branch now carries 200 µA, and fast charge sees 2.35 kohm and 16.1 pF, a time constant of 38 ns.
      - `make wake-long` runs the wake bench to 20 µs outside CI and tracks the carrier and the slow nodes. At tt the carrier fell by 0.69 MHz/µs after ready before the change and by 0.009 MHz/µs after it (0.0005% over the first microsecond).
    * - T8
      - The specification says that frequency and amplitude are settled at ready, and the wake bench measured only the frequency.

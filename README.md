@@ -19,27 +19,48 @@ The pair's gates are AC-coupled to the opposite tank, so the differential mode i
 
 ## Results
 
-All figures come from one sign-off run (`signoff run signoff/vco.toml`, started by .ci/run on a clean clone of commit ceac523) on the schematic, that is transistor netlists with estimated wire loads, since the core is not drawn yet. The bank code is the one that the tuning bench chose at each corner.
+The figures come from one sign-off run (`signoff run signoff/vco.toml`, started by .ci/run on a clean clone of commit ceac523) on the schematic, that is transistor netlists with estimated wire loads, since the core is not drawn yet. The rows marked * were run again with `signoff sim signoff/vco.toml BENCH --corner CORNER` on commit 0d394f4, after the varactor level was made to charge vvar fully in the fast phase and the noise factor stopped counting the tank's own loss noise. The bank code is the one that the tuning bench chose at each corner.
 
 | Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, −20 C) | ff (1.98 V, 85 C) |
 |---|---|---|---|---|
 | Frequency at 0.2 V tuning (GHz) | 1.73 or less | 1.7004 (code 8) | 1.7058 (code 5) | 1.6978 (code 12) |
 | Frequency at 1.4 V tuning (GHz) | 1.79 or more | 1.8266 | 1.8274 | 1.8229 |
-| Differential tank swing (V peak) | 0.4 or more | | 0.885, 0.824 lowest of 8 mismatch samples | |
-| Phase noise at 1 MHz, Leeson estimate (dBc/Hz) | −104 or less, stretch −110 at tt | −115.9 | −117.4 | −114.6 |
-| Supply pushing (MHz/V) | 15 or less | 1.54 | 2.20 | 1.58 |
-| Spur from 10 mV at 16 MHz (dBc), stretch | −45 or less | −44.6 | −45.7 | −43.0 |
-| Time from en to ready (µs) | 4 or less | 2.425 | 2.425 | 2.425 |
-| Frequency error at ready against 1 µs later (%) | 0.1 or less | 0.036 | 0.050 | 0.023 |
-| Carrier 1 µs after ready, code 8 and 0.8 V (GHz) | 1.73 to 1.79 at tt | 1.7781 | 1.7429 | 1.8195 |
-| Carrier at the divider input 1 µs after ready (V peak) | 0.2 or more | 0.680 | 0.648 | 0.691 |
-| Power (mW) | 7.6 or less | 5.86 | | |
-| Power-down current (µA) | 2 or less | | | 0.33 |
+| Differential tank swing (V peak) * | 0.4 or more | | 0.902, 0.871 lowest of 8 mismatch samples | |
+| Phase noise at 1 MHz, Leeson estimate (dBc/Hz) * | −104 or less, stretch −110 at tt | −116.4 | −117.9 | −115.0 |
+| Supply pushing (MHz/V) * | 15 or less | 0.75 | 0.94 | 0.33 |
+| Spur from 10 mV at 16 MHz (dBc), stretch * | −45 or less | −44.5 | −45.9 | −43.1 |
+| Time from en to ready (µs) * | 4 or less | 2.425 | 2.425 | 2.425 |
+| Frequency error at ready against 1 µs later (%) * | 0.1 or less | 0.0005 | 0.0013 | 0.0002 |
+| Tank amplitude error at ready against 1 µs later (%) * | 2 or less | 0.045 | 0.243 | 0.016 |
+| Carrier 1 µs after ready, code 8 and 0.8 V (GHz) * | 1.73 to 1.79 at tt | 1.7733 | 1.7320 | 1.8199 |
+| Carrier at the divider input 1 µs after ready (V peak) * | 0.2 or more | 0.685 | 0.652 | 0.697 |
+| Power (mW) * | 7.6 or less | 6.13 | | |
+| Power-down current (µA) * | 2 or less | | | 0.39 |
 | Differential loop gain, lowest of codes 0, 8, 15 | 2 or more | 2.77 | 3.13 | 2.37 |
 | One less the common-mode loop gain | 0.5 or more | 2.84 | 3.04 | 2.71 |
 | Off bank switch margin (V) | 0 or more | 1.30 | 1.09 | 1.48 |
 
-The phase-noise figure is a Leeson estimate from .noise and the tank Q, because ngspice has no periodic noise analysis. The run ended SIGNOFF OPEN, because the rows model_track, logic_bench, logic_reset, flow_routed, flow_setup and flow_hold have no bench yet. They, the stretch spur figure, and the parts that are not built yet are listed with their reasons in signoff/pending, which CI prints.
+The phase-noise figure is a Leeson estimate from .noise and the tank Q, because ngspice has no periodic noise analysis. Its noise factor counts the active circuit alone, since the tank's own loss noise, 13 to 14% of the shorted-tank .noise, is already the 1 in the noise factor. The run ended SIGNOFF OPEN, because the rows model_track, logic_bench, logic_reset, flow_routed, flow_setup and flow_hold have no bench yet. They, the stretch spur figure, and the parts that are not built yet are listed with their reasons in signoff/pending, which CI prints.
+
+### Settling after ready
+
+The carrier is settled at ready, and stays so. In a wake run of 20 µs at tt (`make wake-long`, which runs `python3 benches/wake_long.py run --corner tt --stop 20u` on a copy of the wake bench under build/), the carrier drifts by −0.009 MHz/µs over the microsecond after ready, 0.0005% of it, on commit ed24bab. Before that commit the fast phase left vvar 34 mV short and the same run read −0.69 MHz/µs, 0.039%.
+
+At 0.7 V of tuning, near the steepest varactor gain, the wake bench reads a frequency error of 0.0002% at tt, 0.0001% at ss and under 0.0001% at ff (`signoff sim signoff/vco.toml wake --corner CORNER --at vtune=0.7`, commit 0d394f4). vvar then stands 0.8 mV below its source at ready at tt and 2.6 mV at ss, within the 7 mV that the wake budget allows (`python3 benches/wake_long.py run --corner CORNER --stop 3.75u --at vtune=0.7`).
+
+### Pushing by node
+
+The push bench steps the supply of one group of blocks at a time through a bench-side copy of the vco level, and prints each group's part (same runs as the table).
+
+| Group (MHz/V) | tt | ss | ff |
+|---|---|---|---|
+| Pair, inductor and the tank's DC level | 1.18 | 1.65 | 0.71 |
+| Tail bias | 0.11 | 0.06 | 0.22 |
+| Bank, through vraw | 0.01 | 0.02 | 0.01 |
+| vvar | −0.74 | −0.89 | −1.14 |
+| Output buffer and its bias | 0.26 | 0.17 | 0.49 |
+| Not accounted for | −0.07 | −0.08 | 0.03 |
+| Total | 0.75 | 0.94 | 0.33 |
 
 ## Running it
 

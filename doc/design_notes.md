@@ -40,7 +40,7 @@ The pair's p-well to deep n-well diodes were given area=360 and perim=84 as if t
 
 ## The carrier drifted after ready because vvar was left short by the fast phase
 
-In the wake bench at tt the carrier still fell by 0.69 MHz each microsecond at ready, and over the 20 µs of a long wake run it fell from 1.786667 GHz at ready to 1.780664 GHz (`python3 benches/wake_long.py run --corner tt --stop 20u` on commit 350818d). The run's slow nodes showed the cause. vvar stood at 0.9654 V at ready against 0.9994 V on vraw, and rose by 3.4 mV/µs, while vtail_gate, vraw and the wells stayed within 0.1 mV. The varactor level had been sized for the bank's 5 pF, and after the 10 pF of vvar decoupling was added, its 50 µA branch and 8.3 kohm of source and switch charged vvar's 16 pF with a time constant of 133 ns after slewing (`SIGNOFF_CORNER=tt python3 benches/vvar_filter.py`). The 0.5 µs fast phase left vvar 34 mV short, and the 600 kohm filter, whose time constant with 14.7 pF is 9.6 µs, then pulled it up through the settle phase and long after. The varactor branch now carries 200 µA into a quarter of the resistance and a diode of 20 units, and the transmission gate is twice as wide. The fast-charge source is then 2.4 kohm and its time constant 38 ns, vvar ends the fast phase 0.7 mV below vraw, and the long run at tt drifts by 0.009 MHz/µs after ready (0.0005% over the first microsecond, commit ed24bab). The branch adds 0.15 mA to the bias block's current.
+In the wake bench at tt the carrier still fell by 0.69 MHz each microsecond at ready, and over the 20 µs of a long wake run it fell from 1.786667 GHz at ready to 1.780664 GHz (`python3 benches/wake_long.py run --corner tt --stop 20u` on commit 350818d). The run's slow nodes showed the cause. vvar stood at 0.9654 V at ready against 0.9994 V on vraw, and rose by 3.4 mV/µs, while vtail_gate, vraw and the wells stayed within 0.1 mV. The varactor level had been sized for the bank's 5 pF, and after the 10 pF of vvar decoupling was added, its 50 µA branch and 8.3 kohm of source and switch charged vvar's 16 pF with a time constant of 133 ns after slewing (`SIGNOFF_CORNER=tt python3 benches/vvar_filter.py`). The 0.5 µs fast phase left vvar 34 mV short, and the filter, 652 kohm with 14.7 pF and a time constant of 9.6 µs, then pulled it up through the settle phase and long after. The varactor branch now carries 200 µA into a quarter of the resistance and a diode of 20 units, and the transmission gate is twice as wide. The fast-charge source is then 2.4 kohm and its time constant 38 ns, vvar ends the fast phase 0.7 mV below vraw, and the long run at tt drifts by 0.009 MHz/µs after ready (0.0005% over the first microsecond, commit ed24bab). The branch adds 0.15 mA to the bias block's current.
 
 ## Oscillation onset pulls charge from vvar
 
