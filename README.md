@@ -44,7 +44,7 @@ The phase-noise figure is a Leeson estimate from .noise and the tank Q, because 
 
 ### Settling after ready
 
-The carrier is settled at ready, and stays so. In a wake run of 20 µs at tt (`make wake-long`, which runs `python3 benches/wake_long.py run --corner tt --stop 20u` on a copy of the wake bench under build/), the carrier drifts by −0.009 MHz/µs over the microsecond after ready, 0.0005% of it, on commit ed24bab. Before that commit the fast phase left vvar 34 mV short and the same run read −0.69 MHz/µs, 0.039%.
+The carrier is settled at ready, and stays so. In a wake run of 20 µs at tt (`make wake-long`, which runs `python3 benches/wake_long.py run --corner tt --stop 20u` on a copy of the wake bench under build/), the carrier drifts by −0.0088 MHz/µs over the microsecond after ready, 0.0005% of it, and by −0.0033 MHz/µs 14 µs later, on commit 0d394f4. Before commit ed24bab the fast phase left vvar 34 mV short and the same run read −0.69 MHz/µs, 0.039%.
 
 At 0.7 V of tuning, near the steepest varactor gain, the wake bench reads a frequency error of 0.0002% at tt, 0.0001% at ss and under 0.0001% at ff (`signoff sim signoff/vco.toml wake --corner CORNER --at vtune=0.7`, commit 0d394f4). vvar then stands 0.8 mV below its source at ready at tt and 2.6 mV at ss, within the 7 mV that the wake budget allows (`python3 benches/wake_long.py run --corner CORNER --stop 3.75u --at vtune=0.7`).
 
