@@ -10,9 +10,13 @@ from colpitts.measure import (
     MeasurementError,
     amplitude,
     common_mode_amplitude,
+    cycle_mean,
     frequency,
+    frequency_track,
+    one_pole,
     read_waveform,
     rising_crossings,
+    slope,
     spur,
     worst,
 )
@@ -116,6 +120,61 @@ def test_frequency_rejects_bad_records():
     with pytest.raises(MeasurementError, match="does not increase"):
         frequency(time[::-1], signal)
     print("empty, NaN, unequal lengths and non-increasing time all fail")
+
+
+# Frequency drift
+
+def chirp(time, start, rate):
+    """Sine whose frequency moves linearly from start by rate in Hz/s."""
+    return np.sin(2 * np.pi * (start * time + rate * time ** 2 / 2))
+
+
+def test_frequency_track_reads_a_falling_carrier():
+    # Fall by 0.6 MHz each microsecond, as a carrier left with a drifting control
+    time = steps(1.2e-6, seed=4, shortest=1e-12)
+    rate = -0.6e12
+    centres, values = frequency_track(time, chirp(time, CARRIER, rate), 0.1e-6, 1.15e-6)
+    expected = CARRIER + rate * centres
+    measured = slope(centres, values)
+    print(f"{centres.size} windows, slope {measured / 1e12:+.4f} MHz/us against {rate / 1e12:+.4f}")
+    print(f"largest window error {np.max(np.abs(values / expected - 1)) * 1e6:.2f} ppm")
+    assert centres.size == 11
+    assert np.allclose(centres, 0.1e-6 + 16e-9 + 100e-9 * np.arange(11), rtol=0, atol=1e-15)
+    assert np.allclose(values, expected, rtol=2e-6, atol=0)
+    assert measured == pytest.approx(rate, rel=0.01)
+
+
+def test_frequency_track_of_a_steady_carrier():
+    time = steps(0.6e-6, seed=5, shortest=1e-12)
+    centres, values = frequency_track(time, np.sin(2 * np.pi * CARRIER * time), 0.0, time[-1])
+    measured = slope(centres, values)
+    print(f"steady carrier drifts {measured / 1e12:+.6f} MHz/us")
+    assert abs(measured) < 1e9
+
+
+def test_frequency_track_rejects_bad_windows():
+    time = steps(0.3e-6, seed=6, shortest=1e-12)
+    signal = np.sin(2 * np.pi * CARRIER * time)
+    with pytest.raises(MeasurementError, match="shorter than one"):
+        frequency_track(time, signal, 0.0, 20e-9)
+    with pytest.raises(MeasurementError, match="leave the record"):
+        frequency_track(time, signal, 0.0, 0.5e-6)
+    with pytest.raises(MeasurementError, match="must be positive"):
+        frequency_track(time, signal, 0.0, 0.2e-6, step=0)
+    with pytest.raises(MeasurementError, match="rising crossings"):
+        frequency_track(time, np.full(time.size, 0.9), 0.0, 0.2e-6)
+    print("a short span, a span past the record, a zero step and a flat record all fail")
+
+
+def test_slope_rejects_bad_input():
+    assert slope([0.0, 1.0, 2.0], [1.0, 3.0, 5.0]) == pytest.approx(2.0)
+    with pytest.raises(MeasurementError, match="two or more"):
+        slope([1.0], [2.0])
+    with pytest.raises(MeasurementError, match="two or more"):
+        slope([1.0, 2.0], [2.0])
+    with pytest.raises(MeasurementError, match="NaN"):
+        slope([1.0, 2.0], [2.0, math.nan])
+    print("one point, unequal lengths and NaN fail")
 
 
 # Amplitude
@@ -249,3 +308,91 @@ def test_read_waveform_fails(name, message):
     with pytest.raises(MeasurementError, match=message) as error:
         read_waveform(CASES / name, ["outp", "outn"])
     print(f"{name}: {error.value}")
+
+
+# Slow node levels
+
+def test_cycle_mean_drops_the_part_cycles():
+    # Put 0.2 V of the carrier on a 1 V node, and cut the window 0.3 cycles past a whole number
+    time = steps(60e-9, seed=7, shortest=1e-12)
+    tank = np.sin(2 * np.pi * CARRIER * time)
+    node = 1.0 + 0.2 * np.cos(2 * np.pi * CARRIER * time)
+    stop = 10e-9 + 50.3 * PERIOD
+    measured = cycle_mean(time, node, tank, 10e-9, stop)
+    inside = (time >= 10e-9) & (time <= stop)
+    naive = float(np.mean(node[inside]))
+    print(f"cycle mean {measured:.6f} V, plain mean {naive:.6f} V, against 1 V")
+    assert measured == pytest.approx(1.0, abs=2e-4)
+    assert abs(naive - 1.0) > 5 * abs(measured - 1.0)
+
+
+def test_cycle_mean_follows_the_level():
+    time = steps(60e-9, seed=8, shortest=1e-12)
+    tank = np.sin(2 * np.pi * CARRIER * time)
+    measured = cycle_mean(time, 0.5 + 0.1 * tank, tank, 10e-9, 40e-9)
+    print(f"a 0.5 V node reads {measured:.6f} V")
+    assert measured == pytest.approx(0.5, abs=1e-4)
+
+
+def test_cycle_mean_rejects_bad_input():
+    time = steps(20e-9, seed=9, shortest=1e-12)
+    tank = np.sin(2 * np.pi * CARRIER * time)
+    node = np.full(time.size, 1.0)
+    with pytest.raises(MeasurementError, match="no whole cycle"):
+        cycle_mean(time, node, tank, 5e-9, 5e-9 + 0.8 * PERIOD)
+    with pytest.raises(MeasurementError, match="no whole cycle"):
+        cycle_mean(time, node, np.zeros(time.size), 5e-9, 15e-9)
+    broken = node.copy()
+    broken[100] = math.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        cycle_mean(time, broken, tank, 5e-9, 15e-9)
+    with pytest.raises(MeasurementError, match="samples"):
+        cycle_mean(time, node[:-1], tank, 5e-9, 15e-9)
+    print("a window shorter than a cycle, a flat reference, NaN and unequal lengths fail")
+
+
+# One-pole impedance
+
+def parallel_rc(frequency, resistance, capacitance):
+    return resistance / np.sqrt(1 + (2 * np.pi * frequency * resistance * capacitance) ** 2)
+
+
+def test_one_pole_reads_a_filter():
+    # The vvar filter's 600 kohm and 15 pF, on the bench's 40 points a decade
+    frequency = np.logspace(2, 8, 241)
+    resistance, capacitance, corner = one_pole(frequency, parallel_rc(frequency, 600e3, 15e-12))
+    expected = 1 / (2 * math.pi * 600e3 * 15e-12)
+    print(f"read {resistance / 1e3:.2f} kohm, {capacitance * 1e12:.3f} pF, corner {corner / 1e3:.3f} kHz "
+          f"against {expected / 1e3:.3f}")
+    assert resistance == pytest.approx(600e3, rel=1e-3)
+    assert capacitance == pytest.approx(15e-12, rel=0.01)
+    assert corner == pytest.approx(expected, rel=0.01)
+
+
+def test_one_pole_reads_the_fast_charge_source():
+    frequency = np.logspace(2, 8, 241)
+    resistance, capacitance, _ = one_pole(frequency, parallel_rc(frequency, 2.4e3, 15e-12))
+    print(f"read {resistance:.0f} ohm and {capacitance * 1e12:.3f} pF, tau {resistance * capacitance * 1e9:.2f} ns")
+    assert resistance * capacitance == pytest.approx(36e-9, rel=0.01)
+
+
+def test_one_pole_rejects_bad_input():
+    frequency = np.logspace(2, 8, 241)
+    magnitude = parallel_rc(frequency, 600e3, 15e-12)
+    with pytest.raises(MeasurementError, match="never falls"):
+        one_pole(frequency[:40], magnitude[:40])
+    rising = magnitude.copy()
+    rising[:5] *= np.linspace(1, 1.1, 5)
+    with pytest.raises(MeasurementError, match="not flat"):
+        one_pole(frequency, rising)
+    broken = magnitude.copy()
+    broken[50] = math.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        one_pole(frequency, broken)
+    with pytest.raises(MeasurementError, match="does not increase"):
+        one_pole(frequency[::-1], magnitude[::-1])
+    with pytest.raises(MeasurementError, match="positive"):
+        one_pole(np.linspace(0, 1e8, 241), magnitude)
+    with pytest.raises(MeasurementError, match="samples"):
+        one_pole(frequency, magnitude[:-1])
+    print("a record that never falls 3 dB, a slope at the low end, NaN, falling or zero frequencies and unequal lengths fail")

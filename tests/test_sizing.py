@@ -17,8 +17,8 @@ MISSES = {
     "bias:xptailcas": "5 PMOS units need W 122.88 um, the netlist has 100 um",
     "bias:xpbuf": "one PMOS unit needs W 24.58 um, the netlist has 20 um",
     "bias:xpbufcas": "one PMOS unit needs W 24.58 um, the netlist has 20 um",
-    "bias:xpvar": "5 PMOS units need W 122.88 um, the netlist has 100 um",
-    "bias:xpvarcas": "5 PMOS units need W 122.88 um, the netlist has 100 um",
+    "bias:xpvar": "20 PMOS units need W 491.52 um, the netlist has 400 um",
+    "bias:xpvarcas": "20 PMOS units need W 491.52 um, the netlist has 400 um",
     "pair_gm:ff": "the drawn pair gives 18.9 mS at ff against 20 mS",
 }
 

@@ -96,4 +96,16 @@ The cut raised the passive tank's resonance above its target (`PYTHONPATH=. SIGN
 | ss | 1.761 | 328.9 |
 | ff | 1.814 | 333.9 |
 
-Scaling the MIMs in a copy of the merged netlist, C1 at 20.7 µm, the coupling MIMs at 18.3 µm and C2 at 12.9 µm give 1.770 GHz and 325.1 ohm at tt, 1.741 GHz and 322.3 ohm at ss, and 1.795 GHz and 328.5 ohm at ff. On that copy with the tail, bias and buffer cells, `benches/tank.py` reads a lowest differential loop gain of 2.27 at ff, against 2.23 on the cut drawing as it stands.
+Scaling the MIMs in a copy of the merged netlist, C1 at 20.7 µm, the coupling MIMs at 18.3 µm and C2 at 12.9 µm give 1.770 GHz and 325.1 ohm at tt, 1.741 GHz and 322.3 ohm at ss, and 1.795 GHz and 328.5 ohm at ff. On that copy with the tail, bias and buffer cells, `benches/tank.py` reads a lowest differential loop gain of 2.27 at ff, against 2.23 on the cut drawing as it stands. The core is now drawn at those sizes, and `signoff sim signoff/vco_core.toml core_tank` reads 1.7697 GHz and 324.7 ohm at tt, 1.7404 GHz and 321.9 ohm at ss, and 1.7945 GHz and 328.1 ohm at ff.
+
+## The carrier drifted after ready because vvar was left short by the fast phase
+
+In the wake bench at tt the carrier still fell by 0.69 MHz each microsecond at ready, and over the 20 µs of a long wake run it fell from 1.786667 GHz at ready to 1.780664 GHz (`python3 benches/wake_long.py run --corner tt --stop 20u` on commit 350818d). The run's slow nodes showed the cause. vvar stood at 0.9654 V at ready against 0.9994 V on vraw, and rose by 3.4 mV/µs, while vtail_gate, vraw and the wells stayed within 0.1 mV. The varactor level had been sized for the bank's 5 pF, and after the 10 pF of vvar decoupling was added, its 50 µA branch and 8.3 kohm of source and switch charged vvar's 16 pF with a time constant of 133 ns after slewing (`SIGNOFF_CORNER=tt python3 benches/vvar_filter.py`). The 0.5 µs fast phase left vvar 34 mV short, and the filter, 652 kohm with 14.7 pF and a time constant of 9.6 µs, then pulled it up through the settle phase and long after. The varactor branch now carries 200 µA into a quarter of the resistance and a diode of 20 units, and the transmission gate is twice as wide. The fast-charge source is then 2.4 kohm and its time constant 38 ns, vvar ends the fast phase 0.7 mV below vraw, and the long run at tt drifts by 0.009 MHz/µs after ready (0.0005% over the first microsecond, commit ed24bab). The branch adds 0.15 mA to the bias block's current.
+
+## Oscillation onset pulls charge from vvar
+
+In a 2 µs oscillating run from the operating point at tt (`testbench.oscillate` with `stop=2e-6`, saving vvar), vvar drops by 4.4 mV within 30 ns of the oscillation starting and then recovers through the filter at about 0.5 mV/µs, so some 7 nA flow into vvar for tens of microseconds and the carrier falls by 0.11 MHz/µs. The varactors' charge depends on their swing as well as on their bias, and the half-B gates and the half-A gate resistors take that charge from vvar when the swing grows. In the wake sequence the swing grows while the fast-charge switches are closed, which replace the charge at once. Benches that start from an operating point must measure late enough, or in differences between runs.
+
+## The push bench's split did not add up at 120 ns
+
+The first per-node split of the push bench left 0.63 MHz/V of the 0.54 MHz/V total unaccounted for at tt. At 120 ns after the operating point the frequency still fell by over 1 MHz/µs, and how soon each run grew out of its seed moved its frequency by up to 40 kHz, which is 1 MHz/V for a 40 mV step. The bench now measures over 190 to 250 ns, where runs differ by about 3 kHz, and the parts add up to the total within 0.07 MHz/V at tt (`signoff sim signoff/vco.toml push --corner tt`).
