@@ -12,13 +12,11 @@ OFFSET = 1e6
 VTUNE = 0.8
 CODE = 8
 GAIN_STEP = 0.05
-TEMPERATURE = {"tt": 300.15, "ss": 253.15, "ff": 358.15}
 HALVES = ("gatep", "gaten")
 
 # .noise needs an input source with an AC value, and no bench source may carry one
 NOISE_INPUT = "Vnoise_input noise_input 0 dc 0 ac 1\nRnoise_input noise_input 0 1k\n"
 WELLS = ("wellp", "welln")
-PAIR = ("xpair.xmp", "xpair.xmn")
 
 
 def active_noise(f0):
@@ -37,10 +35,10 @@ def active_noise(f0):
     analysis = f"noise v(idiff) Vnoise_input lin 1 {f0} {f0} 1\nsetplot noise1\nprint all"
     log = spice.run(testbench.vco_deck(analysis, VTUNE, CODE, extra=extra), testbench.run_folder("tank_noise"))
     total, devices = spice.noise_contributions(log)
-    pair = [f".{testbench.core_node(path)}." for path in PAIR]
-    found = [name for name in devices if any(device in f".{name}." for device in pair)]
-    if len(found) != len(PAIR):
-        raise spice.SimulationError(f"the noise summary holds {len(found)} of the pair's {len(PAIR)} transistors")
+    pair = [f".{path}." for path in testbench.pair_devices()]
+    found = [name for name in devices if any(device in f".{name.lower()}." for device in pair)]
+    if len(found) != len(pair):
+        raise spice.SimulationError(f"the noise summary holds {len(found)} of the pair's {len(pair)} transistors")
     tank = sum(value for name, value in devices.items() if ".xvco.xtank." in f".{name}." and name not in found)
     return total, tank
 
@@ -79,7 +77,7 @@ def passive_tank(bias, f0):
 
 def main():
     corner = testbench.corner()
-    temperature = TEMPERATURE[corner]
+    temperature = testbench.kelvin()
 
     print("noise: oscillating run for swing and carrier", flush=True)
     running = testbench.oscillate("oscillate", VTUNE, CODE, stop=100e-9)

@@ -60,7 +60,7 @@ def split_frequency(name, supplies):
 
 
 def main():
-    nominal = float(os.environ.get("SIGNOFF_VDD", spice.CORNERS[testbench.corner()]["vdd"]))
+    nominal = testbench.supply()
     runs = {}
     for name, supply in (("low", nominal - STEP), ("high", nominal + STEP)):
         print(f"push: supply at {supply:.3f} V", flush=True)

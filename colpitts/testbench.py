@@ -181,6 +181,18 @@ def gate_stress_probes():
     return [f"abs({volts(a)} - {volts(b)}) - v(vdd)" for a, b in sorted(pairs)]
 
 
+def pair_devices():
+    """Instance paths of the pair's transistors, one a finger where the core is extracted."""
+    found = []
+    for device in netlist.gated_devices(simulated_library(), "vco", "xvco", HARNESS_PORTS):
+        ends = {device.terminals.get("drain"), device.terminals.get("source")}
+        if device.name.lower().startswith("xtank.xcore.") and ends in ({"xvco.tankp", "xvco.srcp"}, {"xvco.tankn", "xvco.srcn"}):
+            found.append(f"xvco.{device.name.lower()}")
+    if len(found) < 2:
+        raise netlist.NetlistError(f"found {len(found)} pair transistors in the core, two at least are needed")
+    return found
+
+
 def volts(node):
     return "0" if node == "0" else f"v({node})"
 
