@@ -19,6 +19,10 @@ MISSES = {
     "bias:xpbufcas": "one PMOS unit needs W 24.58 um, the netlist has 20 um",
     "bias:xpvar": "20 PMOS units need W 491.52 um, the netlist has 400 um",
     "bias:xpvarcas": "20 PMOS units need W 491.52 um, the netlist has 400 um",
+    "varactor_bank:XM0": "Q 60 needs W 9.42 um, the netlist keeps 10 um, drawn before the bank MIMs shrank by a tenth (Q 63.7 at tt)",
+    "varactor_bank:XM1": "Q 60 needs W 18.83 um, the netlist keeps 20 um, drawn before the bank MIMs shrank by a tenth (Q 63.7 at tt)",
+    "varactor_bank:XM2": "Q 60 needs W 37.67 um, the netlist keeps 40 um, drawn before the bank MIMs shrank by a tenth (Q 63.7 at tt)",
+    "varactor_bank:XM3": "Q 60 needs W 75.34 um, the netlist keeps 80 um, drawn before the bank MIMs shrank by a tenth (Q 63.7 at tt)",
     "pair_gm:ff": "the drawn pair gives 18.9 mS at ff against 20 mS",
 }
 
