@@ -13,9 +13,9 @@ Rn inductorn padn 3.54
 + $ matched to Rp
 
 * tank tracks from the inductor to the core
-Rtrackp padp tankp sky130_fd_pr__res_generic_m5 w=39.48 l=13.65
+Rtrackp padp tankp sky130_fd_pr__res_generic_m5 w=39.98 l=13.15
 + $ drawn width and length of the tankp track on met5
-Rtrackn padn tankn sky130_fd_pr__res_generic_m5 w=39.48 l=13.65
+Rtrackn padn tankn sky130_fd_pr__res_generic_m5 w=39.98 l=13.15
 + $ drawn width and length of the tankn track on met5
 
 Xcore tankp tankn srcp srcn vtune vvar vraw bank0 bank1 bank2 bank3 wellp welln vdd vss vco_core

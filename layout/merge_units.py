@@ -1,4 +1,4 @@
-# Merge parallel varactor units
+# Merge parallel device units
 
 import argparse
 import re
@@ -7,6 +7,11 @@ from collections import Counter
 from pathlib import Path
 
 VARACTOR = re.compile(r"sky130_fd_pr__cap_var_(lvt|hvt)$")
+TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+
+# Junction geometry of one finger, averaged over a merged group
+JUNCTIONS = ("ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 def join_continuations(lines):
@@ -21,30 +26,41 @@ def join_continuations(lines):
 
 
 def split_instance(line):
-    """Split a subcircuit instance into its name, nodes, model and parameters, or return None."""
+    """Split a varactor or transistor instance into its name, nodes, model, parameters and count, or return None."""
     words = line.split()
     if not words or words[0][0].upper() != "X":
         return None
     positional = [w for w in words[1:] if "=" not in w]
-    parameters = [w for w in words[1:] if "=" in w]
-    if not positional or not VARACTOR.match(positional[-1]):
+    if not positional or not (VARACTOR.match(positional[-1]) or TRANSISTOR.match(positional[-1])):
         return None
     count = 1
-    rest = []
-    for parameter in parameters:
-        key, value = parameter.split("=", 1)
+    parameters = {}
+    for word in words[1:]:
+        if "=" not in word:
+            continue
+        key, value = word.split("=", 1)
         if key.lower() == "m":
             count = int(round(float(value)))
         else:
-            rest.append(parameter)
-    return words[0], tuple(positional[:-1]), positional[-1], tuple(rest), count
+            parameters[key.lower()] = value
+    return words[0], tuple(positional[:-1]), positional[-1], parameters, count
+
+
+def orient(nodes, parameters):
+    """Write a transistor with drain and source in name order, so that mirrored fingers group together."""
+    drain, gate, source, body = nodes
+    if drain <= source:
+        return nodes, parameters
+    flipped = {SWAPPED.get(key, key): value for key, value in parameters.items()}
+    return (source, gate, drain, body), flipped
 
 
 def merge(text):
-    """Return the netlist with identical parallel varactors as one instance each, and the counts."""
+    """Return the netlist with identical parallel units as one instance each, and the unit counts."""
     lines = join_continuations(text.splitlines())
     groups = Counter()
     first = {}
+    junctions = {}
     kept = []
     for index, line in enumerate(lines):
         parsed = split_instance(line)
@@ -52,26 +68,43 @@ def merge(text):
             kept.append((index, line))
             continue
         name, nodes, model, parameters, count = parsed
-        key = (nodes, model, parameters)
+        if TRANSISTOR.match(model):
+            nodes, parameters = orient(nodes, parameters)
+        fixed = tuple((key, value) for key, value in parameters.items() if not (TRANSISTOR.match(model) and key in JUNCTIONS))
+        key = (nodes, model, fixed)
         if key not in first:
             first[key] = (index, name)
+            junctions[key] = Counter()
         groups[key] += count
+        for junction in JUNCTIONS:
+            if TRANSISTOR.match(model) and junction in parameters:
+                junctions[key][junction] += float(parameters[junction]) * count
 
     # Write each group where its first unit stood
-    merged = {index: f"{name} {' '.join(key[0])} {key[1]} {' '.join(key[2])} m={groups[key]}"
-              for key, (index, name) in first.items()}
+    merged = {}
+    for key, (index, name) in first.items():
+        nodes, model, fixed = key
+        count = groups[key]
+        words = [name, *nodes, model] + [f"{k}={v}" for k, v in fixed]
+        words += [f"{junction}={junctions[key][junction] / count:.6g}" for junction in JUNCTIONS if junction in junctions[key]]
+        words.append(f"m={count}")
+
+        # Scale the kit's mismatch as for separate fingers, since m alone shares one draw
+        if TRANSISTOR.match(model):
+            words.append(f"mult={count}")
+        merged[index] = " ".join(words)
     out = [line for _, line in sorted(kept + list(merged.items()))]
     return "\n".join(out) + "\n", {key: groups[key] for key in first}
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Merge identical parallel varactor units of an extracted netlist.")
+    parser = argparse.ArgumentParser(description="Merge identical parallel varactor and transistor units of an extracted netlist.")
     parser.add_argument("extracted", type=Path)
     parser.add_argument("merged", type=Path)
     arguments = parser.parse_args()
 
     text, groups = merge(arguments.extracted.read_text())
-    units = sum(groups.values())
+    units = sum(count for (_, model, _), count in groups.items() if VARACTOR.match(model))
     if not units:
         print(f"merge_units: no varactor in {arguments.extracted}", file=sys.stderr)
         return 1
@@ -79,7 +112,7 @@ def main():
         print(f"merge_units: {count} units of {model} on {' '.join(nodes)}")
     arguments.merged.parent.mkdir(parents=True, exist_ok=True)
     arguments.merged.write_text(text)
-    print(f"merge_units: {units} units in {len(groups)} instances, wrote {arguments.merged}")
+    print(f"merge_units: {sum(groups.values())} units in {len(groups)} instances, wrote {arguments.merged}")
     return 0
 
 

@@ -1186,6 +1186,23 @@ def report(geometry):
         print(f"layout: {name} junction, area={area:.2f} perim={perimeter:.2f} (um2 and um)")
 
 
+def check_tank_level(geometry):
+    """Return the tank tracks whose width or length in cells/tank.sp differs from the drawing."""
+    written = {}
+    for line in (ROOT / "cells" / "tank.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("Rtrack"):
+            size = dict(word.split("=") for word in words[4:] if "=" in word)
+            written["tank" + words[0][-1]] = (float(size["w"]), float(size["l"]))
+    wrong = []
+    for name, (width, length) in geometry["tracks"].items():
+        if name not in written:
+            wrong.append(f"{name} has no track in cells/tank.sp")
+        elif written[name] != (round(width, 2), round(length, 2)):
+            wrong.append(f"{name} is drawn w = {width:.2f} l = {length:.2f}, written w = {written[name][0]} l = {written[name][1]}")
+    return wrong
+
+
 def write(cell, devices, path):
     library = gdstk.Library("vco_core", unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
@@ -1206,8 +1223,15 @@ def main():
     devices = generate(DEVICES, BUILD)
     if not any(vars(arguments).values()):
         cell, geometry = draw_core(devices)
-        write(cell, devices, BUILD / "vco_core.gds")
         report(geometry)
+
+        # stop before writing where the tank level no longer matches the drawing
+        wrong = check_tank_level(geometry)
+        for line in wrong:
+            print(f"layout: cells/tank.sp out of date, {line}")
+        if wrong:
+            return 1
+        write(cell, devices, BUILD / "vco_core.gds")
     if arguments.half:
         write(draw_half(devices), devices, BUILD / "varactor_half.gds")
     if arguments.quad:

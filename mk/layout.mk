@@ -10,7 +10,7 @@ layout:
 build/layout/vco_core.gds: layout/vco_core.py
 	$(PYTHON) layout/vco_core.py
 
-# Extracted core with its varactor units merged, for the benches
+# Extracted core with its parallel units merged, for the benches
 .PHONY: merged
 
 all: build/layout/vco_core.spice

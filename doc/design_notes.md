@@ -109,3 +109,9 @@ In a 2 µs oscillating run from the operating point at tt (`testbench.oscillate`
 ## The push bench's split did not add up at 120 ns
 
 The first per-node split of the push bench left 0.63 MHz/V of the 0.54 MHz/V total unaccounted for at tt. At 120 ns after the operating point the frequency still fell by over 1 MHz/µs, and how soon each run grew out of its seed moved its frequency by up to 40 kHz, which is 1 MHz/V for a 40 mV step. The bench now measures over 190 to 250 ns, where runs differ by about 3 kHz, and the parts add up to the total within 0.07 MHz/V at tt (`signoff sim signoff/vco.toml push --corner tt`).
+
+## The extracted transistor fingers timed out the push bench
+
+With only the varactor units merged, the extracted core still held 122 transistor fingers where the schematic has 14 instances, each finger a full kit transistor model. The wake bench then took 31 minutes at tt and the push bench passed its 25 minute limit (`signoff sim signoff/vco.toml wake --corner tt` and the same for push, one ngspice thread each). The merge step now also merges identical parallel fingers, with drain and source of mirrored fingers put in one order and their junction areas and perimeters averaged. It sets the kit's `mult` beside m, because the kit's transistor mismatch scales with `mult` and not with m, so the merged pair mismatches like its 40 separate fingers. Netgen's kit set-up deletes `mult`, and signoff's check of the merged netlist against the schematic passes. The 20 ns transient of the core in its tank now takes 1.74 s, against 7.21 s before and 2.04 s for the schematic core (`PYTHONPATH=. python3 layout/simulation_time.py core`, the two runs in turn on one machine).
+
+The varactors keep one shared mismatch draw for each half, because the kit scales their mismatch with vm, which also scales their capacitance, and has no parameter that scales the mismatch alone.
