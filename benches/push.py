@@ -9,7 +9,6 @@ from colpitts.measure import MeasurementError
 
 STEP = 0.02
 GROUP_STEP = 0.04
-GAIN_STEP = 0.05
 VTUNE = 0.8
 CODE = 8
 WINDOW = 60e-9
@@ -68,11 +67,6 @@ def main():
     pushing = (runs["high"]["f_hz"] - runs["low"]["f_hz"]) / (2 * STEP)
     vvar_slope = (runs["high"]["vvar_v"] - runs["low"]["vvar_v"]) / (2 * STEP)
 
-    print("push: two runs for the local gain", flush=True)
-    below = testbench.oscillate("gain_below", VTUNE - GAIN_STEP, CODE, stop=STOP, window=WINDOW)["f_hz"]
-    above = testbench.oscillate("gain_above", VTUNE + GAIN_STEP, CODE, stop=STOP, window=WINDOW)["f_hz"]
-    gain = (above - below) / (2 * GAIN_STEP)
-
     # Step one group's supply at a time, with the others at nominal
     supplies = {group: nominal for group in GROUPS}
     print(f"push: split supplies all at {nominal:.3f} V", flush=True)
@@ -89,7 +83,6 @@ def main():
     print(f"mhz_per_v = {abs(pushing) / 1e6:.3f}")
     print(f"signed_mhz_per_v = {pushing / 1e6:.3f}")
     print(f"dvvar_dvdd = {vvar_slope:.5f}")
-    print(f"local_gain_mhz_per_v = {gain / 1e6:.1f}")
     for group in GROUPS:
         print(f"{FIGURE[group]}_mhz_per_v = {parts[group] / 1e6:.3f}")
     print(f"residual_mhz_per_v = {residual / 1e6:.3f}")

@@ -55,13 +55,43 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - S2
      - Capacitance-only extraction leaves out the tank tracks' resistance, which can cut Rp by a fifth and pull the ss swing under 0.4 V while the extracted row passes.
      - serious
-     - The tracks' resistance is to be calculated from the drawn geometry and added as kit metal resistors between the inductor and the extracted core.
-     - Not built yet, since the core is not drawn. It is listed in signoff/pending as tank-track-resistance.
+     - The tracks' resistance is calculated from the drawn geometry and added as kit metal resistors between the inductor and the extracted core.
+     - `make layout` prints each tank track's width, length and squares (39.98 µm by 13.15 µm of met5, 0.329 squares), cells/tank.sp writes them as sky130_fd_pr__res_generic_m5 between each inductor half and the core, and the layout script stops when the two differ. Every bench that holds the core simulates the tracks.
    * - S3
      - A directly connected CML divider input is nearly off at the followers' DC level at ss, while the function row still passes.
      - moderate
      - The outputs are AC-coupled into the divider input, which has its own bias.
      - benches/parts/divider_input.sp holds the kit MIMs and input bias, and the wake bench fails unless the CML pair's output switches (80% of its full swing).
+   * - T1
+     - Both terminals of an off bank switch returned to vdd, and the tank swing coupled onto them through the bank MIM, so the off switches saw 2.21 V from gate to terminal at tt and 2.40 V at ff, above the 1.95 V range of the 1.8 V devices.
+     - serious
+     - The bank bit inverters run from vraw, the unfiltered varactor level of about 1 V from the bias block, so an off switch's terminals return to about 1 V and an on switch's to vss.
+     - Row gate_stress, in the tune bench's oscillating runs at every corner, holds the largest gate-to-terminal voltage of any MOS in the core less the supply at 0.1 V or less. Row bank_off_switch stays. FIGURES_T1
+   * - T2
+     - The top cell vco has bias_en and fast as pins and no clk, en or ready, so the wake and power-down rows judge a bench assembly, not the macro.
+     - serious
+     - A macro cell with the specification's pins holds vco and the sequencer as kit cells.
+     - Open. The macro top level comes with the model and the sequencer's sign-off, and is listed in signoff/pending.
+   * - T3
+     - With en as the only control, en high while vdd ramps clears nothing, and the state can power up as READY.
+     - serious
+     - No power-on reset. The datasheet requires en low while vdd ramps, an unused state code returns to OFF, and one en low clears every flop from X.
+     - Open, with T2. The rows logic_bench and logic_reset are listed in signoff/pending.
+   * - T4
+     - A model whose capacitance comes from a small-signal .ac misses the oscillating transistors by 0.6 to 1.05%, against the 0.5% of model_track.
+     - serious
+     - The model's varactor charge depends on the instantaneous voltage across it, fitted from a bias-swept C-V of one half with its MIM in series.
+     - Open. The model and its row model_track are listed in signoff/pending.
+   * - T5
+     - The schematic wrote each varactor half as one cap_var_lvt with vm=170, which LVS compares as one unit and which leaves out 169 copies of the model's fixed gate-to-substrate capacitance. Magic extracts no p-well to deep n-well or n-well to substrate diode, so diodes in the LVS schematic never match.
+     - serious
+     - Each half is written as w=2 l=0.18 m=170, the drawn unit count. The pair's p-well to deep n-well junctions are at the tank level beside the extracted core, from the drawn area and perimeter, and the half-B wells' junctions are the plain capacitors that Magic already extracts, counted once.
+     - LVS of vco_core at its corners (`signoff run signoff/vco_core.toml`). tests/test_varactor_multiplier.py compares one kit varactor with m = 2, with vm = 2 and as two instances at tt, and reads 4.7979 fF for m = 2 and for two instances and 0.1500 fF less for vm = 2.
+   * - T6
+     - 170 separate cap_var_lvt instances simulate about 270 times slower than one instance with m = 170, so an extracted core with 680 units would take the wake bench to hours a corner.
+     - serious
+     - layout/merge_units.py merges the identical parallel units of the extracted netlist into one instance each, the varactor units and the transistor fingers alike, and the benches simulate that netlist through signoff's `extracted` key. Signoff checks it against the schematic.
+     - One half of 170 units took 78.2 s for a 20 ns transient at tt against 0.29 s for one kit instance with m = 170 (`PYTHONPATH=. python3 layout/simulation_time.py half`). The merged core in its tank takes 1.74 s for the same transient, against 2.04 s for the schematic core (`PYTHONPATH=. python3 layout/simulation_time.py core`). FIGURES_T6
    * - T7
      - In the wake run at tt the carrier still fell by about 0.6 MHz each microsecond at ready, and "settled at ready" rested on a drift that no row bounded.
      - moderate
