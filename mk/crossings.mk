@@ -3,7 +3,7 @@
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_CORNERS := ss_hot,ff_cold,ff_low_supply,ss_low_passives,ff_high_passives,ss_low_bias,ff_high_bias
 CROSSING_BENCHES := swing tank core_tank tune power wake
-CROSSING_JOBS ?= 3
+CROSSING_JOBS ?= 6
 comma := ,
 
 .PHONY: crossings crossings-table spur-mismatch tank-mismatch divider-swing bias-range
