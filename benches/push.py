@@ -1,6 +1,6 @@
 # Supply-pushing bench
 
-import os
+import argparse
 import re
 import sys
 
@@ -58,16 +58,9 @@ def split_frequency(name, supplies):
     return measure.frequency(time, differential, start=start, stop=STOP)
 
 
-def main():
+def split(pushing):
+    """Step one group's supply at a time, with the others at nominal, and print each part."""
     nominal = testbench.supply()
-    runs = {}
-    for name, supply in (("low", nominal - STEP), ("high", nominal + STEP)):
-        print(f"push: supply at {supply:.3f} V", flush=True)
-        runs[name] = testbench.oscillate(f"supply_{name}", VTUNE, CODE, vdd=supply, stop=STOP, window=WINDOW)
-    pushing = (runs["high"]["f_hz"] - runs["low"]["f_hz"]) / (2 * STEP)
-    vvar_slope = (runs["high"]["vvar_v"] - runs["low"]["vvar_v"]) / (2 * STEP)
-
-    # Step one group's supply at a time, with the others at nominal
     supplies = {group: nominal for group in GROUPS}
     print(f"push: split supplies all at {nominal:.3f} V", flush=True)
     reference = split_frequency("split_nominal", supplies)
@@ -80,14 +73,31 @@ def main():
 
     print(f"push: {pushing / 1e6:+.2f} MHz/V in all, " + ", ".join(f"{FIGURE[group]} {parts[group] / 1e6:+.2f}" for group in GROUPS)
           + f", {residual / 1e6:+.2f} not accounted for")
-    print(f"mhz_per_v = {abs(pushing) / 1e6:.3f}")
-    print(f"signed_mhz_per_v = {pushing / 1e6:.3f}")
-    print(f"dvvar_dvdd = {vvar_slope:.5f}")
     for group in GROUPS:
         print(f"{FIGURE[group]}_mhz_per_v = {parts[group] / 1e6:.3f}")
     print(f"residual_mhz_per_v = {residual / 1e6:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Supply pushing of the VCO at one corner.")
+    parser.add_argument("--split", action="store_true", help="also split the pushing by group of blocks (six more runs)")
+    arguments = parser.parse_args()
+
+    nominal = testbench.supply()
+    runs = {}
+    for name, supply in (("low", nominal - STEP), ("high", nominal + STEP)):
+        print(f"push: supply at {supply:.3f} V", flush=True)
+        runs[name] = testbench.oscillate(f"supply_{name}", VTUNE, CODE, vdd=supply, stop=STOP, window=WINDOW)
+    pushing = (runs["high"]["f_hz"] - runs["low"]["f_hz"]) / (2 * STEP)
+    vvar_slope = (runs["high"]["vvar_v"] - runs["low"]["vvar_v"]) / (2 * STEP)
+
+    print(f"mhz_per_v = {abs(pushing) / 1e6:.3f}")
+    print(f"signed_mhz_per_v = {pushing / 1e6:.3f}")
+    print(f"dvvar_dvdd = {vvar_slope:.5f}")
     print(f"vdiff_pk_v = {runs['low']['vdiff_pk_v']:.4f}")
     print(f"vcm_pk_v = {max(run['vcm_pk_v'] for run in runs.values()):.4f}")
+    if arguments.split:
+        split(pushing)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ CROSSING_BENCHES := swing tank core_tank tune power wake
 CROSSING_JOBS ?= 6
 comma := ,
 
-.PHONY: crossings crossings-table spur-mismatch tank-mismatch divider-swing bias-range
+.PHONY: crossings crossings-table spur-mismatch tank-mismatch divider-swing bias-range push-split
 
 # Run each bench once at each crossing, then tabulate every figure
 crossings: all
@@ -36,3 +36,8 @@ bias-range: all
 	@mkdir -p build/crossings
 	bash -o pipefail -c 'signoff sim $(CROSSING_CONFIG) power --corner tt --at ibias_scale=0.8,1,1.2 -j 1 --out build/crossings/power_tt 2>&1 | tee build/crossings/power_tt.log'
 	bash -o pipefail -c 'signoff sim $(CROSSING_CONFIG) noise --corner ss --at ibias_scale=0.8 -j 1 --out build/crossings/noise_low_bias 2>&1 | tee build/crossings/noise_low_bias.log'
+
+# Split the pushing by group of blocks at the sign-off corners
+push-split: all
+	@mkdir -p build/crossings
+	bash -o pipefail -c 'signoff sim $(CROSSING_CONFIG) push_split --corner tt,ss,ff -j 3 --out build/crossings/push_split 2>&1 | tee build/crossings/push_split.log'
