@@ -16,32 +16,32 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With uncoupled inductor halves and a tail on each side, the common mode resonates near 2.3 GHz with more loop gain than the differential mode, so a symmetric enable starts the common mode.
      - serious
      - Each pair gate is AC-coupled to the opposite tank and biased at vdd through poly, so the differential mode is regenerative and the common mode degenerative.
-     - The tank bench prints the differential and common-mode loop gains at codes 0, 8 and 15 at each corner, held by the rows loop_gain_dm (2 or more) and loop_gain_cm (one less the common-mode gain, 0.5 or more). The sign-off run read a lowest differential loop gain of 2.77, 3.13 and 2.37 at tt, ss and ff, and common-mode loop gains of −1.7 or lower. Every oscillating bench is seeded by a fixed-seed trrandom current into tankp and prints vcm_pk_v beside the differential swing (about 0.05 V against about 0.9 V).
+     - The tank bench prints the differential and common-mode loop gains at codes 0, 8 and 15 at each corner, held by the rows loop_gain_dm (2 or more) and loop_gain_cm (one less the common-mode gain, 0.5 or more). In the sign-off run of commit 99e4fd0 on the extracted core, the lowest differential loop gain read 2.67, 3.05 and 2.27 at tt, ss and ff, and the common-mode loop gains −1.68 or lower. Every oscillating bench is seeded by a fixed-seed trrandom current into tankp and prints vcm_pk_v beside the differential swing (about 0.05 V against about 0.9 V).
    * - R2
      - The enable reached the state only through the synchroniser, so with the reference stopped the core kept running, and with the reference running about ten flops drew 4.8 µA at ff against 2 µA.
      - serious
      - en low resets every flop asynchronously and closes a kit clock gate. Only the release is synchronised.
-     - tests/test_sequencer.py runs the Icarus bench (en falls, no flop clock toggles in OFF, every output is 0 within 10 ns). The powerdown bench simulates the synthesised sequencer as kit cells with the clock running, at ff and 85 C, averaged over 2 µs, and read 0.33 µA in all, 0.18 µA of it in the sequencer.
+     - tests/test_sequencer.py runs the Icarus bench (en falls, no flop clock toggles in OFF, every output is 0 within 10 ns). The powerdown bench simulates the synthesised sequencer as kit cells with the clock running, at ff and 85 C, averaged over 2 µs, and read 0.39 µA in all, 0.18 µA of it in the sequencer, in the sign-off run of commit 99e4fd0 on the extracted core.
    * - R3
      - The bank switch terminals had no DC path, so from a supply ramp an on switch stayed off, and from an operating point an off switch conducted at every negative peak.
      - serious
      - Both terminals of every switch return through 51 kohm of poly to the complement of the bit.
-     - The wake bench starts from a supply ramp with no operating point. The tune bench prints each off switch's margin below its terminals (row bank_off_switch) and checks that frequency falls with code over the searched codes, two at least (row bank_monotonic). The wake bench met its rows at every corner, and the off switches stayed at least 1.09 V below their terminals.
+     - The wake bench starts from a supply ramp with no operating point. The tune bench prints each off switch's margin below its terminals (row bank_off_switch) and checks that frequency falls with code over the searched codes, two at least (row bank_monotonic). The wake bench met its rows at every corner, and the off switches stayed at least 0.508 V below their terminals, in the sign-off run of commit 99e4fd0 on the extracted core.
    * - R4
      - With the pair's body at vss its junctions move with vdd and push the frequency by 10 to 23 MHz/V at ss.
      - serious
      - Each pair device sits in an isolated p-well over deep n-well with its body tied to its source.
-     - The push bench runs at every corner and prints the total, and splits it by stepping the supply of one group of blocks at a time through a bench-side copy of the vco level (benches/parts/vco_split.sp). With `signoff sim signoff/vco.toml push` on commit 0d394f4 it read 0.75, 0.94 and 0.33 MHz/V in all at tt, ss and ff, of which the pair carries 1.18, 1.65 and 0.71 MHz/V, and the parts add up to the total within 0.08 MHz/V.
+     - The push bench runs at every corner in CI and prints the total. `make push-split` runs it outside CI with `--split`, which steps the supply of one group of blocks at a time through a bench-side copy of the vco level (benches/parts/vco_split.sp). In the sign-off run of commit 99e4fd0 on the extracted core, where CI still ran the split, it read 1.07, 1.18 and 0.92 MHz/V in all at tt, ss and ff, of which the pair carries 1.19, 1.60 and 0.76 MHz/V. The parts add up to the total within 0.03 MHz/V at tt and ss and within 0.24 MHz/V at ff.
    * - R5
      - The local varactor gain at 0.8 V is 170 to 300 MHz/V, so vvar from an uncascoded source adds about 9 MHz/V of pushing, and an NMOS fast-charge switch is off at ss.
      - serious
      - vvar comes from a cascoded PMOS source, and the fast-charge switches are transmission gates.
-     - The push bench prints dvvar/dvdd (0.006 V/V or less) and the local gain (162 to 237 MHz/V at 0.8 V), and the tune bench prints the largest local gain. A wake run at 0.7 V, near the steepest local gain, is made outside CI with `signoff sim signoff/vco.toml wake --corner CORNER --at vtune=0.7`. On commit 0d394f4 it read a frequency error of 0.0002% at tt, 0.0001% at ss and under 0.0001% at ff against 0.1%, and vvar stood 0.8 mV below its source at ready at tt.
+     - The push bench prints dvvar/dvdd and the part of the pushing that comes through vvar (0.0037, 0.0061 and 0.0005 V/V, and −0.54, −0.68 and −0.83 MHz/V at tt, ss and ff), the noise bench the local gain at 0.8 V (149, 122 and 173 MHz/V), and the tune bench the largest local gain, all in the sign-off run of commit 99e4fd0 on the extracted core. A wake run at 0.7 V, near the steepest local gain, is made outside CI with `signoff sim signoff/vco.toml wake --corner CORNER --at vtune=0.7`. On commit 0d394f4 it read a frequency error of 0.0002% at tt, 0.0001% at ss and under 0.0001% at ff against 0.1%, and vvar stood 0.8 mV below its source at ready at tt.
    * - R6
      - The plan's swing was above the Colpitts current limit, the start-up margin ignored the source pole, and long varactor units have a Q near 1.
      - moderate
      - Budgets use the current-limited swing and the full start-up expression. Varactor units are 2 µm by 0.18 µm.
-     - The tank bench prints Rp per side at codes 0, 8 and 15 and at 0.2, 0.8 and 1.4 V (248.3 ohm at the least, code 15 and 0.2 V at ss, in `make tank-mismatch`). The crossing runs, recorded in Crossing runs, hold the bench current at 0.8 times nominal at ss and 1.2 times at ff. At ss with 0.8 times the current the swing reads 0.7385 V and the phase noise −117.49 dBc/Hz, and every row of the swing, tank, tune, power and wake benches holds.
+     - The tank bench prints Rp per side at codes 0, 8 and 15 and at 0.2, 0.8 and 1.4 V (265.6 ohm at the least, code 15 and 0.2 V at ss, in the sign-off run of commit 99e4fd0 on the extracted core). The crossing runs, recorded in Crossing runs, hold the bench current at 0.8 times nominal at ss and 1.2 times at ff. At ss with 0.8 times the current the swing reads 0.7774 V and the phase noise −119.13 dBc/Hz, and every row of the swing, tank, tune, wake and noise benches holds there, on commit ba81d0f.
    * - R7
      - No bench fixed its time step, so trapezoidal integration read frequency low by up to 0.37%, and no CPU budget existed.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Supply ripple at 16 MHz reaches the varactor gates through their coupling MIMs while the wells stay at vtune, giving a spur near −29 dBc against −45 dBc.
      - serious
      - Each varactor is split into equal halves, one with its gate and one with its well on the coupling MIM, both biased at vvar less vtune, so common-mode ripple raises one half and lowers the other.
-     - The spur bench puts 10 mV at 16 MHz on the supply for 1.2 µs at every corner and reads the sideband (stretch row spur). With the split halves and 10 pF of MIM on vvar it reads −44.6, −45.7 and −43.0 dBc at tt, ss and ff, so the stretch figure is still missed at tt and ff and is listed.
+     - The spur bench puts 10 mV at 16 MHz on the supply for 1.2 µs at every corner and reads the sideband (stretch row spur). With the split halves and 10 pF of MIM on vvar it read −49.19, −50.68 and −48.02 dBc at tt, ss and ff in the sign-off run of commit 99e4fd0 on the extracted core, so the stretch row is met.
    * - S2
      - Capacitance-only extraction leaves out the tank tracks' resistance, which can cut Rp by a fifth and pull the ss swing under 0.4 V while the extracted row passes.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Both terminals of an off bank switch returned to vdd, and the tank swing coupled onto them through the bank MIM, so the off switches saw 2.21 V from gate to terminal at tt and 2.40 V at ff, above the 1.95 V range of the 1.8 V devices.
      - serious
      - The bank bit inverters run from vraw, the unfiltered varactor level of about 1 V from the bias block, so an off switch's terminals return to about 1 V and an on switch's to vss.
-     - Row gate_stress, in the tune bench's oscillating runs at every corner, holds the largest gate-to-terminal voltage of any MOS in the core less the supply at 0.1 V or less. Row bank_off_switch stays. FIGURES_T1
+     - Row gate_stress, in the tune bench's oscillating runs at every corner, holds the largest gate-to-terminal voltage of any MOS in the core less the supply at 0.1 V or less. Row bank_off_switch stays. In the sign-off run of commit 99e4fd0 on the extracted core, gate_stress read 0.035, 0.041 and 0.029 V at tt, ss and ff, and bank_off_switch 0.571, 0.613 and 0.508 V.
    * - T2
      - The top cell vco has bias_en and fast as pins and no clk, en or ready, so the wake and power-down rows judge a bench assembly, not the macro.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - 170 separate cap_var_lvt instances simulate about 270 times slower than one instance with m = 170, so an extracted core with 680 units would take the wake bench to hours a corner.
      - serious
      - layout/merge_units.py merges the identical parallel units of the extracted netlist into one instance each, the varactor units and the transistor fingers alike, and the benches simulate that netlist through signoff's `extracted` key. Signoff checks it against the schematic.
-     - One half of 170 units took 78.2 s for a 20 ns transient at tt against 0.29 s for one kit instance with m = 170 (`PYTHONPATH=. python3 layout/simulation_time.py half`). The merged core in its tank takes 1.74 s for the same transient, against 2.04 s for the schematic core (`PYTHONPATH=. python3 layout/simulation_time.py core`). FIGURES_T6
+     - One half of 170 units took 78.2 s for a 20 ns transient at tt against 0.29 s for one kit instance with m = 170 (`PYTHONPATH=. python3 layout/simulation_time.py half`). The merged core in its tank takes 1.74 s for the same transient, against 2.04 s for the schematic core (`PYTHONPATH=. python3 layout/simulation_time.py core`). With the merged netlist, CI on a clean clone of commit d5d33ff took 1835 s on 8 cores, and its longest bench run was the wake bench at 1266 s.
    * - T7
      - In the wake run at tt the carrier still fell by about 0.6 MHz each microsecond at ready, and "settled at ready" rested on a drift that no row bounded.
      - moderate
@@ -101,4 +101,4 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The specification says that frequency and amplitude are settled at ready, and the wake bench measured only the frequency.
      - moderate
      - The wake bench measures the tank amplitude at ready against 1 µs later.
-     - Row wake_amplitude, 2% or less at every corner. `signoff sim signoff/vco.toml wake` on commit 0d394f4 read 0.045%, 0.243% and 0.016% at tt, ss and ff.
+     - Row wake_amplitude, 2% or less at every corner. It read 0.050%, 0.247% and 0.031% at tt, ss and ff in the sign-off run of commit 99e4fd0 on the extracted core.
