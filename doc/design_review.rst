@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - 170 separate cap_var_lvt instances simulate about 270 times slower than one instance with m = 170, so an extracted core with 680 units would take the wake bench to hours a corner.
      - serious
      - layout/merge_units.py merges the identical parallel units of the extracted netlist into one instance each, the varactor units and the transistor fingers alike, and the benches simulate that netlist through signoff's `extracted` key. Signoff checks it against the schematic.
-     - One half of 170 units took 78.2 s for a 20 ns transient at tt against 0.29 s for one kit instance with m = 170 (`PYTHONPATH=. python3 layout/simulation_time.py half`). The merged core in its tank takes 1.74 s for the same transient, against 2.04 s for the schematic core (`PYTHONPATH=. python3 layout/simulation_time.py core`). With the merged netlist, CI on a clean clone of commit d5d33ff took 1835 s on 8 cores, and its longest bench run was the wake bench at 1266 s.
+     - One half of 170 units took 78.2 s for a 20 ns transient at tt against 0.29 s for one kit instance with m = 170 (`PYTHONPATH=. python3 layout/simulation_time.py half`). The merged core in its tank takes 1.74 s for the same transient, against 2.04 s for the schematic core (`PYTHONPATH=. python3 layout/simulation_time.py core`). With the merged netlist, CI on a clean clone of commit 39c08f1 took 1356 s on 8 cores, and its longest bench run was the wake bench at 993 s.
    * - T7
      - In the wake run at tt the carrier still fell by about 0.6 MHz each microsecond at ready, and "settled at ready" rested on a drift that no row bounded.
      - moderate

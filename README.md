@@ -56,7 +56,7 @@ At 0.7 V of tuning, near the steepest varactor gain, the wake bench on the schem
 
 ### Pushing by node
 
-With `--split` the push bench steps the supply of one group of blocks at a time through a bench-side copy of the vco level, and prints each group's part. CI runs the total alone, and `make push-split` runs the split at tt, ss and ff. The figures below come from the same run as the table, in which CI still ran the split.
+With `--split` the push bench steps the supply of one group of blocks at a time through a bench-side copy of the vco level, and prints each group's part. CI runs the total alone, and `make push-split` runs the split at tt, ss and ff. The figures below come from the same run as the table, in which CI still ran the split. The split bench's own command at tt (`signoff sim benches/crossings.toml push_split --corner tt`, commit d83f2c8) read the same figures at tt, and ss and ff were not run that way.
 
 | Group (MHz/V) | tt | ss | ff |
 |---|---|---|---|
@@ -93,7 +93,7 @@ signoff run signoff/vco_core.toml
 signoff run signoff/vco.toml
 ```
 
-`bash .ci/run` does all of this, then prints signoff/pending and the time of each bench run. On a clean clone of commit d5d33ff with 8 cores it took 1835 s, of which the VCO's benches took 1543 s. The wake bench took 1222 to 1266 s a corner, spur 326 to 376 s, tune 263 to 312 s, push 118 to 183 s and noise 91 to 131 s, and every other run 85 s or less. That run had the tests ahead of the sign-off, and .ci/run now runs them beside it.
+`bash .ci/run` does all of this, then prints signoff/pending and the time of each bench run. On a clean clone of commit 39c08f1 with 8 cores it took 1356 s, of which the VCO's benches took 1308 s beside the tests. The wake bench took 960 to 993 s a corner, tune 295 to 378 s, spur 285 to 315 s, push 159 to 168 s and noise 113 to 123 s, and every other run 86 s or less. That run read every figure of the results table as it stands.
 
 The crossing runs, outside CI, run each block's shortest bench where supply, temperature, passives and the bench current fall against the process (`make crossings`, with `make tank-mismatch` and `make spur-mismatch` for the mismatch runs, and `make push-split` for the pushing by group). The document Crossing runs lists the crossings, their figures and what is still open.
 
