@@ -69,6 +69,9 @@ def merge(text):
             continue
         name, nodes, model, parameters, count = parsed
         if TRANSISTOR.match(model):
+            missing = [junction for junction in JUNCTIONS if junction not in parameters]
+            if missing:
+                raise ValueError(f"{name} has no {', '.join(missing)}, so its group's junctions cannot be averaged")
             nodes, parameters = orient(nodes, parameters)
         fixed = tuple((key, value) for key, value in parameters.items() if not (TRANSISTOR.match(model) and key in JUNCTIONS))
         key = (nodes, model, fixed)
@@ -76,8 +79,8 @@ def merge(text):
             first[key] = (index, name)
             junctions[key] = Counter()
         groups[key] += count
-        for junction in JUNCTIONS:
-            if TRANSISTOR.match(model) and junction in parameters:
+        if TRANSISTOR.match(model):
+            for junction in JUNCTIONS:
                 junctions[key][junction] += float(parameters[junction]) * count
 
     # Write each group where its first unit stood
@@ -103,7 +106,11 @@ def main():
     parser.add_argument("merged", type=Path)
     arguments = parser.parse_args()
 
-    text, groups = merge(arguments.extracted.read_text())
+    try:
+        text, groups = merge(arguments.extracted.read_text())
+    except ValueError as error:
+        print(f"merge_units: {error}", file=sys.stderr)
+        return 1
     units = sum(count for (_, model, _), count in groups.items() if VARACTOR.match(model))
     if not units:
         print(f"merge_units: no varactor in {arguments.extracted}", file=sys.stderr)

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import gdstk
 
+from colpitts import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
@@ -1189,11 +1191,11 @@ def report(geometry):
 def check_tank_level(geometry):
     """Return the tank tracks whose width or length in cells/tank.sp differs from the drawing."""
     written = {}
-    for line in (ROOT / "cells" / "tank.sp").read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("Rtrack"):
-            size = dict(word.split("=") for word in words[4:] if "=" in word)
-            written["tank" + words[0][-1]] = (float(size["w"]), float(size["l"]))
+    _, cards = netlist.subcircuits((ROOT / "cells" / "tank.sp").read_text())["tank"]
+    for words in cards:
+        if words[0].lower().startswith("rtrack"):
+            size = dict(word.lower().split("=") for word in words if "=" in word)
+            written["tank" + words[0][-1].lower()] = (float(size["w"]), float(size["l"]))
     wrong = []
     for name, (width, length) in geometry["tracks"].items():
         if name not in written:

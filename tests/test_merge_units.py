@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+import pytest
+
 from layout.merge_units import merge
 
 CASES = Path(__file__).parent / "cases"
@@ -31,3 +33,9 @@ def test_mirrored_fingers_merge_with_their_junctions_and_mismatch():
     assert "X7 src gate tank src sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.375 as=1.65 pd=15.475 ps=10.33 m=2 mult=2" in lines
     assert "X9 src gate tank src sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.65 as=1.65 pd=10.33 ps=10.33 m=1 mult=1" in lines
     assert not any(line.startswith("X8 ") for line in lines)
+
+
+def test_a_finger_without_junctions_stops_the_merge():
+    text = ".subckt core tank gate src\nX0 tank gate src src sky130_fd_pr__nfet_01v8 w=10 l=0.15\n.ends core\n"
+    with pytest.raises(ValueError, match="has no ad, as, pd, ps"):
+        merge(text)

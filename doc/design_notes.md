@@ -40,7 +40,7 @@ The first cut gave the pair's p-well to deep n-well diodes area=360 and perim=84
 
 ## The extracted varactors simulated 270 times slower
 
-Magic extracts every drawn varactor unit as its own cap_var_lvt instance. One half of 170 units, drawn with `python3 layout/vco_core.py --half` and extracted by signoff, took 78.2 s for a 20 ns transient at tt with 5.7 ps steps, against 0.29 s for one kit instance with m = 170 (`PYTHONPATH=. python3 layout/simulation_time.py half`, one ngspice thread). The whole core holds four halves, so its extraction would take the wake bench to hours a corner. The netlist that the benches simulate therefore merges identical parallel units into one instance with m set to their count. With the units merged (`make merged`), the whole extracted core in its tank took 3.71 s for the same 20 ns transient, against 1.01 s for the schematic core (`PYTHONPATH=. python3 layout/simulation_time.py core`).
+Magic extracts every drawn varactor unit as its own cap_var_lvt instance. One half of 170 units, drawn with `PYTHONPATH=. python3 layout/vco_core.py --half` and extracted by signoff, took 78.2 s for a 20 ns transient at tt with 5.7 ps steps, against 0.29 s for one kit instance with m = 170 (`PYTHONPATH=. python3 layout/simulation_time.py half`, one ngspice thread). The whole core holds four halves, so its extraction would take the wake bench to hours a corner. The netlist that the benches simulate therefore merges identical parallel units into one instance with m set to their count. With the units merged (`make merged`), the whole extracted core in its tank took 3.71 s for the same 20 ns transient, against 1.01 s for the schematic core (`PYTHONPATH=. python3 layout/simulation_time.py core`).
 
 ## The kit's MIM stops at 30 µm a side
 
