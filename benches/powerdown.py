@@ -16,11 +16,9 @@ LOOSE = " trtol=1000"
 SEQUENCER = """Vsupply vdd 0 pwl(0 0 100n {{vdd}})
 Vclock clock_set 0 pulse(0 {{vdd}} 10n 1n 1n 30.25n 62.5n)
 Rclock clock_set clk 50
-Vreset reset_set 0 pwl(0 0 150n 0 151n {{vdd}})
-Rreset reset_set rst_n 1k
 Ven en_set 0 0
 Ren en_set en 1k
-Xsequencer clk rst_n en bias_en fast ready vdd 0 wake_sequencer
+Xsequencer clk en bias_en fast ready vdd 0 wake_sequencer
 Cload_bias_en bias_en 0 20f
 Cload_fast fast 0 20f
 Cload_ready ready 0 20f

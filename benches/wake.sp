@@ -15,13 +15,11 @@ Vload vdd_load 0 pwl(0 0 100n {vdd})
 Vclock clock_set 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
 Rclock clock_set clk 50
 
-* Power-on reset, then enable
-Vreset reset_set 0 pwl(0 0 120n 0 121n {vdd})
-Rreset reset_set rst_n 1k
+* Hold en low through the supply ramp, then enable
 Ven en_set 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
 Ren en_set en 1k
 
-Xsequencer clk rst_n en bias_en fast ready vdd 0 wake_sequencer_cosim
+Xsequencer clk en bias_en fast ready vdd 0 wake_sequencer_cosim
 
 .options method=trap gminsteps=0
 .control

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 TOP = "wake_sequencer"
-PORTS = ["clk", "rst_n", "en", "bias_en", "fast", "ready"]
+PORTS = ["clk", "en", "bias_en", "fast", "ready"]
 SUPPLIES = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
 
 # Estimated wire load of a placed net, a fixed part and a part for each pin on it

@@ -8,7 +8,6 @@ module wake_sequencer #(
     parameter int SETTLE = 24
 ) (
     input  logic clk,
-    input  logic rst_n,
     input  logic en,
     output logic bias_en,
     output logic fast,
@@ -42,8 +41,9 @@ module wake_sequencer #(
         .GCLK(clock)
     );
 
-    // Clear everything at once when en or rst_n falls
-    assign clear_n = rst_n & en;
+    // Clear everything at once when en falls
+    // There is no power-on reset, since one that watches the supply would draw current in power-down. en must be low while vdd ramps.
+    assign clear_n = en;
 
     // Synchronise the release only
     always_ff @(posedge clock or negedge clear_n) begin
@@ -79,8 +79,12 @@ module wake_sequencer #(
                     next_state = READY_PHASE;
                     next_count = '0;
                 end
+            READY_PHASE:
+                next_count = '0;
+
+            // Return an unused code to OFF, which then restarts the wake-up
             default: begin
-                next_state = READY_PHASE;
+                next_state = OFF;
                 next_count = '0;
             end
         endcase

@@ -24,8 +24,6 @@ STIMULUS = """.options cshunt=1e-15
 vsupply vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 20n 1n 1n 30.25n 62.5n)
 rclock clock_source clk 50
-vreset reset_source 0 {vdd}
-rreset reset_source rst_n 50
 venable enable_source 0 pwl(0 0 300n 0 301n {vdd} 3000n {vdd} 3001n 0)
 renable enable_source en 50
 cbias_en bias_en 0 20f
@@ -124,13 +122,13 @@ def test_cosim(built, tmp_path):
     # Substitute the project root as the sign-off tool does
     part = (ROOT / "benches" / "parts" / "wake_sequencer_cosim.sp").read_text()
     (tmp_path / "wake_sequencer_cosim.sp").write_text(part.replace("$ROOT", str(ROOT)))
-    body = ".include wake_sequencer_cosim.sp\nxsequencer clk rst_n en bias_en fast ready vdd 0 wake_sequencer_cosim"
+    body = ".include wake_sequencer_cosim.sp\nxsequencer clk en bias_en fast ready vdd 0 wake_sequencer_cosim"
     found = transient("tt", tmp_path, body, [])
     check_wake(found)
 
 
 def test_netlist(built, tmp_path):
-    body = f".include {built / 'wake_sequencer.spice'}\nxsequencer clk rst_n en bias_en fast ready vdd 0 wake_sequencer"
+    body = f".include {built / 'wake_sequencer.spice'}\nxsequencer clk en bias_en fast ready vdd 0 wake_sequencer"
     measures = ["meas tran supply_off avg i(vsupply) from=3.2u to=4.2u", "let off_current = -supply_off",
                 "print off_current"]
     found = transient("tt", tmp_path, body, measures)

@@ -12,7 +12,6 @@ module wake_sequencer_tb;
     localparam int READY_EDGE = START + BIAS + FAST + SETTLE;
 
     logic clk = 1'b0;
-    logic rst_n = 1'b1;
     logic en = 1'b1;
     logic bias_en;
     logic fast;
@@ -26,7 +25,6 @@ module wake_sequencer_tb;
 
     wake_sequencer dut (
         .clk(clk),
-        .rst_n(rst_n),
         .en(en),
         .bias_en(bias_en),
         .fast(fast),
@@ -70,24 +68,20 @@ module wake_sequencer_tb;
         return int'($isunknown(bias_en)) + int'($isunknown(fast)) + int'($isunknown(ready));
     endfunction
 
-    // Raise en (or rst_n) at an offset after a reference edge and follow every cycle to ready
-    task automatic wake(input realtime offset, input bit from_reset = 1'b0);
-        string released = from_reset ? "rst_n" : "en";
+    // Raise en at an offset after a reference edge and follow every cycle to ready
+    task automatic wake(input realtime offset);
         realtime raised;
         realtime ready_at;
         int changes;
         int mismatches;
         @(posedge clk);
         #(offset);
-        if (from_reset)
-            rst_n = 1'b1;
-        else
-            en = 1'b1;
+        en = 1'b1;
         raised = $realtime;
         changes = output_changes;
         mismatches = 0;
         ready_at = 0;
-        $display("wake: %s rises %0.1f ns after a reference edge", released, offset);
+        $display("wake: en rises %0.1f ns after a reference edge", offset);
         for (int edge_count = 1; edge_count <= READY_EDGE + 4; edge_count++) begin
             @(posedge clk);
             #5;
@@ -142,27 +136,20 @@ module wake_sequencer_tb;
 
         $timeformat(-9, 1, " ns", 12);
 
-        // Pull rst_n low from the unknown start with the gate open and count unknown outputs
-        $display("reset: rst_n low with en high and the reference running");
+        // Pull en low from the unknown start with the reference running and count unknown outputs
+        $display("reset: en low from the unknown start with the reference running");
         unknown = 0;
         #10;
-        rst_n = 1'b0;
+        en = 1'b0;
         #10;
         repeat (8) begin
             unknown += unknown_outputs();
             @(negedge clk);
             unknown += unknown_outputs();
         end
-        check(unknown == 0, $sformatf("%0d unknown outputs with rst_n low", unknown));
-        check({bias_en, fast, ready} === 3'b000, "outputs are 0 with rst_n low");
+        check(unknown == 0, $sformatf("%0d unknown outputs with en low", unknown));
+        check({bias_en, fast, ready} === 3'b000, "outputs are 0 with en low");
         $display("reset: %0d unknown outputs", unknown);
-
-        // Release rst_n with en low and idle in OFF
-        en = 1'b0;
-        #20;
-        rst_n = 1'b1;
-        repeat (4) @(posedge clk);
-        check({bias_en, fast, ready} === 3'b000, "outputs are 0 in OFF after reset");
 
         // Wake and power down at several clock phases
         wake(5.0);
@@ -171,24 +158,7 @@ module wake_sequencer_tb;
         power_down(40.0);
         wake(61.0);
         power_down(31.0);
-
-        // Pull rst_n low while ready and check the outputs clear without unknowns
-        wake(20.0);
-        $display("reset: rst_n low from READY");
-        @(posedge clk);
-        #10;
-        rst_n = 1'b0;
-        #10;
-        check({bias_en, fast, ready} === 3'b000, "outputs clear within 10 ns of rst_n falling");
-        unknown = 0;
-        repeat (4) begin
-            @(posedge clk);
-            #1;
-            unknown += unknown_outputs();
-        end
-        check(unknown == 0, $sformatf("%0d unknown outputs after rst_n falls", unknown));
-        $display("reset: %0d unknown outputs", unknown);
-        wake(50.0, 1'b1);
+        wake(50.0);
         power_down(12.0);
 
         $display("%0d passed, %0d failed", passed, failed);

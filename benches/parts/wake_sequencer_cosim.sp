@@ -1,14 +1,14 @@
 * Wake-up sequencer in d_cosim
 
-.subckt wake_sequencer_cosim clk rst_n en bias_en fast ready vdd vss
+.subckt wake_sequencer_cosim clk en bias_en fast ready vdd vss
 
 * Sample the inputs at half the supply
 .model sequencer_in adc_bridge (in_low={vdd/2} in_high={vdd/2})
-ainputs [%vd(en vss) %vd(rst_n vss) %vd(clk vss)] [en_d rst_n_d clk_d] sequencer_in
+ainputs [%vd(en vss) %vd(clk vss)] [en_d clk_d] sequencer_in
 
 * Run the sequencer in Icarus
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
-asequencer [en_d rst_n_d clk_d] [ready_d fast_d bias_en_d] sequencer
+asequencer [en_d clk_d] [ready_d fast_d bias_en_d] sequencer
 
 * Convert the outputs at the supply level
 .model sequencer_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2})
