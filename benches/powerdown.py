@@ -5,23 +5,25 @@ import sys
 from colpitts import spice, testbench
 from colpitts.measure import MeasurementError
 
-START = 0.4e-6
-STOP = 2.4e-6
+# Average late, because the leakage settles from the supply ramp over microseconds
+# (at ff it read 0.63 uA from 0.4 to 1.4 us, 0.41 uA from 4 to 6 us, 0.40 uA from 6 to 8 us).
+START = 6e-6
+STOP = 8e-6
+
+# Outputs must be low from soon after the 100 ns ramp
+CLEARED = 0.2e-6
 
 # The tank rings at the millivolt level with nothing to damp it in power-down, and
 # a strict truncation-error tolerance would follow that ringing in 20 ps steps.
 # The current average does not depend on it, so the tolerance is relaxed here.
 LOOSE = " trtol=1000"
 
-SEQUENCER = """Vsupply vdd 0 pwl(0 0 100n {{vdd}})
-Vclock clock_set 0 pulse(0 {{vdd}} 10n 1n 1n 30.25n 62.5n)
-Rclock clock_set clk 50
+# Ramp the supply with en held low and the reference running, as the datasheet asks
+STIMULUS = """Vsupply vdd 0 pwl(0 0 100n {vdd})
+Vload vdd_load 0 pwl(0 0 100n {vdd})
 Ven en_set 0 0
 Ren en_set en 1k
-Xsequencer clk en bias_en fast ready vdd 0 wake_sequencer
-Cload_bias_en bias_en 0 20f
-Cload_fast fast 0 20f
-Cload_ready ready 0 20f
+.param vtune=0.8 b0=0 b1=0 b2=0 b3=1
 """
 
 
@@ -32,50 +34,48 @@ def average(log, name):
     return found[name]
 
 
-def analog():
-    """The macro with bias_en and fast held low, from the supply and the bias input."""
-    analysis = (
-        f"save i(vsupply) i(vbias_sense)\nop\ntran 0.5n {STOP}\n"
+def macro():
+    """The macro on its own pins, from the supply and the bias input."""
+    if not testbench.SEQUENCER_CELLS.exists():
+        raise spice.SimulationError(f"powerdown: {testbench.SEQUENCER_CELLS} is missing, run make flow")
+
+    # Start from zero with no operating point, so that only en low clears the flops
+    deck = (
+        f"Macro power-down\n{spice.header(testbench.corner())}{testbench.cells()}"
+        f".include {testbench.SEQUENCER_CELLS}\n{STIMULUS}{testbench.part('macro_harness.sp')}\n"
+        f"{spice.TRAN_OPTIONS}{LOOSE}\n.control\n"
+        f"save i(vsupply) i(vbias_sense) v(ready) v(xmacro.bias_en) v(xmacro.fast)\n"
+        f"tran 0.5n {STOP} uic\n"
         "let supply_a = -i(vsupply)\n"
         "let bias_a = i(vbias_sense)\n"
         f"meas tran supply_avg avg supply_a from={START} to={STOP}\n"
         f"meas tran bias_avg avg bias_a from={START} to={STOP}\n"
-        "print supply_avg bias_avg"
+        f"meas tran enables_max max v(xmacro.bias_en) from={CLEARED} to={STOP}\n"
+        f"meas tran fast_max max v(xmacro.fast) from={CLEARED} to={STOP}\n"
+        f"meas tran ready_max max v(ready) from={CLEARED} to={STOP}\n"
+        "print supply_avg bias_avg enables_max fast_max ready_max\n.endc\n.end\n"
     )
-    deck = testbench.vco_deck(analysis, 0.8, 8, enables="disabled.sp", seed=False)
-    deck = deck.replace(spice.TRAN_OPTIONS, spice.TRAN_OPTIONS + LOOSE)
-    log = spice.run(deck, testbench.run_folder("analog"))
-    return average(log, "supply_avg"), average(log, "bias_avg")
-
-
-def sequencer():
-    """The synthesised sequencer as kit cells, powered up with en low and the reference running."""
-    netlist = testbench.ROOT / "build" / "rtl" / "wake_sequencer.spice"
-    if not netlist.exists():
-        raise spice.SimulationError(f"powerdown: {netlist} is missing, run make rtl")
-    deck = (
-        f"Sequencer power-down\n{spice.header(testbench.corner())}"
-        f".include {testbench.STANDARD_CELLS}\n.include {netlist}\n{SEQUENCER.format()}"
-        f"{spice.TRAN_OPTIONS}\n.control\nsave i(vsupply)\ntran 0.5n {STOP} uic\n"
-        "let supply_a = -i(vsupply)\n"
-        f"meas tran sequencer_a avg supply_a from={START} to={STOP}\n"
-        "print sequencer_a\n.endc\n.end\n"
-    )
-    return average(spice.run(deck, testbench.run_folder("sequencer")), "sequencer_a")
+    log = spice.run(deck, testbench.run_folder("macro"))
+    return {name: average(log, name) for name in ("supply_avg", "bias_avg", "enables_max", "fast_max", "ready_max")}
 
 
 def main():
-    print("powerdown: the macro with bias_en and fast low", flush=True)
-    supply, bias = analog()
-    print("powerdown: the sequencer with en low and the reference running", flush=True)
-    logic = sequencer()
+    print("powerdown: the macro from a supply ramp with en low and the reference running", flush=True)
+    found = macro()
     print(f"powerdown: averaged from {START * 1e6:.1f} to {STOP * 1e6:.1f} us")
+
+    # Fail if any sequencer output is not held low, since the current would then not be power-down's
+    highest = max(found["enables_max"], found["fast_max"], found["ready_max"])
+    print(f"powerdown: highest of bias_en, fast and ready {highest:.3f} V")
+    if highest > 0.1 * testbench.supply():
+        raise MeasurementError(f"a sequencer output rises to {highest:.3f} V with en low")
+
     # Count each current by its size, so that one returned through another pin
     # never offsets one drawn.
+    supply, bias = found["supply_avg"], found["bias_avg"]
     print(f"supply_ua = {supply * 1e6:.4f}")
     print(f"bias_input_ua = {bias * 1e6:.4f}")
-    print(f"sequencer_ua = {logic * 1e6:.4f}")
-    print(f"idd_ua = {(abs(supply) + abs(bias) + abs(logic)) * 1e6:.4f}")
+    print(f"idd_ua = {(abs(supply) + abs(bias)) * 1e6:.4f}")
 
 
 if __name__ == "__main__":

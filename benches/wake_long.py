@@ -12,6 +12,7 @@ import numpy as np
 from colpitts import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
+SEQUENCER_CELLS = ROOT / "build" / "flow" / "wake_sequencer.spice"
 RAW = "wake_long.raw"
 WINDOW = 32e-9
 LATER = 1e-6
@@ -21,14 +22,14 @@ PROBE_WINDOW = 100e-9
 
 # Slow nodes of the bias block and the varactors, as the bench names them
 PROBES = {
-    "vvar": "v(xvco.vvar)",
-    "vraw": "v(xvco.vraw)",
-    "vfilt": "v(xvco.xbias.vfilt)",
-    "vtail_gate": "v(xvco.vtail_gate)",
-    "gatep": "v(xvco.xtank.xcore.xbank.gatep)",
-    "gaten": "v(xvco.xtank.xcore.xbank.gaten)",
-    "wellp": "v(xvco.xtank.wellp)",
-    "welln": "v(xvco.xtank.welln)",
+    "vvar": "v(xmacro.xvco.vvar)",
+    "vraw": "v(xmacro.xvco.vraw)",
+    "vfilt": "v(xmacro.xvco.xbias.vfilt)",
+    "vtail_gate": "v(xmacro.xvco.vtail_gate)",
+    "gatep": "v(xmacro.xvco.xtank.xcore.xbank.gatep)",
+    "gaten": "v(xmacro.xvco.xtank.xcore.xbank.gaten)",
+    "wellp": "v(xmacro.xvco.xtank.wellp)",
+    "welln": "v(xmacro.xvco.xtank.welln)",
     "vtune": "v(vtune)",
 }
 
@@ -41,14 +42,20 @@ def edit(text, pattern, replacement):
     return result
 
 
-def deck(stop):
+def deck(stop, sequencer):
     """The wake bench with a later stop, the slow nodes saved, and a binary raw file."""
     text = (ROOT / "benches" / "wake.sp").read_text()
+
+    # Swap the d_cosim sequencer for the kit cells that the flow routed
+    if sequencer == "cells":
+        if not SEQUENCER_CELLS.exists():
+            raise SystemExit(f"wake_long: {SEQUENCER_CELLS} is missing, run make flow")
+        text = edit(text, r"^\.include parts/wake_sequencer_cosim\.sp$", f".include {SEQUENCER_CELLS}")
     text = re.sub(r"^\.include parts/", f".include {ROOT / 'benches' / 'parts'}/", text, flags=re.M)
     text = edit(text, r"^(tran 1p )\S+( 0 5\.7p uic)$", rf"\g<1>{stop}\g<2>")
     text = edit(text, r"^(save .*)$", rf"\g<1> v(fast) {' '.join(PROBES.values())}")
     vectors = ["v(en)", "v(ready)", "v(fast)", "carrier", "tank", *PROBES.values()]
-    writes = f"let tank = v(xvco.tankp) - v(xvco.tankn)\nset filetype=binary\nwrite {RAW} {' '.join(vectors)}"
+    writes = f"let tank = v(xmacro.xvco.tankp) - v(xmacro.xvco.tankn)\nset filetype=binary\nwrite {RAW} {' '.join(vectors)}"
     text = edit(text, r"^let divider = .*\n", "")
     return edit(text, r"^wrdata .*$", writes)
 
@@ -64,13 +71,13 @@ def configuration(name, deck_path):
 
 
 def start(arguments):
-    stamp = arguments.corner + "".join(f"_{item.replace('=', '')}" for item in arguments.at)
+    stamp = arguments.corner + ("_cells" if arguments.sequencer == "cells" else "") + "".join(f"_{item.replace('=', '')}" for item in arguments.at)
     if arguments.label:
         stamp += f"_{arguments.label}"
     folder = ROOT / "build" / "wake_long" / stamp
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / "wake.sp"
-    deck_path.write_text(deck(arguments.stop))
+    deck_path.write_text(deck(arguments.stop, arguments.sequencer))
 
     # Name the configuration by its corner, so that runs at two corners keep apart folders
     config = folder / f"wake_long_{stamp}.toml"
@@ -163,6 +170,8 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--stop", default="20u")
     parser.add_argument("--at", action="append", default=[])
+    parser.add_argument("--sequencer", choices=("cosim", "cells"), default="cosim",
+                        help="the sequencer in d_cosim, or as the kit cells of its routed netlist")
     parser.add_argument("--label", default="", help="kept in the run's folder name, to keep two runs apart")
     arguments = parser.parse_args()
     if arguments.action == "post":

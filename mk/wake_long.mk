@@ -7,3 +7,14 @@ WAKE_LONG_STOP ?= 20u
 
 wake-long: rtl
 	$(PYTHON) benches/wake_long.py run --corner $(WAKE_LONG_CORNER) --stop $(WAKE_LONG_STOP)
+
+# Wake runs of the macro with its kit-cell sequencer, outside CI
+# Run them with make -j3 wake-cells, one corner a core, since each takes about as long as the wake bench.
+WAKE_CELLS_CORNERS := tt ss ff
+
+.PHONY: wake-cells $(addprefix wake-cells-,$(WAKE_CELLS_CORNERS))
+
+wake-cells: $(addprefix wake-cells-,$(WAKE_CELLS_CORNERS))
+
+$(addprefix wake-cells-,$(WAKE_CELLS_CORNERS)): wake-cells-%: rtl
+	$(PYTHON) benches/wake_long.py run --corner $* --stop 3.75u --sequencer cells

@@ -122,7 +122,7 @@ def test_cosim(built, tmp_path):
     # Substitute the project root as the sign-off tool does
     part = (ROOT / "benches" / "parts" / "wake_sequencer_cosim.sp").read_text()
     (tmp_path / "wake_sequencer_cosim.sp").write_text(part.replace("$ROOT", str(ROOT)))
-    body = ".include wake_sequencer_cosim.sp\nxsequencer clk en bias_en fast ready vdd 0 wake_sequencer_cosim"
+    body = ".include wake_sequencer_cosim.sp\nxsequencer clk en bias_en fast ready vdd 0 wake_sequencer"
     found = transient("tt", tmp_path, body, [])
     check_wake(found)
 

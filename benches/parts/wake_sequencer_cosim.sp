@@ -1,6 +1,8 @@
 * Wake-up sequencer in d_cosim
 
-.subckt wake_sequencer_cosim clk en bias_en fast ready vdd vss
+* Stand in for the kit-cell sequencer under its own name, so that the macro level takes it unchanged.
+
+.subckt wake_sequencer clk en bias_en fast ready vdd vss
 
 * Sample the inputs at half the supply
 .model sequencer_in adc_bridge (in_low={vdd/2} in_high={vdd/2})
@@ -22,4 +24,4 @@ xfast fast_a vss vss vdd vdd fast sky130_fd_sc_hd__buf_2
 xbias_en bias_en_a vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
 + $ drives the bias enable switches
 
-.ends wake_sequencer_cosim
+.ends wake_sequencer
