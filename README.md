@@ -12,7 +12,8 @@ islecolpittsvco is a power-gated differential Colpitts LC VCO hard macro for SKY
       tail_mirror (cascoded sinks, RC gate filter) <─ vtail_gate, vcas
       bias (ibias in, fast-charge switches) ──> vtail_ref, vtail_gate, vcas, vbuf, vvar, vraw
          ^ bias_en, fast
- wake_sequencer <─ clk (16 MHz), en, rst_n      ──> ready
+ wake_sequencer <─ clk (16 MHz), en            ──> ready
+ (islecolpittsvco: all of the above, pins vdd vss clk en ibias vtune bank[3:0] outp outn ready)
 ```
 
 The pair's gates are AC-coupled to the opposite tank, so the differential mode is regenerative and the common mode degenerative. Each varactor is split into two equal halves biased at vvar less vtune, one with its gate and one with its well on the coupling MIM, so supply ripple on the tank raises one half and lowers the other. The tail current and vvar come from cascoded sources behind RC filters, which the sequencer bypasses while it wakes the core. The bank's bit inverters run from vraw, the unfiltered varactor level of about 1 V, so an off switch's terminals sit near 1 V and no device in the core sees more than the rail from gate to terminal.
@@ -99,14 +100,20 @@ The crossing runs, outside CI, run each block's shortest bench where supply, tem
 
 ## Ports
 
+The hard macro is cells/islecolpittsvco.sp. It holds the analog part (cells/vco.sp) and the sequencer as kit cells from the netlist that the sequencer's OpenROAD flow writes (build/flow/wake_sequencer.spice), and bias_en and fast are inner nets.
+
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
+| clk | input | 16 MHz reference, counted only while en is high |
+| en | input | wakes the macro when high, powers it down when low, and must be low while vdd ramps |
 | ibias | input | 20 µA bench current into the macro |
 | vtune | input | fine tuning, 0.2 to 1.4 V, from a source of 1 kohm or less |
 | bank0 to bank3 | input | static coarse-bank code, frequency falls as the code rises |
-| bias_en, fast | input | from the wake sequencer |
 | outp, outn | output | buffered carrier, to be AC-coupled into the divider |
+| ready | output | high once frequency and amplitude have settled |
+
+The macro has no power-on reset, because one that watches the supply would draw current in power-down. en low clears every flop of the sequencer at once, so you must hold en low while vdd ramps. An unused state code returns to OFF.
 
 The outputs sit one NMOS gate-source voltage below vdd. Their mean level while running is 0.74 V at ss, 0.97 V at tt and 1.21 V at ff, with about 0.35 V of swing on each, so you must AC-couple them into a CML divider input, as benches/parts/divider_input.sp does (levels read from the swing bench at ss and the phase-noise bench's oscillating run at tt and ff, in the sign-off run of commit ceac523 on the schematic core, whose DC levels the extraction leaves as they were).
 

@@ -115,3 +115,7 @@ The first per-node split of the push bench left 0.63 MHz/V of the 0.54 MHz/V tot
 With only the varactor units merged, the extracted core still held 122 transistor fingers where the schematic has 14 instances, each finger a full kit transistor model. The wake bench then took 31 minutes at tt and the push bench passed its 25 minute limit (`signoff sim signoff/vco.toml wake --corner tt` and the same for push, one ngspice thread each). The merge step now also merges identical parallel fingers, with drain and source of mirrored fingers put in one order and their junction areas and perimeters averaged. It sets the kit's `mult` beside m, because the kit's transistor mismatch scales with `mult` and not with m, so the merged pair mismatches like its 40 separate fingers. Netgen's kit set-up deletes `mult`, and signoff's check of the merged netlist against the schematic passes. The 20 ns transient of the core in its tank now takes 1.74 s, against 7.21 s before and 2.04 s for the schematic core (`PYTHONPATH=. python3 layout/simulation_time.py core`, the two runs in turn on one machine).
 
 The varactors keep one shared mismatch draw for each half, because the kit scales their mismatch with vm, which also scales their capacitance, and has no parameter that scales the mismatch alone. A merged half written with vm=170 and the 169 units' fixed capacitors beside it read the same 407.823 fF as m=170 in an ngspice .ac at tt and 0.8 V (a scratch deck, not kept), but signoff refuses it as an extraction of the cell, since it compares the varactor as one unit of w=2 against the schematic's 170. The spur with mismatch is therefore judged with the shared draw, which overstates the halves' mismatch (Crossing runs, Mismatch).
+
+## The power-down current read high right after the supply ramp
+
+With the macro on its own pins, the power-down bench runs the analog part and the kit-cell sequencer in one deck, from a supply ramp with en held low and the reference running, which the deep n-well mend above made possible. Averaged from 0.4 to 2.4 µs, as the split bench did, it read 0.55 µA at ff, because the macro's leakage was still settling from the ramp (0.63 µA from 0.4 to 1.4 µs, 0.41 µA from 4 to 6 µs and 0.40 µA from 6 to 8 µs, in one 8 µs run of the bench's deck at ff). The bench now averages from 6 to 8 µs.
