@@ -1,8 +1,8 @@
 """Wake-up sequencer tests"""
 
 import os
-import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -11,11 +11,9 @@ from colpitts import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
-CELL_MODELS = [CELLS / "verilog" / "primitives.v", CELLS / "verilog" / "sky130_fd_sc_hd.v"]
 CELL_SPICE = CELLS / "spice" / "sky130_fd_sc_hd.spice"
 READY_CYCLES = 39
 PHASES = {"bias_length": 4, "fast_length": 8, "settle_length": 24}
-RESULT = re.compile(r"^\s*(\d+) passed, (\d+) failed\s*$")
 
 # Reference at 16 MHz with 1 ns edges, en high from 300 ns to 3 us
 # The kit's cell netlists carry no wiring or junction capacitance, so their latch nodes are stiff and
@@ -39,34 +37,16 @@ def built():
     return ROOT / "build" / "rtl"
 
 
-def bench_result(output):
-    for line in reversed(output.splitlines()):
-        match = RESULT.match(line)
-        if match:
-            return int(match.group(1)), int(match.group(2))
-    raise AssertionError("the bench printed no result line")
-
-
-@pytest.mark.parametrize("design", ["rtl", "netlist"])
-def test_bench(design, built, tmp_path):
-    source = ROOT / "rtl" / "wake_sequencer.sv" if design == "rtl" else built / "wake_sequencer.v"
-    image = tmp_path / "bench.vvp"
-
-    # Compile the bench with the kit's functional cell models
-    print(f"compiling the bench around {source.relative_to(ROOT)}")
-    subprocess.run(
-        ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "wake_sequencer_tb", "-o", str(image),
-         str(ROOT / "tests" / "wake_sequencer_tb.sv"), str(source), *map(str, CELL_MODELS)],
-        check=True,
-    )
-
-    # Run it and read its own verdict
-    result = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True, check=True)
+def test_logic_bench(built, tmp_path):
+    # Run the logic bench on the RTL and the gate netlist
+    print("running benches/logic.py")
+    result = subprocess.run([sys.executable, "benches/logic.py"], cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     print(result.stdout)
-    passed, failed = bench_result(result.stdout)
-    assert failed == 0, f"{failed} checks failed"
-    assert passed > 0
+    assert result.returncode == 0, "the logic bench did not finish"
+    lines = result.stdout.splitlines()
+    assert "failures = 0" in lines
+    assert "unknown_outputs = 0" in lines
 
 
 def transient(corner, folder, body, measures):
