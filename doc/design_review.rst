@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The enable reached the state only through the synchroniser, so with the reference stopped the core kept running, and with the reference running about ten flops drew 4.8 µA at ff against 2 µA.
      - serious
      - en low resets every flop asynchronously and closes a kit clock gate. Only the release is synchronised.
-     - tests/test_sequencer.py runs the Icarus bench (en falls, no flop clock toggles in OFF, every output is 0 within 10 ns). The powerdown bench simulates the synthesised sequencer as kit cells with the clock running, at ff and 85 C, averaged over 2 µs, and read 0.39 µA in all, 0.18 µA of it in the sequencer, in the sign-off run of commit 99e4fd0 on the extracted core.
+     - The logic bench drops en in every cycle of a wake at many phases of the reference, on the RTL and the gate netlist, and checks that every output is 0 within 10 ns, every flop within one reference period, and that the flop clock does not rise with en low (row logic_bench). The powerdown bench simulates the synthesised sequencer as kit cells with the clock running, at ff and 85 C, averaged over 2 µs, and read 0.39 µA in all, 0.18 µA of it in the sequencer, in the sign-off run of commit 99e4fd0 on the extracted core.
    * - R3
      - The bank switch terminals had no DC path, so from a supply ramp an on switch stayed off, and from an operating point an off switch conducted at every negative peak.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With en as the only control, en high while vdd ramps clears nothing, and the state can power up as READY.
      - serious
      - No power-on reset. The datasheet requires en low while vdd ramps, an unused state code returns to OFF, and one en low clears every flop from X.
-     - Open, with T2. The rows logic_bench and logic_reset are listed in signoff/pending.
+     - The logic bench starts one sequencer from X with en low and one from X with en high, on the RTL and the gate netlist. With en high it judges nothing until en falls. The RTL then reads READY, because its case statement takes the unknown state as an unused code, while the gate netlist stays unknown. One en low clears every flop of both, and every state code outside the table returns to OFF. `signoff sim signoff/vco.toml logic --corner tt` on commit a2602cb read unknown_outputs = 0 (row logic_reset) and failures = 0 (row logic_bench). The macro top level that holds the datasheet's requirement stays open with T2.
    * - T4
      - A model whose capacitance comes from a small-signal .ac misses the oscillating transistors by 0.6 to 1.05%, against the 0.5% of model_track.
      - serious

@@ -12,7 +12,7 @@ islecolpittsvco is a power-gated differential Colpitts LC VCO hard macro for SKY
       tail_mirror (cascoded sinks, RC gate filter) <─ vtail_gate, vcas
       bias (ibias in, fast-charge switches) ──> vtail_ref, vtail_gate, vcas, vbuf, vvar, vraw
          ^ bias_en, fast
- wake_sequencer <─ clk (16 MHz), en, rst_n      ──> ready
+ wake_sequencer <─ clk (16 MHz), en             ──> ready
 ```
 
 The pair's gates are AC-coupled to the opposite tank, so the differential mode is regenerative and the common mode degenerative. Each varactor is split into two equal halves biased at vvar less vtune, one with its gate and one with its well on the coupling MIM, so supply ripple on the tank raises one half and lowers the other. The tail current and vvar come from cascoded sources behind RC filters, which the sequencer bypasses while it wakes the core. The bank's bit inverters run from vraw, the unfiltered varactor level of about 1 V, so an off switch's terminals sit near 1 V and no device in the core sees more than the rail from gate to terminal.
@@ -46,7 +46,18 @@ Every figure below comes from one sign-off run, `signoff run signoff/vco.toml`, 
 
 The loop-gain rows also ran 8 mismatch samples at ss, where both read 2.95 at the least. The passive Rp row belongs to the core's own configuration (`signoff run signoff/vco_core.toml`, same CI run), which also judges the core's DRC and LVS.
 
-The phase-noise figure is a Leeson estimate from .noise and the tank Q, because ngspice has no periodic noise analysis. Its noise factor counts the active circuit alone, since the tank's own loss noise, 13% of the shorted-tank .noise, is already the 1 in the noise factor. The figure is the sum of the Leeson term and the noise that the control lines' .noise brings through the varactor gain. Both sign-off runs ended SIGNOFF OPEN. In signoff/vco.toml the rows model_track, logic_bench, logic_reset, flow_routed, flow_setup and flow_hold have no bench yet. In signoff/vco_core.toml Magic's rule licon.16 flags every varactor unit, which KLayout's deck passes. These, and the parts that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
+The phase-noise figure is a Leeson estimate from .noise and the tank Q, because ngspice has no periodic noise analysis. Its noise factor counts the active circuit alone, since the tank's own loss noise, 13% of the shorted-tank .noise, is already the 1 in the noise factor. The figure is the sum of the Leeson term and the noise that the control lines' .noise brings through the varactor gain. Both sign-off runs ended SIGNOFF OPEN. In signoff/vco.toml the rows model_track, logic_bench, logic_reset, flow_routed, flow_setup and flow_hold had no bench yet in that run. In signoff/vco_core.toml Magic's rule licon.16 flags every varactor unit, which KLayout's deck passes. These, and the parts that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
+
+### Sequencer logic
+
+The logic bench (`signoff sim signoff/vco.toml logic --corner tt`, commit a2602cb) runs the sequencer's RTL and its gate netlist from `make rtl` in Icarus, on the kit's functional cell models, around a model of the carrier's frequency error and amplitude. It counts over both designs.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Failures of the self-checking bench | 0 | 0 |
+| Outputs still unknown one reference period after en falls from X | 0 | 0 |
+
+The bench wakes the sequencer with en rising at 33 phases of the reference, drops en in every cycle of a wake at each of those phases, and toggles en 3000 times at random phases. In every wake, ready rose with the modelled carrier 6.3e-06% off, against 0.1%. The outputs cleared 2 ns after en fell in the gate netlist, whose flops carry 1 ns of delay, and at once in the RTL. Started from X with en high, neither design is judged until en falls, and one en low then clears every flop. The sequencer has no power-on reset, so en must stay low while vdd ramps.
 
 ### Settling after ready
 
@@ -116,11 +127,11 @@ The outputs sit one NMOS gate-source voltage below vdd. Their mean level while r
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the tank level that joins the inductor and its tracks to the core |
 | rtl/ | the wake sequencer |
-| benches/ | ngspice decks, Python command benches, bench-side parts |
+| benches/ | ngspice decks, Python command benches, the sequencer's Icarus bench, bench-side parts |
 | colpitts/ | phase-noise budget, measurements, gm/ID tables, ngspice runs |
 | flow/ | synthesis of the sequencer to kit cells |
 | layout/ | the core's drawing, the merge of its extracted units, its picture |
 | mk/ | make targets for the layout, the sequencer, the gm/ID tables and the runs outside CI |
 | signoff/ | locked limits, configuration, pending list |
-| tests/ | pytest and the sequencer's Icarus bench |
+| tests/ | pytest, and the planted faults in tests/faults/ |
 | doc/ | design review table and design notes |
