@@ -1,0 +1,383 @@
+# Model bench
+
+import math
+import subprocess
+import sys
+
+import numpy as np
+
+from benches.tune import BAND_HIGH, BAND_LOW, HIGH_VOLTS, LOW_VOLTS, SEARCH_STEPS, margin, next_code
+from colpitts import budget, measure, netlist, spice, testbench, vco_model
+from colpitts.measure import MeasurementError
+from colpitts.netlist import NetlistError
+
+TUNING = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4)
+FIT_VOLTS = 0.8
+STOP = 100e-9
+WINDOW = 50e-9
+CV_FREQUENCY = 1.76e9
+CV_VOLTS = np.round(np.arange(-1.6, 2.0001, 0.05), 3)
+SOURCE = testbench.ROOT / "model" / "vco.va"
+
+# Phase noise
+# The noise factor is the 10 dB of the phase-noise budget in the architecture
+# plan (Operating point and budgets), since the model holds no noise sources.
+NOISE_FACTOR_DB = 10.0
+REFERENCE_HZ = 16e6
+DIVIDER = 110
+DETECTOR_NOISE_DBC = -203.0
+OFFSETS = (100e3, 1e6)
+
+
+def tank_level():
+    """Inductor half, its resistance and the tank track, as the tank level writes them."""
+    library = netlist.read([testbench.ROOT / "cells" / "tank.sp"])
+    if "tank" not in library:
+        raise NetlistError("cells/tank.sp defines no tank")
+    found = {}
+    for words in library["tank"][1]:
+        name = words[0].lower()
+        if name == "lp":
+            found["l"] = spice_number(words[3])
+        elif name == "rp":
+            found["rs"] = spice_number(words[3])
+        elif name == "rtrackp":
+            found["track"] = " ".join(words[3:])
+    missing = {"l", "rs", "track"} - set(found)
+    if missing:
+        raise NetlistError(f"cells/tank.sp: no {', '.join(sorted(missing))} on the tankp side")
+    return found
+
+
+def spice_number(text):
+    suffixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    lowered = text.lower()
+    for suffix in sorted(suffixes, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            return float(lowered[: -len(suffix)]) * suffixes[suffix]
+    return float(lowered)
+
+
+def core_body():
+    """Cards of the subcircuit that holds the varactors, the extracted core or the schematic bank."""
+    library = testbench.simulated_library()
+    for name in ("vco_core", "varactor_bank"):
+        if name in library and any(kind(words) == "cap_var" for words in library[name][1]):
+            return library[name][1]
+    raise NetlistError("the simulated netlist holds no varactor")
+
+
+def half(body, far):
+    """The MIM, varactor and bias resistor of the tankp half whose varactor has `far` on its off-tank terminal.
+
+    Half A has its well at vtune, half B its gate at vvar. Return the cards and
+    the half's tank-side node.
+    """
+    for varactor in (words for words in body if kind(words) == "cap_var"):
+        gate, well = (word.lower() for word in nodes(varactor)[:2])
+        if far == "vtune" and well == "vtune":
+            inner = gate
+        elif far == "vvar" and gate == "vvar":
+            inner = well
+        else:
+            continue
+        mims = [words for words in body if kind(words) == "cap_mim" and {node.lower() for node in nodes(words)[:2]} == {"tankp", inner}]
+        resistors = [words for words in body if kind(words) == "res_high_po" and inner in (node.lower() for node in nodes(words)[:2])]
+        if len(mims) == 1 and len(resistors) == 1:
+            return mims[0], varactor, resistors[0], inner
+    raise NetlistError(f"found no tankp varactor half on {far} with one MIM to tankp and one bias resistor")
+
+
+def wiring(body, inner, far):
+    """Plain capacitors on a half's tank-side node: to tankp, across the varactor, and to quiet nodes."""
+    quiet = {"vss", "vdd", "vvar", "vtune", "vraw", "bank0", "bank1", "bank2", "bank3", "0"}
+    found = {"edge": 0.0, "across": 0.0, "ground": 0.0}
+    for words in body:
+        if words[0][0] not in "cC" or len(words) < 4:
+            continue
+        ends = [words[1].lower(), words[2].lower()]
+        if inner not in ends:
+            continue
+        other = ends[1] if ends[0] == inner else ends[0]
+        value = spice_number(words[3])
+        if other == "tankp":
+            found["edge"] += value
+        elif other == far:
+            found["across"] += value
+        elif other in quiet:
+            found["ground"] += value
+    return found
+
+
+def nodes(words):
+    """Nodes of a device line, its model last."""
+    return [word for word in words[1:] if "=" not in word]
+
+
+def kind(words):
+    """The kit device family of a line, such as cap_var, or None."""
+    model = nodes(words)[-1].lower() if nodes(words) else ""
+    for family in ("cap_var", "cap_mim", "res_high_po"):
+        if f"__{family}" in model:
+            return family
+    return None
+
+
+def printed(log, names):
+    """Values that an ngspice print wrote as 'vector = number', by lowered vector name."""
+    found = {}
+    for line in log.splitlines():
+        name, equals, value = line.partition("=")
+        if equals:
+            try:
+                found[name.strip().lower()] = float(value)
+            except ValueError:
+                continue
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise spice.SimulationError(f"the run printed no {', '.join(missing)}")
+    return found
+
+
+def device_card(words, mapping, name):
+    """A device line with new nodes, keeping its model and sizes."""
+    listed = nodes(words)
+    sizes = [word for word in words[1:] if "=" in word]
+    return " ".join([name] + [mapping.get(node.lower(), node) for node in listed[:-1]] + [listed[-1]] + sizes)
+
+
+def measure_devices(tank):
+    """C-V of one half with its MIM in series, the MIM alone, the bias resistor and the tank track."""
+    body = core_body()
+    mim, varactor, resistor, gate = half(body, "vtune")
+    print(f"model: half A on tankp is {varactor[0]}, {mim[0]} and {resistor[0]} of the simulated netlist", flush=True)
+    inner_b = half(body, "vvar")[3]
+    wire_a, wire_b = wiring(body, gate, "vtune"), wiring(body, inner_b, "vvar")
+    cards = [
+        device_card(mim, {"tankp": "top", gate: "gate"}, "Xhalf_mim"),
+        device_card(varactor, {gate: "gate", "vtune": "well", "vss": "0"}, "Xhalf_varactor"),
+        device_card(mim, {"tankp": "mimtop", gate: "0"}, "Xmim_alone"),
+        device_card(resistor, {gate: "rtop", "vvar": "0", "vss": "0"}, "Xbias_resistor"),
+    ]
+    loop = "\n".join(
+        f"alter Vgate dc = {volts}\nac lin 1 {CV_FREQUENCY} {CV_FREQUENCY}\n"
+        "wrdata cv.txt real(i(Vtop)) imag(i(Vtop)) real(i(Vmim)) imag(i(Vmim))"
+        for volts in CV_VOLTS
+    )
+    deck = (
+        f"Device bench\n{spice.header(testbench.corner())}"
+        + "\n".join(cards)
+        + "\nVtop top 0 dc 0 ac 1\nRgate gate gbias 1g\nVgate gbias 0 0\nVwell well 0 0\n"
+        "Vmim mimtop 0 dc 0 ac 1\nVres rtop 0 1\n"
+        f"Rtrack ttop 0 {tank['track']}\nVtrack ttop 0 1\n"
+        f".control\nop\nprint i(Vres) i(Vtrack)\nset appendwrite\n{loop}\n.endc\n.end\n"
+    )
+    folder = testbench.run_folder("devices")
+    (folder / "cv.txt").unlink(missing_ok=True)
+    log = spice.run(deck, folder)
+    currents = printed(log, ("i(vres)", "i(vtrack)"))
+    _, columns = spice.read_wrdata(folder / "cv.txt", 4)
+    if columns.shape[1] != CV_VOLTS.size:
+        raise spice.SimulationError(f"the C-V sweep wrote {columns.shape[1]} points, {CV_VOLTS.size} expected")
+    series = -(columns[0] + 1j * columns[1])
+    alone = -(columns[2] + 1j * columns[3])
+    omega = 2 * math.pi * CV_FREQUENCY
+    capacitance = vco_model.series_remainder(series, alone).imag / omega
+    return {
+        "volts": CV_VOLTS,
+        "capacitance": capacitance,
+        "cmim": float(np.mean(alone.imag)) / omega + (wire_a["edge"] + wire_b["edge"]) / 2,
+        "cwire": (wire_a["across"] + wire_b["across"]) / 2,
+        "csuba": wire_a["ground"],
+        "csubb": wire_b["ground"],
+        "rbias": 1 / abs(currents["i(vres)"]),
+        "track": 1 / abs(currents["i(vtrack)"]),
+    }
+
+
+def operating_point(code):
+    """Bias lines and the current in each inductor half, which is the tail current of that side."""
+    analysis = "op\nprint v(xvco.vvar) v(xvco.srcp) i(l.xvco.xtank.lp) i(l.xvco.xtank.ln)"
+    log = spice.run(testbench.vco_deck(analysis, FIT_VOLTS, code), testbench.run_folder("operating_point"))
+    found = printed(log, ("v(xvco.vvar)", "i(l.xvco.xtank.lp)", "i(l.xvco.xtank.ln)"))
+    return found["v(xvco.vvar)"], (abs(found["i(l.xvco.xtank.lp)"]) + abs(found["i(l.xvco.xtank.ln)"])) / 2
+
+
+def passive_tank(code, bias):
+    """Resonance of the passive tank, the pair's tail off, and its admittance there."""
+    frequency, impedance = testbench.impedance(
+        lambda analysis: testbench.tank_deck(analysis, FIT_VOLTS, code, bias, "differential"), "passive", "differential"
+    )
+    f0, conductance = testbench.resonance(frequency, impedance)
+    return f0, complex(conductance, 0.0)
+
+
+def active_tank(code):
+    """Resonance of the running circuit's small-signal impedance and its admittance there."""
+    extra = "Itestp 0 xvco.tankp dc 0 ac 1\nItestn 0 xvco.tankn dc 0 ac 1 180\n"
+    frequency, impedance = testbench.impedance(
+        lambda analysis: testbench.vco_deck(analysis, FIT_VOLTS, code, extra=extra), "active", "differential", prefix="xvco."
+    )
+    f0, conductance = testbench.resonance(frequency, impedance)
+    return f0, complex(conductance, 0.0)
+
+
+def compile_model():
+    """Compile the model into the run folder, so the bench runs the model that the source holds."""
+    folder = testbench.run_folder("openvaf")
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "vco.osdi"
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise spice.SimulationError(f"openvaf failed on {SOURCE}: {result.stdout}{result.stderr}")
+    return target
+
+
+def model_card(parameters):
+    return ".model vco_fit vco " + " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+
+
+def run_model(osdi, parameters, vvar, volts, name):
+    """One oscillating run of the model, measured as the transistors are."""
+    wave = "wave.txt"
+    deck = (
+        f"Model bench\n.param vdd={testbench.supply()}\n{model_card(parameters)}\n"
+        "Vsupply vdd 0 {vdd}\n"
+        f"Vvar vvar 0 {vvar}\nVtune vtune_set 0 {volts}\nRtune vtune_set vtune 1k\n"
+        "Nvco tankp tankn vdd 0 vtune vvar vco_fit\n"
+        "Iseed 0 tankp dc 0 trrandom(2 1n 0.37n 4n 0)\n"
+        f"{spice.TRAN_OPTIONS}\n.control\npre_osdi {osdi}\nop\n"
+        f"tran 1p {STOP} 0 {spice.TRAN_MAXSTEP}\nwrdata {wave} v(tankp) v(tankn)\n.endc\n.end\n"
+    )
+    folder = testbench.run_folder(name)
+    spice.run(deck, folder)
+    time, (tankp, tankn) = spice.read_wrdata(folder / wave, 2)
+    differential = tankp - tankn
+    start = STOP - WINDOW
+    keep = time >= start
+    swing = measure.amplitude(time, differential, start, STOP)
+    if swing < testbench.OSCILLATING_V:
+        raise MeasurementError(f"{name}: the model does not oscillate ({swing * 1e3:.1f} mV differential peak)")
+    return {"f_hz": measure.frequency(time[keep], differential[keep]), "vdiff_pk_v": swing}
+
+
+def search_code():
+    """The tuning bench's bank code search, on the same oscillating runs."""
+    results = {}
+
+    def measure_code(code):
+        if code not in results:
+            print(f"model: code search, code {code} at {LOW_VOLTS} V and {HIGH_VOLTS} V", flush=True)
+            low = testbench.oscillate(f"code{code}_low", vtune=LOW_VOLTS, code=code, stop=STOP)
+            high = testbench.oscillate(f"code{code}_high", vtune=HIGH_VOLTS, code=code, stop=STOP)
+            results[code] = (low, high)
+            print(f"model: code {code} spans {low['f_hz'] / 1e9:.4f} to {high['f_hz'] / 1e9:.4f} GHz", flush=True)
+
+    code = 8
+    for _ in range(SEARCH_STEPS):
+        measure_code(code)
+        following = next_code(code, results)
+        if following == code or following in results:
+            break
+        code = following
+    best = max(results, key=lambda c: margin(results[c]))
+    return best, results[best]
+
+
+def main():
+    if BAND_LOW >= BAND_HIGH:
+        raise ValueError("the tuning band is empty")
+    corner = testbench.corner()
+    osdi = compile_model()
+
+    # bank code
+    code, (low, high) = search_code()
+    print(f"model: bank code {code}, as the tuning bench's search picks it", flush=True)
+
+    # device fits
+    tank = tank_level()
+    devices = measure_devices(tank)
+    varactor = vco_model.fit_varactor(devices["volts"], devices["capacitance"])
+    print(f"model: C-V of one half fitted over {devices['volts'][0]} to {devices['volts'][-1]} V", flush=True)
+
+    # tank fits
+    vvar, tail = operating_point(code)
+    bias = testbench.operating_point("bias", FIT_VOLTS, code)
+    passive = passive_tank(code, bias)
+    active = active_tank(code)
+    parts = {"l": tank["l"], "rs": tank["rs"] + devices["track"]}
+    parts.update({name: devices[name] for name in ("cmim", "rbias", "cwire", "csuba", "csubb")})
+    bias_volts = vvar - FIT_VOLTS
+    fitted = vco_model.fit_tank(parts, varactor, bias_volts, passive, active)
+    parameters = {**parts, **fitted, "ilim": tail, "itail": tail, **varactor.parameters()}
+
+    # comparison
+    transistors = {LOW_VOLTS: low, HIGH_VOLTS: high}
+    rows = []
+    for volts in TUNING:
+        print(f"model: model and transistors at {volts} V", flush=True)
+        model = run_model(osdi, parameters, vvar, volts, f"model_{volts:.1f}".replace(".", "v"))
+        if volts not in transistors:
+            transistors[volts] = testbench.oscillate(f"transistors_{volts:.1f}".replace(".", "v"), vtune=volts, code=code, stop=STOP)
+        circuit = transistors[volts]
+        error = (model["f_hz"] - circuit["f_hz"]) / circuit["f_hz"] * 100
+        rows.append((volts, model, circuit, error))
+        print(
+            f"model: {volts:.1f} V model {model['f_hz'] / 1e9:.5f} GHz {model['vdiff_pk_v']:.3f} V, "
+            f"transistors {circuit['f_hz'] / 1e9:.5f} GHz {circuit['vdiff_pk_v']:.3f} V, error {error:+.3f}%",
+            flush=True,
+        )
+
+    # gain
+    model_gains = [(b[1]["f_hz"] - a[1]["f_hz"]) / (b[0] - a[0]) for a, b in zip(rows, rows[1:])]
+    circuit_gains = [(b[2]["f_hz"] - a[2]["f_hz"]) / (b[0] - a[0]) for a, b in zip(rows, rows[1:])]
+
+    # phase noise at mid tuning
+    middle = next(row for row in rows if row[0] == FIT_VOLTS)
+    carrier, swing = middle[1]["f_hz"], middle[1]["vdiff_pk_v"]
+    conductance = vco_model.side_loss(2 * math.pi * carrier, parts, varactor, bias_volts, fitted["gp"])
+    tank_q = vco_model.quality(carrier, conductance, parts["l"])
+    power = budget.signal_power(swing, 2 / conductance)
+    temperature = testbench.kelvin()
+    in_loop = budget.in_loop_noise(DETECTOR_NOISE_DBC, REFERENCE_HZ, DIVIDER)
+    crossover = budget.crossover(carrier, tank_q, NOISE_FACTOR_DB, power, in_loop, temperature)
+    free = vco_model.phase_noise(OFFSETS, carrier, tank_q, NOISE_FACTOR_DB, power, temperature)
+    rms = budget.integrated_phase(in_loop, crossover)
+
+    worst = max(rows, key=lambda row: abs(row[3]))
+    print(f"model: corner {corner}, largest frequency error at {worst[0]:.1f} V")
+    print(f"bank_code = {code}")
+    for name, value in parameters.items():
+        print(f"fit_{name} = {value:.6g}")
+    print(f"vvar_v = {vvar:.4f}")
+    print(f"passive_f_ghz = {passive[0] / 1e9:.5f}")
+    print(f"active_f_ghz = {active[0] / 1e9:.5f}")
+    for volts, model, circuit, error in rows:
+        label = f"{volts:.1f}".replace(".", "v")
+        print(f"f_model_{label}_ghz = {model['f_hz'] / 1e9:.5f}")
+        print(f"f_transistors_{label}_ghz = {circuit['f_hz'] / 1e9:.5f}")
+        print(f"swing_model_{label}_v = {model['vdiff_pk_v']:.4f}")
+        print(f"swing_transistors_{label}_v = {circuit['vdiff_pk_v']:.4f}")
+        print(f"error_{label}_pct = {error:.4f}")
+    print(f"gain_model_max_mhz_per_v = {max(model_gains) / 1e6:.1f}")
+    print(f"gain_transistors_max_mhz_per_v = {max(circuit_gains) / 1e6:.1f}")
+    print(f"pn_carrier_ghz = {carrier / 1e9:.5f}")
+    print(f"pn_swing_v = {swing:.4f}")
+    print(f"pn_rp_diff_ohm = {2 / conductance:.1f}")
+    print(f"pn_tank_q = {tank_q:.3f}")
+    print(f"pn_noise_factor_db = {NOISE_FACTOR_DB:.1f}")
+    print(f"pn_temperature_k = {temperature:.2f}")
+    print(f"pn_100khz_dbc = {free[0]:.2f}")
+    print(f"pn_1mhz_dbc = {free[1]:.2f}")
+    print(f"in_loop_dbc = {in_loop:.2f}")
+    print(f"crossover_khz = {crossover / 1e3:.1f}")
+    print(f"rms_phase_deg = {rms:.4f}")
+    print(f"f_error_pct = {abs(worst[3]):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasurementError, NetlistError, ValueError) as error:
+        print(f"model: failed: {error}", file=sys.stderr)
+        sys.exit(1)
