@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from benches.tune import BAND_HIGH, BAND_LOW, HIGH_VOLTS, LOW_VOLTS, SEARCH_STEPS, margin, next_code
+from benches.tune import HIGH_VOLTS, LOW_VOLTS, SEARCH_STEPS, margin, next_code
 from colpitts import budget, measure, netlist, spice, testbench, vco_model
 from colpitts.measure import MeasurementError
 from colpitts.netlist import NetlistError
@@ -20,8 +20,9 @@ CV_VOLTS = np.round(np.arange(-1.6, 2.0001, 0.05), 3)
 SOURCE = testbench.ROOT / "model" / "vco.va"
 
 # Phase noise
-# The noise factor is the 10 dB of the phase-noise budget in the architecture
-# plan (Operating point and budgets), since the model holds no noise sources.
+# Use the 10 dB noise factor of the phase-noise budget in the islecolpittsvco
+# architecture (Operating point and budgets), since the model holds no noise
+# sources and benches share no results with the noise bench.
 NOISE_FACTOR_DB = 10.0
 REFERENCE_HZ = 16e6
 DIVIDER = 110
@@ -285,8 +286,6 @@ def search_code():
 
 
 def main():
-    if BAND_LOW >= BAND_HIGH:
-        raise ValueError("the tuning band is empty")
     corner = testbench.corner()
     osdi = compile_model()
 

@@ -1,0 +1,74 @@
+# Model bench netlist tests
+
+import pytest
+
+from benches import model
+from colpitts import netlist, spice
+
+CORE = """
+.subckt vco_core tankp tankn srcp srcn vtune vvar vraw bank0 bank1 bank2 bank3 wellp welln vdd vss
+X0 vvar wellp vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=170
+X4 xbank_gatep vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=170
+X222 xbank_gatep vvar vss sky130_fd_pr__res_high_po_0p35 l=20
+X356 tankp xbank_gatep sky130_fd_pr__cap_mim_m3_1 l=19 w=19
+X830 tankp wellp sky130_fd_pr__cap_mim_m3_1 l=19 w=19
+X817 wellp vtune vss sky130_fd_pr__res_high_po_0p35 l=20
+Cw93 tankp xbank_gatep 3.81496e-14
+Cw132 vtune xbank_gatep 8.27905e-14
+Cw125 vss xbank_gatep 1.49666e-14
+Cw170 xbank_gatep xpair_gaten 4.164e-17
+Cw134 vvar wellp 8.2142e-14
+Cw111 vss wellp 9.59936e-14
+.ends vco_core
+"""
+
+
+def body():
+    return netlist.subcircuits(CORE)["vco_core"][1]
+
+
+def test_half_a_is_found_with_its_mim_and_resistor():
+    print("finding half A on tankp")
+    mim, varactor, resistor, inner = model.half(body(), "vtune")
+    assert (mim[0], varactor[0], resistor[0], inner) == ("X356", "X4", "X222", "xbank_gatep")
+
+
+def test_half_b_is_found_by_its_gate_on_vvar():
+    print("finding half B on tankp")
+    mim, varactor, resistor, inner = model.half(body(), "vvar")
+    assert (mim[0], varactor[0], resistor[0], inner) == ("X830", "X0", "X817", "wellp")
+
+
+def test_wiring_sorts_each_capacitor_once():
+    print("sorting the wiring of half A")
+    found = model.wiring(body(), "xbank_gatep", "vtune")
+    assert found["edge"] == pytest.approx(38.1496e-15)
+    assert found["across"] == pytest.approx(82.7905e-15)
+    assert found["ground"] == pytest.approx(14.9666e-15)
+
+
+def test_a_half_without_its_mim_is_refused():
+    print("refusing a half with no MIM to the tank")
+    cards = [words for words in body() if words[0] != "X356"]
+    with pytest.raises(netlist.NetlistError, match="vtune"):
+        model.half(cards, "vtune")
+
+
+def test_device_card_keeps_model_and_sizes():
+    print("moving a varactor onto bench nodes")
+    card = model.device_card(body()[1], {"xbank_gatep": "gate", "vtune": "well", "vss": "0"}, "Xhalf")
+    assert card == "Xhalf gate well 0 sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=170"
+
+
+@pytest.mark.parametrize("text, value", [("3.2n", 3.2e-9), ("3.54", 3.54), ("21k", 21e3), ("1meg", 1e6), ("38f", 38e-15)])
+def test_spice_numbers(text, value):
+    print(f"reading {text}")
+    assert model.spice_number(text) == pytest.approx(value)
+
+
+def test_printed_values_must_all_be_there():
+    print("reading printed vectors, one missing")
+    log = "i(vres) = -4.79e-05\ni(vtrack) = garbled\n"
+    assert model.printed(log, ("i(vres)",))["i(vres)"] == pytest.approx(-4.79e-05)
+    with pytest.raises(spice.SimulationError, match="i\\(vtrack\\)"):
+        model.printed(log, ("i(vres)", "i(vtrack)"))

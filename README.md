@@ -76,6 +76,26 @@ layout/vco_core.py draws the core with gdstk from the kit's own device generator
 
 The picture comes from `make picture` (layout/picture.py). `make merged` extracts the core through signoff and merges its parallel units into build/layout/vco_core.spice, the netlist that the benches simulate.
 
+## Model
+
+model/vco.va is a Verilog-A model of the VCO for OpenVAF, and `make model` compiles it to build/model/vco.osdi. Each side holds its inductor half with the series resistance of the inductor and the tank track, a fixed capacitance, a parallel loss and two varactor halves, each a charge q(V) of its gate-to-well voltage behind its MIM, with its wiring and bias resistor. A differential tanh transconductor, limited at the tail current, drives the tanks, and the pair's capacitance sits in a charge that follows the transconductor's current. The ports are tankp, tankn, vdd, vss, vtune and vvar.
+
+The model bench (benches/model.py) fits the model at its corner. The varactor's C(V) comes from a bias-swept .ac of one half and its MIM as the simulated netlist writes them, the tail current from an operating point, the loss and the fixed capacitance from the passive tank's .ac, and the pair's transconductance and capacitance from the running circuit's .ac. It searches the bank code as the tuning bench does, then runs the model and the transistors at seven tuning voltages from 0.2 to 1.4 V.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Bank code | 9 | 5 | 14 |
+| Largest frequency error, limit 0.5 (%) | 0.640 | 0.650 | 0.628 |
+| Largest local gain, model and transistors (MHz/V) | 154.2, 150.0 | 144.9, 142.1 | 147.3, 142.0 |
+| Model swing at 0.8 V, differential peak (V) | 1.007 | 1.054 | 0.959 |
+| Loaded tank Q of the model at 0.8 V | 9.27 | 9.51 | 9.09 |
+| Free-running phase noise at 100 kHz (dBc/Hz) | −100.05 | −101.20 | −98.83 |
+| Free-running phase noise at 1 MHz (dBc/Hz) | −120.04 | −121.20 | −118.83 |
+| Crossover with the in-loop noise, the recommended loop bandwidth (kHz) | 31.9 | 28.0 | 36.7 |
+| RMS phase from 1 kHz to 10 MHz (degrees) | 0.632 | 0.591 | 0.679 |
+
+The figures come from `signoff sim -j 1 --samples 0 signoff/vco.toml model --corner CORNER` on commit f75b5a8. The phase noise is Leeson's from the model's swing and Q with the 10 dB noise factor of the phase-noise budget, and the in-loop level of −90.13 dBc/Hz is that of a −203 dBc/Hz detector at the 16 MHz reference with N = 110. `colpitts.vco_model.phase_noise` draws the free-running and the locked curve from the printed figures. The model runs high at every tuning voltage, and the design notes (The model runs high) give the attempts and the cause.
+
 ## Running it
 
 You need the tools of the `chip` machine image on your PATH: ngspice 45 with its XSPICE code models and ivlng, Icarus Verilog, Yosys with read_slang, the sky130A kit under $PDK_ROOT, and the `signoff` command, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -117,10 +137,11 @@ The outputs sit one NMOS gate-source voltage below vdd. Their mean level while r
 | cells/ | one SPICE subcircuit a block, and the tank level that joins the inductor and its tracks to the core |
 | rtl/ | the wake sequencer |
 | benches/ | ngspice decks, Python command benches, bench-side parts |
-| colpitts/ | phase-noise budget, measurements, gm/ID tables, ngspice runs |
+| colpitts/ | phase-noise budget, measurements, gm/ID tables, ngspice runs, the model's fits |
+| model/ | the Verilog-A model of the VCO |
 | flow/ | synthesis of the sequencer to kit cells |
 | layout/ | the core's drawing, the merge of its extracted units, its picture |
-| mk/ | make targets for the layout, the sequencer, the gm/ID tables and the runs outside CI |
+| mk/ | make targets for the layout, the sequencer, the gm/ID tables, the model and the runs outside CI |
 | signoff/ | locked limits, configuration, pending list |
 | tests/ | pytest and the sequencer's Icarus bench |
 | doc/ | design review table and design notes |

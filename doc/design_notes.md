@@ -115,3 +115,23 @@ The first per-node split of the push bench left 0.63 MHz/V of the 0.54 MHz/V tot
 With only the varactor units merged, the extracted core still held 122 transistor fingers where the schematic has 14 instances, each finger a full kit transistor model. The wake bench then took 31 minutes at tt and the push bench passed its 25 minute limit (`signoff sim signoff/vco.toml wake --corner tt` and the same for push, one ngspice thread each). The merge step now also merges identical parallel fingers, with drain and source of mirrored fingers put in one order and their junction areas and perimeters averaged. It sets the kit's `mult` beside m, because the kit's transistor mismatch scales with `mult` and not with m, so the merged pair mismatches like its 40 separate fingers. Netgen's kit set-up deletes `mult`, and signoff's check of the merged netlist against the schematic passes. The 20 ns transient of the core in its tank now takes 1.74 s, against 7.21 s before and 2.04 s for the schematic core (`PYTHONPATH=. python3 layout/simulation_time.py core`, the two runs in turn on one machine).
 
 The varactors keep one shared mismatch draw for each half, because the kit scales their mismatch with vm, which also scales their capacitance, and has no parameter that scales the mismatch alone. A merged half written with vm=170 and the 169 units' fixed capacitors beside it read the same 407.823 fF as m=170 in an ngspice .ac at tt and 0.8 V (a scratch deck, not kept), but signoff refuses it as an extraction of the cell, since it compares the varactor as one unit of w=2 against the schematic's 170. The spur with mismatch is therefore judged with the shared draw, which overstates the halves' mismatch (Crossing runs, Mismatch).
+
+## The model runs high against the transistors
+
+The model bench reads a largest frequency error of 0.640% at tt, 0.650% at ss and 0.628% at ff against the 0.5% limit, with the model high at every tuning voltage, by 0.39 to 0.44% at 0.2 V and 0.63 to 0.65% at 1.4 V (`signoff sim -j 1 --samples 0 signoff/vco.toml model --corner CORNER`, commit f75b5a8). The bank codes were 9, 5 and 14, as in the tuning bench. Each attempt below was a run of the bench's fits at tt and code 9 with the model's parameters changed by hand, against the transistors' 1.7162, 1.7646 and 1.7988 GHz at 0.2, 0.8 and 1.4 V.
+
+| Attempt | Model at 0.2, 0.8, 1.4 V (GHz) | Largest error |
+|---|---|---|
+| Fixed capacitance from the running circuit's .ac less the varactor branches, half wiring in the fixed capacitance | 1.7648, 1.8290, 1.8810 | +4.6% |
+| Fixed capacitance from the passive tank, pair off | 1.6858, 1.7424, 1.7866 | −1.8% |
+| As above, with each half's wiring (82 fF across the varactor, 15 and 96 fF to the substrate, 38 fF of MIM edge) in its branch | 1.6943, 1.7439, 1.7796 | −1.3% |
+| As above, with the pair's capacitance in a charge that follows its current (the bench as built) | 1.7232, 1.7736, 1.8103 | +0.64% |
+| As above, with that charge scaled by 0.7 by hand | 1.7146, 1.7647, 1.8012 | +0.13% |
+
+The varactor's own large-signal charge lowers the model's frequency by 0.3% at 0.8 V against its small-signal resonance, while the transistors run 0.86% above the passive tank's. The rest comes from the pair. The running circuit's .ac resonates 5% above the passive tank, and the bench gives the pair's part of that a charge that follows the tanh current, so its capacitance shrinks with the swing exactly as the transconductance does. The transistors keep about 0.7 of what that charge keeps, at every tuning voltage. The scale of 0.7 was found against the very frequencies that the row compares, so the bench does not use it. It shows that the varactor charge tracks the tuning to ±0.13%, and that the error left is the pair's large-signal capacitance.
+
+Two findings bear on the cause. The transistors' tank nodes each carry a second harmonic 21 to 22 dB below the carrier, from the Colpitts pulses, against 40 dB or more in the model, since a differential transconductor makes no even harmonics on a side. By Groszkowski's balance that harmonic alone lowers the transistors' frequency by about 1%. And with 0.2, 0.4 and 0.6 mA of each side's tail current returned by ideal sources, the running circuit's .ac reads 1.744, 1.805 and 1.862 pF a side against 1.683 pF, along a curve rather than a line in the pair's transconductance, so its capacitance cannot be written as a fixed part plus one proportional to gm.
+
+The swing and the limit do not move the frequency. With the limit at 1.25, 1.20 and 1.10 mA the model's frequency at 0.8 V stays within 0.04% while its swing falls from 1.01 to 0.89 V, because the pair's charge follows its current. The bench limits the transconductor at the tail current, which puts the model's swing 2 to 9% above the transistors'.
+
+The fix is still open. A model that keeps each side's source node, with the divider, the tail sink and a tanh transistor from gate to source, would make the pulses and their harmonics itself, and its parts can be fitted from the same .ac runs.
