@@ -24,11 +24,6 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
     // varactor half: its MIM, its bias resistor and C(V) = cv + a1 tanh((V - v1)/s1) + a2 tanh((V - v2)/s2)
     parameter real cmim = 0.72e-12 from (0:inf);
     parameter real rbias = 21e3 from (0:inf);
-
-    // wiring across each varactor and from each half's tank-side node to the substrate
-    parameter real cwire = 0 from [0:inf);
-    parameter real csuba = 0 from [0:inf);
-    parameter real csubb = 0 from [0:inf);
     parameter real cv = 0.5e-12 from [0:inf);
     parameter real a1 = 0.1e-12;
     parameter real v1 = 0;
@@ -36,6 +31,11 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
     parameter real a2 = 0;
     parameter real v2 = 0;
     parameter real s2 = 0.1 from (0:inf);
+
+    // wiring across each varactor and from each half's tank-side node to the substrate
+    parameter real cwire = 0 from [0:inf);
+    parameter real csuba = 0 from [0:inf);
+    parameter real csubb = 0 from [0:inf);
 
     branch (vdd, inductorp) coilp;
     branch (vdd, inductorn) coiln;

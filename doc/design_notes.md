@@ -130,7 +130,7 @@ The model bench reads a largest frequency error of 0.640% at tt, 0.650% at ss an
 
 The varactor's own large-signal charge lowers the model's frequency by 0.3% at 0.8 V against its small-signal resonance, while the transistors run 0.86% above the passive tank's. The rest comes from the pair. The running circuit's .ac resonates 5% above the passive tank, and the bench gives the pair's part of that a charge that follows the tanh current, so its capacitance shrinks with the swing exactly as the transconductance does. The transistors keep about 0.7 of what that charge keeps, at every tuning voltage. The scale of 0.7 was found against the very frequencies that the row compares, so the bench does not use it. It shows that the varactor charge tracks the tuning to ±0.13%, and that the error left is the pair's large-signal capacitance.
 
-Two findings bear on the cause. The transistors' tank nodes each carry a second harmonic 21 to 22 dB below the carrier, from the Colpitts pulses, against 40 dB or more in the model, since a differential transconductor makes no even harmonics on a side. By Groszkowski's balance that harmonic alone lowers the transistors' frequency by about 1%. And with 0.2, 0.4 and 0.6 mA of each side's tail current returned by ideal sources, the running circuit's .ac reads 1.744, 1.805 and 1.862 pF a side against 1.683 pF, along a curve rather than a line in the pair's transconductance, so its capacitance cannot be written as a fixed part plus one proportional to gm.
+Two findings bear on the cause. The transistors' tank nodes each carry a second harmonic 21 to 22 dB below the carrier, from the Colpitts pulses, against 40 dB or more in the model, since a differential transconductor makes no even harmonics on a side. By Groszkowski's balance for a single tank, that harmonic alone would lower the transistors' frequency by about 1%. And with 0.2, 0.4 and 0.6 mA of each side's tail current returned by ideal current sources on srcp and srcn, added by hand to the bench's deck of the running circuit, the capacitance that its .ac leaves after the inductor and varactor branches reads 1.744, 1.805 and 1.862 pF a side against 1.683 pF. That is a curve rather than a line in the pair's transconductance, so the pair's capacitance is not a fixed part plus one proportional to gm.
 
 The swing and the limit do not move the frequency. With the limit at 1.25, 1.20 and 1.10 mA the model's frequency at 0.8 V stays within 0.04% while its swing falls from 1.01 to 0.89 V, because the pair's charge follows its current. The bench limits the transconductor at the tail current, which puts the model's swing 2 to 9% above the transistors'.
 
