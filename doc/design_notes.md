@@ -119,3 +119,23 @@ The varactors keep one shared mismatch draw for each half, because the kit scale
 ## The power-down current read high right after the supply ramp
 
 With the macro on its own pins, the power-down bench runs the analog part and the kit-cell sequencer in one deck, from a supply ramp with en held low and the reference running, which the deep n-well mend above made possible. Averaged from 0.4 to 2.4 µs, as the split bench did, it read 0.55 µA at ff, because the macro's leakage was still settling from the ramp (0.63 µA from 0.4 to 1.4 µs, 0.41 µA from 4 to 6 µs and 0.40 µA from 6 to 8 µs, in one 8 µs run of the bench's deck at ff). The bench now averages from 6 to 8 µs.
+
+## The model runs high against the transistors
+
+The model bench reads a largest frequency error of 0.640% at tt, 0.650% at ss and 0.628% at ff against the 0.5% limit, with the model high at every tuning voltage, by 0.39 to 0.44% at 0.2 V and 0.63 to 0.65% at 1.4 V (`signoff sim -j 1 --samples 0 signoff/vco.toml model --corner CORNER`, commit f75b5a8). The bank codes were 9, 5 and 14, as in the tuning bench. Each attempt below was a run of the bench's fits at tt and code 9 with the model's parameters changed by hand, against the transistors' 1.7162, 1.7646 and 1.7988 GHz at 0.2, 0.8 and 1.4 V.
+
+| Attempt | Model at 0.2, 0.8, 1.4 V (GHz) | Largest error |
+|---|---|---|
+| Fixed capacitance from the running circuit's .ac less the varactor branches, half wiring in the fixed capacitance | 1.7648, 1.8290, 1.8810 | +4.6% |
+| Fixed capacitance from the passive tank, pair off | 1.6858, 1.7424, 1.7866 | −1.8% |
+| As above, with each half's wiring (82 fF across the varactor, 15 and 96 fF to the substrate, 38 fF of MIM edge) in its branch | 1.6943, 1.7439, 1.7796 | −1.3% |
+| As above, with the pair's capacitance in a charge that follows its current (the bench as built) | 1.7232, 1.7736, 1.8103 | +0.64% |
+| As above, with that charge scaled by 0.7 by hand | 1.7146, 1.7647, 1.8012 | +0.13% |
+
+The varactor's own large-signal charge lowers the model's frequency by 0.3% at 0.8 V against its small-signal resonance, while the transistors run 0.86% above the passive tank's. The rest comes from the pair. The running circuit's .ac resonates 5% above the passive tank, and the bench gives the pair's part of that a charge that follows the tanh current, so its capacitance shrinks with the swing exactly as the transconductance does. The transistors keep about 0.7 of what that charge keeps, at every tuning voltage. The scale of 0.7 was found against the very frequencies that the row compares, so the bench does not use it. It shows that the varactor charge tracks the tuning to ±0.13%, and that the error left is the pair's large-signal capacitance.
+
+Two findings bear on the cause. The transistors' tank nodes each carry a second harmonic 21 to 22 dB below the carrier, from the Colpitts pulses, against 40 dB or more in the model, since a differential transconductor makes no even harmonics on a side. By Groszkowski's balance for a single tank, that harmonic alone would lower the transistors' frequency by about 1%. And with 0.2, 0.4 and 0.6 mA of each side's tail current returned by ideal current sources on srcp and srcn, added by hand to the bench's deck of the running circuit, the capacitance that its .ac leaves after the inductor and varactor branches reads 1.744, 1.805 and 1.862 pF a side against 1.683 pF. That is a curve rather than a line in the pair's transconductance, so the pair's capacitance is not a fixed part plus one proportional to gm.
+
+The swing and the limit do not move the frequency. With the limit at 1.25, 1.20 and 1.10 mA the model's frequency at 0.8 V stays within 0.04% while its swing falls from 1.01 to 0.89 V, because the pair's charge follows its current. The bench limits the transconductor at the tail current, which puts the model's swing 2 to 9% above the transistors'.
+
+The fix is still open. A model that keeps each side's source node, with the divider, the tail sink and a tanh transistor from gate to source, would make the pulses and their harmonics itself, and its parts can be fitted from the same .ac runs.
