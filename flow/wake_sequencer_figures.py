@@ -91,7 +91,8 @@ def figures(work, reports):
     report_dir = work / "reports" / stage
     corners = {corner: corner_figures(reports / f"{corner}.rpt", corner) for corner in CORNERS}
 
-    # Count the router's DRC, KLayout's DRC, antenna nets and each corner's slew, capacitance and fanout violations
+    # Count the detailed router's DRC (5_route_drc.rpt), KLayout's DRC of the final GDS (6_drc.lyrdb),
+    # the antenna nets of the final routing, and each corner's max slew, capacitance and fanout violations
     parts = {
         "router_drc": router_drc(report_dir / "5_route_drc.rpt", work / "logs" / stage / "5_2_route.json"),
         "klayout_drc": klayout_drc(report_dir / "6_drc.lyrdb"),
