@@ -46,7 +46,7 @@ Every figure below comes from one sign-off run, `signoff run signoff/vco.toml`, 
 
 The loop-gain rows also ran 8 mismatch samples at ss, where both read 2.95 at the least. The passive Rp row belongs to the core's own configuration (`signoff run signoff/vco_core.toml`, same CI run), which also judges the core's DRC and LVS.
 
-The phase-noise figure is a Leeson estimate from .noise and the tank Q, because ngspice has no periodic noise analysis. Its noise factor counts the active circuit alone, since the tank's own loss noise, 13% of the shorted-tank .noise, is already the 1 in the noise factor. The figure is the sum of the Leeson term and the noise that the control lines' .noise brings through the varactor gain. Both sign-off runs ended SIGNOFF OPEN. In signoff/vco.toml the rows model_track, logic_bench, logic_reset, flow_routed, flow_setup and flow_hold have no bench yet. In signoff/vco_core.toml Magic's rule licon.16 flags every varactor unit, which KLayout's deck passes. These, and the parts that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
+The phase-noise figure is a Leeson estimate from .noise and the tank Q, because ngspice has no periodic noise analysis. Its noise factor counts the active circuit alone, since the tank's own loss noise, 13% of the shorted-tank .noise, is already the 1 in the noise factor. The figure is the sum of the Leeson term and the noise that the control lines' .noise brings through the varactor gain. Both sign-off runs ended SIGNOFF OPEN. In that run the rows model_track, logic_bench, logic_reset, flow_routed, flow_setup and flow_hold of signoff/vco.toml had no bench yet. The flow rows have one now (see Sequencer flow). In signoff/vco_core.toml Magic's rule licon.16 flags every varactor unit, which KLayout's deck passes. These, and the parts that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
 ### Settling after ready
 
@@ -76,9 +76,23 @@ layout/vco_core.py draws the core with gdstk from the kit's own device generator
 
 The picture comes from `make picture` (layout/picture.py). `make merged` extracts the core through signoff and merges its parallel units into build/layout/vco_core.spice, the netlist that the benches simulate.
 
+## Sequencer flow
+
+flow/openroad.sh takes the sequencer through the kit's stock OpenROAD flow (OpenROAD-flow-scripts on its sky130hd platform) at the 16 MHz reference. The flow repairs at two corners, the kit's slow Liberty at −40 C and 1.60 V and its fast Liberty at 100 C and 1.95 V, with a hold margin of 0.1 ns. flow/wake_sequencer.sdc derates every cell and net by 5%, early and late. Since en is asynchronous to the reference and its release passes two synchronising flops, the SDC bounds the paths from en to 10 ns and drops their hold and removal checks. Synthesis keeps the written state codes, so that an unused code still returns to OFF. The design fills a die of 60 by 60 µm with 57 logic and clock cells, 30 taps and 260 fill cells, and places no decap cell.
+
+After the flow, the script reads the final design at each corner alone, with the committed SDC and the routed extraction, and prints the three figures of the flow rows. Its violations add the detailed router's DRC, KLayout's DRC of the final GDS with the flow's own deck, the antenna nets of the final routing, and the max slew, capacitance and fanout violations at each corner. A missing or unreadable report fails the run. It then writes wake_sequencer.spice, the routed netlist as kit cells with its taps and fill on vdd and vss and each signal net's extracted capacitance, for the macro.
+
+| Figure | Slow | Fast | Row and limit |
+|---|---|---|---|
+| Worst setup slack (ns) | 8.940 | 9.609 | flow_setup, 0 or more |
+| Worst hold slack (ns) | 0.649 | 0.173 | flow_hold, 0 or more |
+| Violations | 0 | 0 | flow_routed, 0 |
+
+The worst setup slack belongs to the 10 ns bound on en. Paths between flops have 58 ns or more of slack at the slow corner. These figures come from `signoff sim signoff/vco.toml flow --corner tt` on commit 0c23232, which took 81 s, and `make flow` on the same commit read the same. `make flow` leaves every product in build/flow/ and the routed netlist at build/flow/wake_sequencer.spice.
+
 ## Running it
 
-You need the tools of the `chip` machine image on your PATH: ngspice 45 with its XSPICE code models and ivlng, Icarus Verilog, Yosys with read_slang, the sky130A kit under $PDK_ROOT, and the `signoff` command, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the tools of the `chip` machine image on your PATH: ngspice 45 with its XSPICE code models and ivlng, Icarus Verilog, Yosys with read_slang, the sky130A kit under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME (/opt/orfs/flow by default) with its OpenROAD and KLayout, and the `signoff` command, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Set up and run the tests:
 
@@ -86,7 +100,7 @@ Set up and run the tests:
 python3 -m pip install -r requirements.txt && make && make test
 ```
 
-`make` also draws the core, extracts it and merges its parallel units. Run the sign-off of the core and of the whole VCO:
+`make` also draws the core, extracts it, merges its parallel units and routes the sequencer. Run the sign-off of the core and of the whole VCO:
 
 ```
 signoff run signoff/vco_core.toml
@@ -118,7 +132,7 @@ The outputs sit one NMOS gate-source voltage below vdd. Their mean level while r
 | rtl/ | the wake sequencer |
 | benches/ | ngspice decks, Python command benches, bench-side parts |
 | colpitts/ | phase-noise budget, measurements, gm/ID tables, ngspice runs |
-| flow/ | synthesis of the sequencer to kit cells |
+| flow/ | synthesis of the sequencer to kit cells, its OpenROAD flow, constraints and routed netlist writer |
 | layout/ | the core's drawing, the merge of its extracted units, its picture |
 | mk/ | make targets for the layout, the sequencer, the gm/ID tables and the runs outside CI |
 | signoff/ | locked limits, configuration, pending list |
