@@ -9,8 +9,7 @@ if [ $# -ne 1 ]; then
 fi
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-mkdir -p "$1"
-out=$(cd "$1" && pwd)
+out=$(realpath -m "$1")
 : "${FLOW_HOME:=/opt/orfs/flow}"
 : "${PDK_ROOT:=/opt/pdk}"
 export FLOW_HOME PDK_ROOT
@@ -26,6 +25,7 @@ case "$out/" in
 esac
 
 # Clear the products of an earlier run, so that the flow never reuses them
+mkdir -p "$out"
 rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results" "$out/runtime" "$out/figures"
 rm -f "$out/wake_sequencer.spice"
 mkdir -p "$out/runtime" "$out/figures"
