@@ -10,9 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from colpitts import measure, spice
+from colpitts.testbench import SEQUENCER_CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
-SEQUENCER_CELLS = ROOT / "build" / "flow" / "wake_sequencer.spice"
 RAW = "wake_long.raw"
 WINDOW = 32e-9
 LATER = 1e-6

@@ -16,7 +16,7 @@ CORE = "xvco.xtank.xcore"
 TANK_NODESETS = ".nodeset v(xtank.wellp)=0.8 v(xtank.welln)=0.8\n"
 HARNESS_PORTS = ("vdd", "0", "ibias", "vtune", "bank0", "bank1", "bank2", "bank3", "bias_en", "fast", "outp", "outn")
 # The sequencer as kit cells, from the netlist that its OpenROAD flow writes
-SEQUENCER_CELLS = ROOT / "build" / "rtl" / "wake_sequencer.spice"
+SEQUENCER_CELLS = ROOT / "build" / "flow" / "wake_sequencer.spice"
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # A tank driven only by the start-up seed rings near its resonance at a few
 # millivolts, and would give a frequency as readily as a running oscillator.

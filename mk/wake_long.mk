@@ -16,5 +16,5 @@ WAKE_CELLS_CORNERS := tt ss ff
 
 wake-cells: $(addprefix wake-cells-,$(WAKE_CELLS_CORNERS))
 
-$(addprefix wake-cells-,$(WAKE_CELLS_CORNERS)): wake-cells-%: rtl
+$(addprefix wake-cells-,$(WAKE_CELLS_CORNERS)): wake-cells-%: build/flow/wake_sequencer.spice
 	$(PYTHON) benches/wake_long.py run --corner $* --stop 3.75u --sequencer cells

@@ -107,8 +107,17 @@ def test_cosim(built, tmp_path):
     check_wake(found)
 
 
-def test_netlist(built, tmp_path):
-    body = f".include {built / 'wake_sequencer.spice'}\nxsequencer clk en bias_en fast ready vdd 0 wake_sequencer"
+@pytest.fixture(scope="module")
+def routed():
+    print("routing the sequencer with make build/flow/wake_sequencer.spice")
+    subprocess.run(["make", "--no-print-directory", "build/flow/wake_sequencer.spice"], cwd=ROOT, check=True)
+    return ROOT / "build" / "flow" / "wake_sequencer.spice"
+
+
+@pytest.mark.parametrize("stage", ["synthesised", "routed"])
+def test_netlist(stage, built, routed, tmp_path):
+    netlist = built / "wake_sequencer.spice" if stage == "synthesised" else routed
+    body = f".include {netlist}\nxsequencer clk en bias_en fast ready vdd 0 wake_sequencer"
     measures = ["meas tran supply_off avg i(vsupply) from=3.2u to=4.2u", "let off_current = -supply_off",
                 "print off_current"]
     found = transient("tt", tmp_path, body, measures)
