@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from colpitts import measure, spice
+from colpitts import measure, spice, vco_model
 
 WIDTH = 6.0
 HEIGHT = 3.6
@@ -87,14 +87,41 @@ def wake(raw, output, source):
     save(figure, output, source)
 
 
+def noise(folder, output, source):
+    """Free-running and locked phase noise against offset at each corner, from the model bench's figures."""
+    names = ("pn_carrier_ghz", "pn_tank_q", "pn_noise_factor_db", "pn_swing_v", "pn_rp_diff_ohm", "pn_temperature_k", "in_loop_dbc")
+    offsets = np.logspace(3, 7, 121)
+    figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT))
+    for corner, colour in (("tt", "C0"), ("ss", "C1"), ("ff", "C2")):
+        log = Path(folder) / corner / "command.log"
+        print(f"curves: reading {log}")
+        found = spice.figures(log.read_text())
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise SystemExit(f"curves: {log} lacks {', '.join(missing)}")
+
+        # Rebuild the signal power that the bench's Leeson term used
+        power = found["pn_swing_v"] ** 2 / 2 / found["pn_rp_diff_ohm"]
+        arguments = (found["pn_carrier_ghz"] * 1e9, found["pn_tank_q"], found["pn_noise_factor_db"], power, found["pn_temperature_k"])
+        free = vco_model.phase_noise(offsets, *arguments)
+        locked = vco_model.phase_noise(offsets, *arguments, in_loop=found["in_loop_dbc"])
+        axes.semilogx(offsets, free, color=colour, label=f"{corner} free-running")
+        axes.semilogx(offsets, locked, color=colour, linestyle="--", label=f"{corner} locked, N = 110")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.legend(fontsize=6)
+    axes.grid(alpha=0.3, which="both")
+    save(figure, output, source)
+
+
 def main():
     parser = argparse.ArgumentParser(description="draw the datasheet's curves from recorded runs")
-    parser.add_argument("curve", choices=("tuning", "wake"))
-    parser.add_argument("record", help="the sweep's output folder, or a long wake run's raw file")
+    parser.add_argument("curve", choices=("tuning", "wake", "noise"))
+    parser.add_argument("record", help="the sweep's output folder, a long wake run's raw file, or the model bench's folder of corners")
     parser.add_argument("output", type=Path)
     parser.add_argument("--source", required=True, help="the run that made the record, printed under the curve")
     arguments = parser.parse_args()
-    {"tuning": tuning, "wake": wake}[arguments.curve](arguments.record, arguments.output, arguments.source)
+    {"tuning": tuning, "wake": wake, "noise": noise}[arguments.curve](arguments.record, arguments.output, arguments.source)
 
 
 if __name__ == "__main__":
