@@ -18,6 +18,8 @@ WINDOW = 50e-9
 CV_FREQUENCY = 1.76e9
 CV_VOLTS = np.round(np.arange(-1.6, 2.0001, 0.05), 3)
 SOURCE = testbench.ROOT / "model" / "vco.va"
+PAIR_GATE_VOLTS = np.round(np.arange(0.0, 1.2001, 0.025), 3)
+PAIR_DRAIN_VOLTS = np.round(np.arange(0.25, 1.2501, 0.1), 3)
 
 # Phase noise
 # Use the 10 dB noise factor of the phase-noise budget in the islecolpittsvco
@@ -118,7 +120,7 @@ def nodes(words):
 def kind(words):
     """The kit device family of a line, such as cap_var, or None."""
     model = nodes(words)[-1].lower() if nodes(words) else ""
-    for family in ("cap_var", "cap_mim", "res_high_po"):
+    for family in ("cap_var", "cap_mim", "res_high_po", "nfet"):
         if f"__{family}" in model:
             return family
     return None
@@ -196,12 +198,116 @@ def measure_devices(tank):
     }
 
 
+def pair_body():
+    """The cards that hold the pair's tankp transistor, its card and its gate node."""
+    library = testbench.simulated_library()
+    for name in ("vco_core", "colpitts_pair"):
+        if name not in library:
+            continue
+        body = library[name][1]
+        for words in body:
+            if kind(words) != "nfet":
+                continue
+            drain, gate, source = (node.lower() for node in nodes(words)[:3])
+            if {drain, source} == {"tankp", "srcp"} and gate not in ("tankp", "srcp"):
+                return body, words, gate
+    raise NetlistError("found no pair transistor from tankp to srcp in the simulated netlist")
+
+
+def pair_parts(body, gate):
+    """C1, C2, the coupling MIM and the gate resistor of the tankp side, as lists of cards."""
+
+    def between(family, ends):
+        return [words for words in body if kind(words) == family and {node.lower() for node in nodes(words)[:2]} == ends]
+
+    parts = {
+        "c1": between("cap_mim", {"tankp", "srcp"}),
+        "c2": between("cap_mim", {"srcp", "vss"}),
+        "cc": between("cap_mim", {gate, "tankn"}),
+        "rg": between("res_high_po", {gate, "vdd"}),
+    }
+    missing = [name for name, found in parts.items() if not found]
+    if missing:
+        raise NetlistError(f"the pair's tankp side has no {', '.join(missing)} in the simulated netlist")
+    if len(parts["rg"]) != 1:
+        raise NetlistError(f"the pair's gate {gate} has {len(parts['rg'])} resistors to vdd, one expected")
+    return parts
+
+
+def measure_pair(running, passive, frequency):
+    """The pair transistor's DC currents, its admittance at two biases, and the values of its MIMs and Rg.
+
+    running and passive are (vgs, vds) of the tankp transistor in the running
+    circuit and in the passive tank. The admittances are 3 by 3 over tank,
+    source and gate at frequency.
+    """
+    body, transistor, gate = pair_body()
+    parts = pair_parts(body, gate)
+    print(f"model: pair transistor {transistor[0]} with gate {gate}, " + ", ".join(f"{name} {' '.join(words[0] for words in cards)}" for name, cards in parts.items()), flush=True)
+    tops = {"c1": ({"tankp": "c1top", "srcp": "0"}), "c2": {"srcp": "c2top", "vss": "0"}, "cc": {gate: "cctop", "tankn": "0"}}
+    cards = [device_card(transistor, {"tankp": "d", gate: "g", "srcp": "s"}, "Xpair")]
+    for name, mapping in tops.items():
+        cards += [device_card(words, mapping, f"X{name}_{k}") for k, words in enumerate(parts[name])]
+    cards.append(device_card(parts["rg"][0], {gate: "rgtop", "vdd": "0", "vss": "0"}, "Xrg"))
+
+    # Drive the gate, then the drain, at each bias
+    steps = []
+    for vgs, vds in (running, passive):
+        for gate_drive, drain_drive in ((1, 0), (0, 1)):
+            steps.append(
+                f"alter Vg dc = {vgs:.6f}\nalter Vd dc = {vds:.6f}\n"
+                f"alter @Vg[acmag] = {gate_drive}\nalter @Vd[acmag] = {drain_drive}\n"
+                f"ac lin 1 {frequency:.6g} {frequency:.6g}\n"
+                "wrdata admittance.txt " + " ".join(f"real(i({source})) imag(i({source}))" for source in ("Vd", "Vs", "Vg", "Vc1", "Vc2", "Vcc"))
+            )
+    gate_volts, drain_volts = PAIR_GATE_VOLTS, PAIR_DRAIN_VOLTS
+    deck = (
+        f"Pair bench\n{spice.header(testbench.corner())}"
+        + "\n".join(cards)
+        + "\nVd d 0 dc 0 ac 0\nVg g 0 dc 0 ac 0\nVs s 0 dc 0\n"
+        "Vc1 c1top 0 dc 0 ac 1\nVc2 c2top 0 dc 0 ac 1\nVcc cctop 0 dc 0 ac 1\nVrg rgtop 0 1\n"
+        f".control\nop\nprint i(Vrg)\n"
+        f"dc Vg {gate_volts[0]} {gate_volts[-1]} {gate_volts[1] - gate_volts[0]:.6g} Vd {drain_volts[0]} {drain_volts[-1]} {drain_volts[1] - drain_volts[0]:.6g}\n"
+        "wrdata current.txt i(Vd)\nset appendwrite\n" + "\n".join(steps) + "\n.endc\n.end\n"
+    )
+    folder = testbench.run_folder("pair")
+    for name in ("current.txt", "admittance.txt"):
+        (folder / name).unlink(missing_ok=True)
+    log = spice.run(deck, folder)
+    resistor = printed(log, ("i(vrg)",))["i(vrg)"]
+    _, (current,) = spice.read_wrdata(folder / "current.txt", 1)
+    if current.size != gate_volts.size * drain_volts.size:
+        raise spice.SimulationError(f"the pair's DC sweep wrote {current.size} points, {gate_volts.size * drain_volts.size} expected")
+    _, columns = spice.read_wrdata(folder / "admittance.txt", 12)
+    if columns.shape[1] != 4:
+        raise spice.SimulationError(f"the pair's .ac wrote {columns.shape[1]} points, 4 expected")
+    currents = -(columns[0::2] + 1j * columns[1::2])
+    omega = 2 * math.pi * frequency
+    return {
+        "current": -current.reshape(drain_volts.size, gate_volts.size),
+        "running": vco_model.device_matrix(currents[0:3, 0], currents[0:3, 1]),
+        "passive": vco_model.device_matrix(currents[0:3, 2], currents[0:3, 3]),
+        "c1": float(np.mean(currents[3].imag)) / omega,
+        "c2": float(np.mean(currents[4].imag)) / omega,
+        "cc": float(np.mean(currents[5].imag)) / omega,
+        "rg": 1 / abs(resistor),
+    }
+
+
 def operating_point(code):
-    """Bias lines and the current in each inductor half, which is the tail current of that side."""
-    analysis = "op\nprint v(xvco.vvar) v(xvco.srcp) i(l.xvco.xtank.lp) i(l.xvco.xtank.ln)"
-    log = spice.run(testbench.vco_deck(analysis, FIT_VOLTS, code), testbench.run_folder("operating_point"))
-    found = printed(log, ("v(xvco.vvar)", "i(l.xvco.xtank.lp)", "i(l.xvco.xtank.ln)"))
-    return found["v(xvco.vvar)"], (abs(found["i(l.xvco.xtank.lp)"]) + abs(found["i(l.xvco.xtank.ln)"])) / 2
+    """Bias lines, the tail current of a side from its inductor half, and the tankp transistor's vgs and vds."""
+    gate = f"v({testbench.core_node('xpair.gatep')})"
+    probes = ("v(xvco.vvar)", "v(xvco.tankp)", "v(xvco.srcp)", gate, "i(l.xvco.xtank.lp)", "i(l.xvco.xtank.ln)")
+    log = spice.run(testbench.vco_deck("op\nprint " + " ".join(probes), FIT_VOLTS, code), testbench.run_folder("operating_point"))
+    found = printed(log, probes)
+    tail = (abs(found["i(l.xvco.xtank.lp)"]) + abs(found["i(l.xvco.xtank.ln)"])) / 2
+    source = found["v(xvco.srcp)"]
+    return found["v(xvco.vvar)"], tail, (found[gate] - source, found["v(xvco.tankp)"] - source)
+
+
+def tank_gate():
+    """The tankp side's pair gate as the passive tank's deck names it."""
+    return testbench.core_node("xpair.gatep").removeprefix("xvco.")
 
 
 def passive_tank(code, bias):
@@ -211,6 +317,37 @@ def passive_tank(code, bias):
     )
     f0, conductance = testbench.resonance(frequency, impedance)
     return f0, complex(conductance, 0.0)
+
+
+def passive_matrix(code, bias, frequency):
+    """A side's admittance over tank, source and gate in the passive tank, and the tankp transistor's vgs and vds there.
+
+    Each pair of nodes is driven in antiphase in turn, so the matrix is that of
+    the differential mode.
+    """
+    gate = tank_gate()
+    nodes_p, nodes_n = ("tankp", "srcp", gate), ("tankn", "srcn", gate[:-1] + "n")
+    drives = "".join(f"Idrive{k}p 0 {p} dc 0 ac 0\nIdrive{k}n 0 {n} dc 0 ac 0 180\n" for k, (p, n) in enumerate(zip(nodes_p, nodes_n)))
+    steps = []
+    for k in range(3):
+        settings = "".join(f"alter @Idrive{j}{side}[acmag] = {int(j == k)}\n" for j in range(3) for side in "pn")
+        steps.append(f"{settings}ac lin 1 {frequency:.6g} {frequency:.6g}\nwrdata matrix.txt " + " ".join(f"real(v({node})) imag(v({node}))" for node in nodes_p))
+    probes = tuple(f"v({node})" for node in nodes_p)
+    analysis = "op\nprint " + " ".join(probes) + "\nset appendwrite\n" + "\n".join(steps)
+    deck = testbench.tank_deck(analysis, FIT_VOLTS, code, bias, "differential")
+    test = "Itestp 0 tankp dc 0 ac 1\nItestn 0 tankn dc 0 ac 1 180\n"
+    if test not in deck:
+        raise NetlistError("the passive tank's deck has no differential test current to replace")
+    folder = testbench.run_folder("passive_matrix")
+    (folder / "matrix.txt").unlink(missing_ok=True)
+    log = spice.run(deck.replace(test, drives), folder)
+    found = printed(log, probes)
+    _, columns = spice.read_wrdata(folder / "matrix.txt", 6)
+    if columns.shape[1] != 3:
+        raise spice.SimulationError(f"the passive tank's matrix runs wrote {columns.shape[1]} points, 3 expected")
+    impedance = (columns[0::2] + 1j * columns[1::2])
+    source = found["v(srcp)"]
+    return np.linalg.inv(impedance), (found[f"v({gate})"] - source, found["v(tankp)"] - source)
 
 
 def active_tank(code):
@@ -300,15 +437,25 @@ def main():
     print(f"model: C-V of one half fitted over {devices['volts'][0]} to {devices['volts'][-1]} V", flush=True)
 
     # tank fits
-    vvar, tail = operating_point(code)
+    vvar, tail, running_bias = operating_point(code)
     bias = testbench.operating_point("bias", FIT_VOLTS, code)
     passive = passive_tank(code, bias)
+    matrix, passive_bias = passive_matrix(code, bias, passive[0])
     active = active_tank(code)
+    pair = measure_pair(running_bias, passive_bias, passive[0])
+    transistor = vco_model.fit_transistor(PAIR_GATE_VOLTS, PAIR_DRAIN_VOLTS, pair["current"], (*running_bias, tail))
+    print(f"model: pair current fitted over vgs {PAIR_GATE_VOLTS[0]} to {PAIR_GATE_VOLTS[-1]} V and vds {PAIR_DRAIN_VOLTS[0]} to {PAIR_DRAIN_VOLTS[-1]} V", flush=True)
     parts = {"l": tank["l"], "rs": tank["rs"] + devices["track"]}
     parts.update({name: devices[name] for name in ("cmim", "rbias", "cwire", "csuba", "csubb")})
+    network = {name: pair[name] for name in ("c1", "c2", "cc", "rg")}
     bias_volts = vvar - FIT_VOLTS
-    fitted = vco_model.fit_tank(parts, varactor, bias_volts, passive, active)
-    parameters = {**parts, **fitted, "ilim": tail, "itail": tail, **varactor.parameters()}
+    omega = 2 * math.pi * passive[0]
+    known = vco_model.known_matrix(omega, parts, varactor, bias_volts, network, pair["passive"])
+    fitted = vco_model.fit_network(omega, matrix, known)
+    capacitances = vco_model.pair_capacitances(pair["running"], omega)
+    parameters = {**parts, **fitted, **network, "itail": tail, **transistor.parameters(), **capacitances, **varactor.parameters()}
+    pair_gm = float(pair["running"][vco_model.TANK, vco_model.GATE].real)
+    model_gm = transistor.transconductance(*running_bias)
 
     # comparison
     transistors = {LOW_VOLTS: low, HIGH_VOLTS: high}
@@ -334,7 +481,9 @@ def main():
     # phase noise at mid tuning
     middle = next(row for row in rows if row[0] == FIT_VOLTS)
     carrier, swing = middle[1]["f_hz"], middle[1]["vdiff_pk_v"]
-    conductance = vco_model.side_loss(2 * math.pi * carrier, parts, varactor, bias_volts, fitted["gp"])
+    carrier_omega = 2 * math.pi * carrier
+    device = pair["passive"].real + 1j * pair["passive"].imag * carrier_omega / omega
+    conductance = vco_model.side_loss(carrier_omega, parts, varactor, bias_volts, network, device, fitted)
     tank_q = vco_model.quality(carrier, conductance, parts["l"])
     power = budget.signal_power(swing, 2 / conductance)
     temperature = testbench.kelvin()
@@ -349,6 +498,10 @@ def main():
     for name, value in parameters.items():
         print(f"fit_{name} = {value:.6g}")
     print(f"vvar_v = {vvar:.4f}")
+    print(f"pair_vgs_v = {running_bias[0]:.4f}")
+    print(f"pair_vds_v = {running_bias[1]:.4f}")
+    print(f"pair_gm_ms = {pair_gm * 1e3:.3f}")
+    print(f"model_gm_ms = {model_gm * 1e3:.3f}")
     print(f"passive_f_ghz = {passive[0] / 1e9:.5f}")
     print(f"active_f_ghz = {active[0] / 1e9:.5f}")
     for volts, model, circuit, error in rows:

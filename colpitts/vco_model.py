@@ -143,45 +143,209 @@ def known_admittance(omega, tank, varactor, bias_volts):
     return coil_admittance(omega, tank["l"], tank["rs"]) + halves
 
 
-def fit_tank(tank, varactor, bias_volts, passive, active):
-    """Fixed capacitance, pair capacitance, parallel loss and transconductance of one side.
+# Node order of a side's admittance matrices: tank, source, gate
+TANK, SOURCE, GATE = 0, 1, 2
+ELEMENTS = {"t": (TANK, TANK), "s": (SOURCE, SOURCE), "g": (GATE, GATE), "ts": (TANK, SOURCE), "tg": (TANK, GATE), "sg": (SOURCE, GATE)}
 
-    passive and active are (resonance in Hz, differential admittance there)
-    from the passive-tank .ac and the running circuit's .ac. A side's admittance
-    is twice the differential one. The passive tank fixes what stays with the
-    pair off, and the running circuit adds what the pair brings with its gm.
-    Both of the pair's parts sit between the tank nodes, so each shows twice
-    over on a side.
+
+@dataclass(frozen=True)
+class Transistor:
+    """EKV drain current with an alpha power, Id = ispec (F(vgs)^alpha - F(vgs - nfactor vds)^alpha) (1 + clm vds),
+    with F(v) = ln(1 + exp((v - vth + dibl vds)/slope)), from gate, drain and source to the source."""
+
+    ispec: float
+    vth: float
+    slope: float
+    nfactor: float
+    clm: float
+    alpha: float
+    dibl: float
+
+    def current(self, vgs, vds):
+        vgs, vds = np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float)
+        threshold = self.vth - self.dibl * vds
+        forward = softplus((vgs - threshold) / self.slope)
+        reverse = softplus((vgs - threshold - self.nfactor * vds) / self.slope)
+        return self.ispec * (forward**self.alpha - reverse**self.alpha) * (1 + self.clm * vds)
+
+    def transconductance(self, vgs, vds, step=1e-6):
+        return float((self.current(vgs + step, vds) - self.current(vgs - step, vds)) / (2 * step))
+
+    def parameters(self):
+        return asdict(self)
+
+
+def softplus(x):
+    """ln(1 + exp(x)) without overflow, as model/vco.va writes it."""
+    x = np.asarray(x, dtype=float)
+    return np.maximum(x, 0) + np.log1p(np.exp(-np.abs(x)))
+
+
+def least_squares(residual, start, steps=400):
+    """Levenberg-Marquardt on a residual vector, with a forward-difference Jacobian."""
+    point = np.array(start, dtype=float)
+    values = residual(point)
+    cost = float(values @ values)
+    damping = 1e-3
+    for _ in range(steps):
+        jacobian = np.empty((values.size, point.size))
+        for k in range(point.size):
+            step = np.zeros(point.size)
+            step[k] = 1e-7 * max(1.0, abs(point[k]))
+            jacobian[:, k] = (residual(point + step) - values) / step[k]
+        normal = jacobian.T @ jacobian
+        move = -np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), jacobian.T @ values)
+        trial = point + move
+        trial_values = residual(trial)
+        trial_cost = float(trial_values @ trial_values)
+        if np.isfinite(trial_cost) and trial_cost < cost:
+            point, values, cost = trial, trial_values, trial_cost
+            damping = max(damping / 3, 1e-12)
+            if np.max(np.abs(move)) < 1e-10:
+                break
+        else:
+            damping *= 4
+            if damping > 1e12:
+                break
+    return point, values
+
+
+def fit_transistor(gate_volts, drain_volts, current, bias, tolerance=0.08):
+    """Fit the EKV current to a DC sweep of the pair transistor, then scale it to the tail current at its bias.
+
+    current holds one row for each drain voltage, over the gate voltages. bias
+    is (vgs, vds, current) of the running circuit's operating point. The fit
+    weighs each point by its current plus a tenth of the bias current, and
+    fails when the points that carry a twentieth of the bias current or more
+    are off by more than tolerance, RMS.
     """
-    for name, (frequency, admittance) in (("passive", passive), ("active", active)):
-        if not (math.isfinite(frequency) and frequency > 0 and np.isfinite(admittance)):
-            raise FitError(f"{name} resonance {frequency!r} Hz with admittance {admittance!r}")
+    gate_volts, drain_volts = np.asarray(gate_volts, dtype=float), np.asarray(drain_volts, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if current.shape != (drain_volts.size, gate_volts.size):
+        raise FitError(f"pair sweep: {current.shape} currents for {drain_volts.size} drain and {gate_volts.size} gate voltages")
+    if gate_volts.size < 12 or drain_volts.size < 4:
+        raise FitError(f"pair sweep: {gate_volts.size} gate and {drain_volts.size} drain voltages, 12 and 4 or more needed")
+    if not np.all(np.isfinite(current)):
+        raise FitError("pair sweep: NaN or infinite currents")
+    if np.any(np.diff(gate_volts) <= 0) or np.any(np.diff(drain_volts) <= 0):
+        raise FitError("pair sweep: voltages do not rise at every point")
+    vgs0, vds0, id0 = (float(value) for value in bias)
+    if not (id0 > 0 and np.all(np.isfinite([vgs0, vds0]))):
+        raise FitError(f"pair bias: {id0!r} A at vgs {vgs0!r} V and vds {vds0!r} V")
+    if np.max(current) < 2 * id0 or np.any(np.diff(current[:, -1]) < -1e-3 * np.max(current)):
+        raise FitError("pair sweep: the current neither reaches twice the bias current nor rises with drain voltage")
+    vgs, vds = np.meshgrid(gate_volts, drain_volts)
+    weight = np.abs(current) + 0.1 * id0
 
-    # Take the loss and the fixed capacitance from the passive tank
-    frequency, admittance = passive
-    omega = 2 * math.pi * frequency
-    rest = known_admittance(omega, tank, varactor, bias_volts)
-    loss = 2 * admittance.real - rest.real
-    if loss <= 0:
-        raise FitError(f"parallel loss {loss * 1e3:.4f} mS is not positive")
-    fixed = (2 * admittance.imag - rest.imag) / omega
-    if fixed <= 0:
-        raise FitError(f"fixed capacitance {fixed * 1e12:.4f} pF is not positive")
+    def build(point):
+        positive = [math.exp(min(value, 50.0)) for value in point]
+        return Transistor(positive[0], point[1], positive[2], positive[3], point[4], positive[5], point[6])
 
-    # Take the pair's transconductance and capacitance from the running circuit
-    frequency, admittance = active
-    omega = 2 * math.pi * frequency
-    rest = known_admittance(omega, tank, varactor, bias_volts)
-    running = (2 * admittance.imag - rest.imag) / omega
-    gm = (rest.real + loss - 2 * admittance.real) / 2
-    if gm <= 0:
-        raise FitError(f"transconductance {gm * 1e3:.4f} mS is not positive, the circuit would not start")
-    return {"c0": fixed, "cpair": (running - fixed) / 2, "gp": loss, "gm": gm}
+    def residual(point):
+        return ((build(point).current(vgs, vds) - current) / weight).ravel()
+
+    # Start from a slope of 1.3 kT/q at room temperature and the bias current
+    start = Transistor(1.0, vgs0 - 0.15, 0.067, 1.3, 0.1, 2.0, 0.05)
+    start_point = [0.0, start.vth, math.log(start.slope), math.log(start.nfactor), start.clm, math.log(start.alpha), start.dibl]
+    start_point[0] = math.log(id0 / float(start.current(vgs0, vds0)))
+    point, _ = least_squares(residual, start_point)
+    fitted = build(point)
+    scale = id0 / float(fitted.current(vgs0, vds0))
+    fitted = Transistor(fitted.ispec * scale, fitted.vth, fitted.slope, fitted.nfactor, fitted.clm, fitted.alpha, fitted.dibl)
+    carrying = np.abs(current) >= 0.05 * id0
+    relative = (fitted.current(vgs, vds)[carrying] - current[carrying]) / current[carrying]
+    error = float(np.sqrt(np.mean(relative**2))) if relative.size else math.inf
+    if not np.isfinite(error) or error > tolerance:
+        raise FitError(f"pair current fit is off by {error * 100:.1f}% RMS, {tolerance * 100:.1f}% allowed")
+    return fitted
 
 
-def side_loss(omega, tank, varactor, bias_volts, loss):
-    """Parallel conductance of one side of the model at omega."""
-    return float(known_admittance(omega, tank, varactor, bias_volts).real + loss)
+def device_matrix(gate_drive, drain_drive):
+    """A transistor's admittance over tank (its drain), source and gate.
+
+    gate_drive and drain_drive are the currents into drain, source and gate
+    with 1 V on the gate and on the drain. The source column follows, since
+    equal voltages on all three move no current.
+    """
+    matrix = np.zeros((3, 3), dtype=complex)
+    matrix[:, GATE] = gate_drive
+    matrix[:, TANK] = drain_drive
+    matrix[:, SOURCE] = -(matrix[:, TANK] + matrix[:, GATE])
+    return matrix
+
+
+def pair_capacitances(matrix, omega):
+    """Gate-source, gate-drain and drain-source capacitances from a transistor's admittance, each pair of entries averaged."""
+    def between(a, b):
+        return float(-(matrix[a, b] + matrix[b, a]).imag / (2 * omega))
+
+    return {"cgs": between(GATE, SOURCE), "cgd": between(GATE, TANK), "cds": between(TANK, SOURCE)}
+
+
+def add_element(matrix, a, b, admittance):
+    """Add an admittance from node a to node b of a side, or to ground where a is b."""
+    matrix[a, a] += admittance
+    if a != b:
+        matrix[b, b] += admittance
+        matrix[a, b] -= admittance
+        matrix[b, a] -= admittance
+
+
+def pair_network(omega, network):
+    """A side's C1, C2, coupling MIM and gate resistor, the MIM to the other side's tank taken in the differential mode."""
+    matrix = np.zeros((3, 3), dtype=complex)
+    add_element(matrix, TANK, SOURCE, 1j * omega * network["c1"])
+    add_element(matrix, SOURCE, SOURCE, 1j * omega * network["c2"])
+    add_element(matrix, GATE, GATE, 1 / network["rg"])
+    coupling = 1j * omega * network["cc"]
+    matrix[GATE, GATE] += coupling
+    matrix[TANK, TANK] += coupling
+    matrix[GATE, TANK] += coupling
+    matrix[TANK, GATE] += coupling
+    return matrix
+
+
+def known_matrix(omega, tank, varactor, bias_volts, network, device):
+    """A side's admittance over tank, source and gate from every part that is not fitted here, the transistor as device."""
+    matrix = pair_network(omega, network) + device
+    matrix[TANK, TANK] += known_admittance(omega, tank, varactor, bias_volts)
+    return matrix
+
+
+def fit_network(omega, measured, known):
+    """The fixed capacitance and conductance of each shunt and branch of a side, from what the passive tank holds beyond the known parts."""
+    for name, matrix in (("measured", measured), ("known", known)):
+        matrix = np.asarray(matrix)
+        if matrix.shape != (3, 3) or not np.all(np.isfinite(matrix)):
+            raise FitError(f"{name} matrix {matrix!r} is not a finite 3 by 3")
+    rest = np.asarray(measured) - np.asarray(known)
+    scale = np.max(np.abs(measured))
+    if np.max(np.abs(rest - rest.T)) > 0.02 * scale:
+        raise FitError("the rest of the passive tank is not reciprocal, the node order or a sign is wrong")
+    rest = (rest + rest.T) / 2
+    fitted = {}
+    for name, (a, b) in ELEMENTS.items():
+        admittance = rest[a].sum() if a == b else -rest[a, b]
+        fitted[f"c{name}"] = float(admittance.imag / omega)
+        fitted[f"g{name}"] = float(admittance.real)
+    if fitted["gt"] <= 0:
+        raise FitError(f"tank loss {fitted['gt'] * 1e3:.4f} mS is not positive")
+    return fitted
+
+
+def fitted_matrix(omega, fitted):
+    matrix = np.zeros((3, 3), dtype=complex)
+    for name, (a, b) in ELEMENTS.items():
+        add_element(matrix, a, b, fitted[f"g{name}"] + 1j * omega * fitted[f"c{name}"])
+    return matrix
+
+
+def side_loss(omega, tank, varactor, bias_volts, network, device, fitted):
+    """Parallel conductance at a side's tank node with the pair off, its source and gate left to the network."""
+    matrix = known_matrix(omega, tank, varactor, bias_volts, network, device) + fitted_matrix(omega, fitted)
+    inner = matrix[1:, 1:]
+    driving = matrix[TANK, TANK] - matrix[TANK, 1:] @ np.linalg.solve(inner, matrix[1:, TANK])
+    return float(driving.real)
 
 
 def quality(frequency, side_conductance, inductance):

@@ -6,20 +6,43 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
     inout tankp, tankn, vdd, vss, vtune, vvar;
     electrical tankp, tankn, vdd, vss, vtune, vvar;
     electrical inductorp, inductorn, gatep, gaten, wellp, welln;
+    electrical srcp, srcn, pairgatep, pairgaten, blocksp, blocksn, blocktsp, blocktsn, blocksgp, blocksgn;
 
     // inductor halves and their series resistance
     parameter real l = 3.2e-9 from (0:inf);
     parameter real rs = 3.54 from (0:inf);
 
-    // fixed capacitance and parallel loss, each side
-    parameter real c0 = 1.5e-12 from [0:inf);
-    parameter real gp = 1e-3 from [0:inf);
+    // fixed capacitance and conductance of each shunt and branch of a side, over tank, source and gate
+    parameter real ct = 1.5e-12;
+    parameter real gt = 1e-3;
+    parameter real cs = 0;
+    parameter real gs = 0;
+    parameter real cg = 0;
+    parameter real gg = 0;
+    parameter real cts = 0;
+    parameter real gts = 0;
+    parameter real ctg = 0;
+    parameter real gtg = 0;
+    parameter real csg = 0;
+    parameter real gsg = 0;
 
-    // differential transconductor, its limit and its small-signal capacitance
-    parameter real gm = 10e-3 from (0:inf);
-    parameter real ilim = 1e-3 from (0:inf);
+    // capacitive divider, coupling MIM to the far tank, gate resistor to vdd, tail sink
+    parameter real c1 = 0.86e-12 from (0:inf);
+    parameter real c2 = 1.33e-12 from (0:inf);
+    parameter real cc = 0.67e-12 from (0:inf);
+    parameter real rg = 21e3 from (0:inf);
     parameter real itail = 1.25e-3 from [0:inf);
-    parameter real cpair = 0;
+
+    // pair transistor: EKV current and fixed capacitances
+    parameter real ispec = 5e-3 from (0:inf);
+    parameter real vth = 0.45;
+    parameter real slope = 0.067 from (0:inf);
+    parameter real nfactor = 1.3 from (0:inf);
+    parameter real clm = 0;
+    parameter real theta = 0 from [0:inf);
+    parameter real cgs = 0;
+    parameter real cgd = 0;
+    parameter real cds = 0;
 
     // varactor half: its MIM, its bias resistor and C(V) = cv + a1 tanh((V - v1)/s1) + a2 tanh((V - v2)/s2)
     parameter real cmim = 0.72e-12 from (0:inf);
@@ -49,6 +72,26 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
         end
     endfunction
 
+    // Write ln(1 + exp(x)) in a form that cannot overflow
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            softplus = max(x, 0) + ln(1 + exp(-abs(x)));
+        end
+    endfunction
+
+    // EKV drain current from vgs and vds
+    analog function real drain;
+        input vgs, vds, ispec, vth, slope, nfactor, clm, theta;
+        real vgs, vds, ispec, vth, slope, nfactor, clm, theta, forward, reverse;
+        begin
+            forward = softplus((vgs - vth) / slope);
+            reverse = softplus((vgs - vth - nfactor * vds) / slope);
+            drain = ispec * (forward * forward - reverse * reverse) * (1 + clm * vds) / (1 + theta * slope * forward);
+        end
+    endfunction
+
     // Integrate C(V) to the charge of one half
     analog function real charge;
         input v, cv, a1, v1, s1, a2, v2, s2;
@@ -65,20 +108,60 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
         I(inductorp, tankp) <+ V(inductorp, tankp) / rs;
         I(inductorn, tankn) <+ V(inductorn, tankn) / rs;
 
-        // fixed capacitance and loss
-        I(tankp, vss) <+ ddt(c0 * V(tankp, vss));
-        I(tankn, vss) <+ ddt(c0 * V(tankn, vss));
-        I(tankp, vdd) <+ gp * V(tankp, vdd);
-        I(tankn, vdd) <+ gp * V(tankn, vdd);
+        // divider, coupling, gate bias and tail
+        I(tankp, srcp) <+ ddt(c1 * V(tankp, srcp));
+        I(tankn, srcn) <+ ddt(c1 * V(tankn, srcn));
+        I(srcp, vss) <+ ddt(c2 * V(srcp, vss));
+        I(srcn, vss) <+ ddt(c2 * V(srcn, vss));
+        I(pairgatep, tankn) <+ ddt(cc * V(pairgatep, tankn));
+        I(pairgaten, tankp) <+ ddt(cc * V(pairgaten, tankp));
+        I(pairgatep, vdd) <+ V(pairgatep, vdd) / rg;
+        I(pairgaten, vdd) <+ V(pairgaten, vdd) / rg;
+        I(srcp, vss) <+ itail;
+        I(srcn, vss) <+ itail;
 
-        // pair, drawing the tail current and limited by it
-        I(tankp, vss) <+ itail;
-        I(tankn, vss) <+ itail;
-        I(tankp, tankn) <+ -ilim * tanh(gm * V(tankp, tankn) / ilim);
+        // pair transistors
+        I(tankp, srcp) <+ drain(V(pairgatep, srcp), V(tankp, srcp), ispec, vth, slope, nfactor, clm, theta);
+        I(tankn, srcn) <+ drain(V(pairgaten, srcn), V(tankn, srcn), ispec, vth, slope, nfactor, clm, theta);
+        I(pairgatep, srcp) <+ ddt(cgs * V(pairgatep, srcp));
+        I(pairgaten, srcn) <+ ddt(cgs * V(pairgaten, srcn));
+        I(pairgatep, tankp) <+ ddt(cgd * V(pairgatep, tankp));
+        I(pairgaten, tankn) <+ ddt(cgd * V(pairgaten, tankn));
+        I(tankp, srcp) <+ ddt(cds * V(tankp, srcp));
+        I(tankn, srcn) <+ ddt(cds * V(tankn, srcn));
 
-        // Give the pair a charge that follows its current, so that its
-        // capacitance falls with the swing as its transconductance does.
-        I(tankp, tankn) <+ ddt(cpair / gm * ilim * tanh(gm * V(tankp, tankn) / ilim));
+        // Put the fixed conductances that would draw bias current behind a
+        // 1 nF block, so that they act at the carrier and leave the bias alone.
+        I(tankp, vss) <+ ddt(ct * V(tankp, vss));
+        I(tankn, vss) <+ ddt(ct * V(tankn, vss));
+        I(tankp, vdd) <+ gt * V(tankp, vdd);
+        I(tankn, vdd) <+ gt * V(tankn, vdd);
+        I(srcp, vss) <+ ddt(cs * V(srcp, vss));
+        I(srcn, vss) <+ ddt(cs * V(srcn, vss));
+        I(srcp, blocksp) <+ gs * V(srcp, blocksp);
+        I(srcn, blocksn) <+ gs * V(srcn, blocksn);
+        I(blocksp, vss) <+ ddt(1e-9 * V(blocksp, vss));
+        I(blocksn, vss) <+ ddt(1e-9 * V(blocksn, vss));
+        I(pairgatep, vss) <+ ddt(cg * V(pairgatep, vss));
+        I(pairgaten, vss) <+ ddt(cg * V(pairgaten, vss));
+        I(pairgatep, vdd) <+ gg * V(pairgatep, vdd);
+        I(pairgaten, vdd) <+ gg * V(pairgaten, vdd);
+        I(tankp, srcp) <+ ddt(cts * V(tankp, srcp));
+        I(tankn, srcn) <+ ddt(cts * V(tankn, srcn));
+        I(tankp, blocktsp) <+ gts * V(tankp, blocktsp);
+        I(tankn, blocktsn) <+ gts * V(tankn, blocktsn);
+        I(blocktsp, srcp) <+ ddt(1e-9 * V(blocktsp, srcp));
+        I(blocktsn, srcn) <+ ddt(1e-9 * V(blocktsn, srcn));
+        I(tankp, pairgatep) <+ ddt(ctg * V(tankp, pairgatep));
+        I(tankn, pairgaten) <+ ddt(ctg * V(tankn, pairgaten));
+        I(tankp, pairgatep) <+ gtg * V(tankp, pairgatep);
+        I(tankn, pairgaten) <+ gtg * V(tankn, pairgaten);
+        I(srcp, pairgatep) <+ ddt(csg * V(srcp, pairgatep));
+        I(srcn, pairgaten) <+ ddt(csg * V(srcn, pairgaten));
+        I(srcp, blocksgp) <+ gsg * V(srcp, blocksgp);
+        I(srcn, blocksgn) <+ gsg * V(srcn, blocksgn);
+        I(blocksgp, pairgatep) <+ ddt(1e-9 * V(blocksgp, pairgatep));
+        I(blocksgn, pairgaten) <+ ddt(1e-9 * V(blocksgn, pairgaten));
 
         // half A, gate on the tank through its MIM, well at vtune
         I(tankp, gatep) <+ ddt(cmim * V(tankp, gatep));
