@@ -20,6 +20,8 @@ CV_VOLTS = np.round(np.arange(-1.6, 2.0001, 0.05), 3)
 SOURCE = testbench.ROOT / "model" / "vco.va"
 PAIR_GATE_VOLTS = np.round(np.arange(0.0, 1.2001, 0.025), 3)
 PAIR_DRAIN_VOLTS = np.round(np.arange(0.25, 1.2501, 0.1), 3)
+CAPACITANCE_GATE_VOLTS = np.round(np.arange(-0.4, 1.6001, 0.05), 3)
+CAPACITANCE_DRAIN_VOLTS = np.round(np.arange(0.0, 1.6001, 0.05), 3)
 
 # Phase noise
 # Use the 10 dB noise factor of the phase-noise budget in the islecolpittsvco
@@ -260,6 +262,18 @@ def measure_pair(running, passive, frequency):
                 f"ac lin 1 {frequency:.6g} {frequency:.6g}\n"
                 "wrdata admittance.txt " + " ".join(f"real(i({source})) imag(i({source}))" for source in ("Vd", "Vs", "Vg", "Vc1", "Vc2", "Vcc"))
             )
+
+    # Sweep the gate at the running vds, then the drain at the running vgs, for the capacitances
+    vgs0, vds0 = running
+    sweeps = [(volts, vds0) for volts in CAPACITANCE_GATE_VOLTS] + [(vgs0, volts) for volts in CAPACITANCE_DRAIN_VOLTS]
+    for vgs, vds in sweeps:
+        for gate_drive, drain_drive in ((1, 0), (0, 1)):
+            steps.append(
+                f"alter Vg dc = {vgs:.6f}\nalter Vd dc = {vds:.6f}\n"
+                f"alter @Vg[acmag] = {gate_drive}\nalter @Vd[acmag] = {drain_drive}\n"
+                f"ac lin 1 {frequency:.6g} {frequency:.6g}\n"
+                "wrdata sweep.txt " + " ".join(f"real(i({source})) imag(i({source}))" for source in ("Vd", "Vs", "Vg"))
+            )
     gate_volts, drain_volts = PAIR_GATE_VOLTS, PAIR_DRAIN_VOLTS
     deck = (
         f"Pair bench\n{spice.header(testbench.corner())}"
@@ -271,7 +285,7 @@ def measure_pair(running, passive, frequency):
         "wrdata current.txt i(Vd)\nset appendwrite\n" + "\n".join(steps) + "\n.endc\n.end\n"
     )
     folder = testbench.run_folder("pair")
-    for name in ("current.txt", "admittance.txt"):
+    for name in ("current.txt", "admittance.txt", "sweep.txt"):
         (folder / name).unlink(missing_ok=True)
     log = spice.run(deck, folder)
     resistor = printed(log, ("i(vrg)",))["i(vrg)"]
@@ -283,6 +297,14 @@ def measure_pair(running, passive, frequency):
         raise spice.SimulationError(f"the pair's .ac wrote {columns.shape[1]} points, 4 expected")
     currents = -(columns[0::2] + 1j * columns[1::2])
     omega = 2 * math.pi * frequency
+    _, columns = spice.read_wrdata(folder / "sweep.txt", 6)
+    if columns.shape[1] != 2 * len(sweeps):
+        raise spice.SimulationError(f"the pair's capacitance sweeps wrote {columns.shape[1]} points, {2 * len(sweeps)} expected")
+    swept = -(columns[0::2] + 1j * columns[1::2])
+    matrices = [vco_model.device_matrix(swept[:, 2 * k], swept[:, 2 * k + 1]) for k in range(len(sweeps))]
+    capacitances = [vco_model.pair_capacitances(matrix, omega) for matrix in matrices]
+    along_gate = capacitances[: CAPACITANCE_GATE_VOLTS.size]
+    along_drain = capacitances[CAPACITANCE_GATE_VOLTS.size :]
     return {
         "current": -current.reshape(drain_volts.size, gate_volts.size),
         "running": vco_model.device_matrix(currents[0:3, 0], currents[0:3, 1]),
@@ -291,6 +313,12 @@ def measure_pair(running, passive, frequency):
         "c2": float(np.mean(currents[4].imag)) / omega,
         "cc": float(np.mean(currents[5].imag)) / omega,
         "rg": 1 / abs(resistor),
+        "cgs": np.array([entry["cgs"] for entry in along_gate]),
+        "cgd": np.array([entry["cgd"] for entry in along_gate]),
+        "cds": np.array([entry["cds"] for entry in along_drain]),
+        "vgs": CAPACITANCE_GATE_VOLTS,
+        "vgd": CAPACITANCE_GATE_VOLTS - vds0,
+        "vds": CAPACITANCE_DRAIN_VOLTS,
     }
 
 
@@ -388,7 +416,9 @@ def run_model(osdi, parameters, vvar, volts, name):
         f"tran 1p {STOP} 0 {spice.TRAN_MAXSTEP}\nwrdata {wave} v(tankp) v(tankn)\n.endc\n.end\n"
     )
     folder = testbench.run_folder(name)
-    spice.run(deck, folder)
+    log = spice.run(deck, folder)
+    if "unrecognized parameter" in log.lower():
+        raise spice.SimulationError(f"{name}: the model does not know a fitted parameter, see {folder / 'run.log'}")
     time, (tankp, tankn) = spice.read_wrdata(folder / wave, 2)
     differential = tankp - tankn
     start = STOP - WINDOW

@@ -33,13 +33,16 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
     parameter real rg = 21e3 from (0:inf);
     parameter real itail = 1.25e-3 from [0:inf);
 
-    // pair transistor: EKV current and fixed capacitances
+    // pair transistor: EKV current with an alpha power
     parameter real ispec = 5e-3 from (0:inf);
     parameter real vth = 0.45;
     parameter real slope = 0.067 from (0:inf);
     parameter real nfactor = 1.3 from (0:inf);
     parameter real clm = 0;
-    parameter real theta = 0 from [0:inf);
+    parameter real alpha = 2 from (0:inf);
+    parameter real dibl = 0;
+
+    // pair transistor: fixed capacitances at its running bias
     parameter real cgs = 0;
     parameter real cgd = 0;
     parameter real cds = 0;
@@ -83,12 +86,12 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
 
     // EKV drain current from vgs and vds
     analog function real drain;
-        input vgs, vds, ispec, vth, slope, nfactor, clm, theta;
-        real vgs, vds, ispec, vth, slope, nfactor, clm, theta, forward, reverse;
+        input vgs, vds, ispec, vth, slope, nfactor, clm, alpha, dibl;
+        real vgs, vds, ispec, vth, slope, nfactor, clm, alpha, dibl, forward, reverse;
         begin
-            forward = softplus((vgs - vth) / slope);
-            reverse = softplus((vgs - vth - nfactor * vds) / slope);
-            drain = ispec * (forward * forward - reverse * reverse) * (1 + clm * vds) / (1 + theta * slope * forward);
+            forward = softplus((vgs - vth + dibl * vds) / slope);
+            reverse = softplus((vgs - vth + dibl * vds - nfactor * vds) / slope);
+            drain = ispec * (pow(forward, alpha) - pow(reverse, alpha)) * (1 + clm * vds);
         end
     endfunction
 
@@ -121,8 +124,8 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
         I(srcn, vss) <+ itail;
 
         // pair transistors
-        I(tankp, srcp) <+ drain(V(pairgatep, srcp), V(tankp, srcp), ispec, vth, slope, nfactor, clm, theta);
-        I(tankn, srcn) <+ drain(V(pairgaten, srcn), V(tankn, srcn), ispec, vth, slope, nfactor, clm, theta);
+        I(tankp, srcp) <+ drain(V(pairgatep, srcp), V(tankp, srcp), ispec, vth, slope, nfactor, clm, alpha, dibl);
+        I(tankn, srcn) <+ drain(V(pairgaten, srcn), V(tankn, srcn), ispec, vth, slope, nfactor, clm, alpha, dibl);
         I(pairgatep, srcp) <+ ddt(cgs * V(pairgatep, srcp));
         I(pairgaten, srcn) <+ ddt(cgs * V(pairgaten, srcn));
         I(pairgatep, tankp) <+ ddt(cgd * V(pairgatep, tankp));
