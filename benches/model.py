@@ -19,9 +19,12 @@ CV_FREQUENCY = 1.76e9
 CV_VOLTS = np.round(np.arange(-1.6, 2.0001, 0.05), 3)
 SOURCE = testbench.ROOT / "model" / "vco.va"
 PAIR_GATE_VOLTS = np.round(np.arange(0.0, 1.2001, 0.025), 3)
-PAIR_DRAIN_VOLTS = np.round(np.arange(0.25, 1.2501, 0.1), 3)
+PAIR_DRAIN_VOLTS = np.round(np.arange(0.05, 1.2501, 0.1), 3)
 CAPACITANCE_GATE_VOLTS = np.round(np.arange(-0.4, 1.6001, 0.05), 3)
 CAPACITANCE_DRAIN_VOLTS = np.round(np.arange(0.0, 1.6001, 0.05), 3)
+# The kit model's drain-source capacitance jumps by 45 fF at 50 mV, where it
+# swaps source and drain, so the fit of that capacitance starts at 0.2 V.
+DRAIN_FIT_VOLTS = 0.2
 
 # Phase noise
 # Use the 10 dB noise factor of the phase-noise budget in the islecolpittsvco
@@ -482,8 +485,14 @@ def main():
     omega = 2 * math.pi * passive[0]
     known = vco_model.known_matrix(omega, parts, varactor, bias_volts, network, pair["passive"])
     fitted = vco_model.fit_network(omega, matrix, known)
-    capacitances = vco_model.pair_capacitances(pair["running"], omega)
-    parameters = {**parts, **fitted, **network, "itail": tail, **transistor.parameters(), **capacitances, **varactor.parameters()}
+    charges = {}
+    for prefix, name, across in (("gs", "cgs", "vgs"), ("gd", "cgd", "vgd"), ("ds", "cds", "vds")):
+        keep = pair[across] >= DRAIN_FIT_VOLTS if across == "vds" else np.ones(pair[across].size, dtype=bool)
+        curve = vco_model.fit_pair_capacitance(pair[across][keep], pair[name][keep], name)
+        charges.update({f"{prefix}_{key}": value for key, value in curve.parameters().items()})
+    print(f"model: pair capacitances fitted over vgs {pair['vgs'][0]} to {pair['vgs'][-1]} V and vds {DRAIN_FIT_VOLTS} to {pair['vds'][-1]} V", flush=True)
+    running = vco_model.pair_capacitances(pair["running"], omega)
+    parameters = {**parts, **fitted, **network, "itail": tail, **transistor.parameters(), **charges, **varactor.parameters()}
     pair_gm = float(pair["running"][vco_model.TANK, vco_model.GATE].real)
     model_gm = transistor.transconductance(*running_bias)
 
@@ -532,6 +541,8 @@ def main():
     print(f"pair_vds_v = {running_bias[1]:.4f}")
     print(f"pair_gm_ms = {pair_gm * 1e3:.3f}")
     print(f"model_gm_ms = {model_gm * 1e3:.3f}")
+    for name, value in running.items():
+        print(f"pair_{name}_ff = {value * 1e15:.2f}")
     print(f"passive_f_ghz = {passive[0] / 1e9:.5f}")
     print(f"active_f_ghz = {active[0] / 1e9:.5f}")
     for volts, model, circuit, error in rows:

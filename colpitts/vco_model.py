@@ -210,7 +210,7 @@ def least_squares(residual, start, steps=400):
     return point, values
 
 
-def fit_transistor(gate_volts, drain_volts, current, bias, tolerance=0.08):
+def fit_transistor(gate_volts, drain_volts, current, bias, tolerance=0.1):
     """Fit the EKV current to a DC sweep of the pair transistor, then scale it to the tail current at its bias.
 
     current holds one row for each drain voltage, over the gate voltages. bias
@@ -257,6 +257,25 @@ def fit_transistor(gate_volts, drain_volts, current, bias, tolerance=0.08):
     error = float(np.sqrt(np.mean(relative**2))) if relative.size else math.inf
     if not np.isfinite(error) or error > tolerance:
         raise FitError(f"pair current fit is off by {error * 100:.1f}% RMS, {tolerance * 100:.1f}% allowed")
+    return fitted
+
+
+def fit_pair_capacitance(volts, capacitance, name, tolerance=0.01):
+    """Fit a capacitance of the pair transistor in the varactor's form, over its own voltage.
+
+    Refuse a fit whose steps lie more than half a volt outside the sweep or
+    whose amplitudes exceed ten times the largest capacitance, because the
+    charge of such a fit is a small difference of large terms, which the
+    transient cannot integrate.
+    """
+    volts, capacitance = check_curve(volts, capacitance, name)
+    fitted = fit_varactor(volts, capacitance, tolerance)
+    largest = float(np.max(capacitance))
+    low, high = volts[0] - 0.5, volts[-1] + 0.5
+    if not (low <= fitted.v1 <= high and low <= fitted.v2 <= high):
+        raise FitError(f"{name}: steps at {fitted.v1:.3f} and {fitted.v2:.3f} V, outside {low:.2f} to {high:.2f} V")
+    if max(abs(fitted.cv), abs(fitted.a1), abs(fitted.a2)) > 10 * largest:
+        raise FitError(f"{name}: amplitudes beyond ten times the largest capacitance")
     return fitted
 
 

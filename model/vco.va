@@ -42,10 +42,28 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
     parameter real alpha = 2 from (0:inf);
     parameter real dibl = 0;
 
-    // pair transistor: fixed capacitances at its running bias
-    parameter real cgs = 0;
-    parameter real cgd = 0;
-    parameter real cds = 0;
+    // pair transistor: gate-source, gate-drain and drain-source C(V), each in the varactor's form of its own voltage
+    parameter real gs_cv = 0;
+    parameter real gs_a1 = 0;
+    parameter real gs_v1 = 0;
+    parameter real gs_s1 = 0.2 from (0:inf);
+    parameter real gs_a2 = 0;
+    parameter real gs_v2 = 0;
+    parameter real gs_s2 = 0.2 from (0:inf);
+    parameter real gd_cv = 0;
+    parameter real gd_a1 = 0;
+    parameter real gd_v1 = 0;
+    parameter real gd_s1 = 0.2 from (0:inf);
+    parameter real gd_a2 = 0;
+    parameter real gd_v2 = 0;
+    parameter real gd_s2 = 0.2 from (0:inf);
+    parameter real ds_cv = 0;
+    parameter real ds_a1 = 0;
+    parameter real ds_v1 = 0;
+    parameter real ds_s1 = 0.2 from (0:inf);
+    parameter real ds_a2 = 0;
+    parameter real ds_v2 = 0;
+    parameter real ds_s2 = 0.2 from (0:inf);
 
     // varactor half: its MIM, its bias resistor and C(V) = cv + a1 tanh((V - v1)/s1) + a2 tanh((V - v2)/s2)
     parameter real cmim = 0.72e-12 from (0:inf);
@@ -126,12 +144,15 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
         // pair transistors
         I(tankp, srcp) <+ drain(V(pairgatep, srcp), V(tankp, srcp), ispec, vth, slope, nfactor, clm, alpha, dibl);
         I(tankn, srcn) <+ drain(V(pairgaten, srcn), V(tankn, srcn), ispec, vth, slope, nfactor, clm, alpha, dibl);
-        I(pairgatep, srcp) <+ ddt(cgs * V(pairgatep, srcp));
-        I(pairgaten, srcn) <+ ddt(cgs * V(pairgaten, srcn));
-        I(pairgatep, tankp) <+ ddt(cgd * V(pairgatep, tankp));
-        I(pairgaten, tankn) <+ ddt(cgd * V(pairgaten, tankn));
-        I(tankp, srcp) <+ ddt(cds * V(tankp, srcp));
-        I(tankn, srcn) <+ ddt(cds * V(tankn, srcn));
+        // Write the pair's charges out in full. OpenVAF gave wrong charges
+        // when charge() was called with a second set of coefficients beside
+        // the varactor's, and the frequency fell by 4%.
+        I(pairgatep, srcp) <+ ddt(gs_cv * V(pairgatep, srcp) + gs_a1 * gs_s1 * lncosh((V(pairgatep, srcp) - gs_v1) / gs_s1) + gs_a2 * gs_s2 * lncosh((V(pairgatep, srcp) - gs_v2) / gs_s2));
+        I(pairgaten, srcn) <+ ddt(gs_cv * V(pairgaten, srcn) + gs_a1 * gs_s1 * lncosh((V(pairgaten, srcn) - gs_v1) / gs_s1) + gs_a2 * gs_s2 * lncosh((V(pairgaten, srcn) - gs_v2) / gs_s2));
+        I(pairgatep, tankp) <+ ddt(gd_cv * V(pairgatep, tankp) + gd_a1 * gd_s1 * lncosh((V(pairgatep, tankp) - gd_v1) / gd_s1) + gd_a2 * gd_s2 * lncosh((V(pairgatep, tankp) - gd_v2) / gd_s2));
+        I(pairgaten, tankn) <+ ddt(gd_cv * V(pairgaten, tankn) + gd_a1 * gd_s1 * lncosh((V(pairgaten, tankn) - gd_v1) / gd_s1) + gd_a2 * gd_s2 * lncosh((V(pairgaten, tankn) - gd_v2) / gd_s2));
+        I(tankp, srcp) <+ ddt(ds_cv * V(tankp, srcp) + ds_a1 * ds_s1 * lncosh((V(tankp, srcp) - ds_v1) / ds_s1) + ds_a2 * ds_s2 * lncosh((V(tankp, srcp) - ds_v2) / ds_s2));
+        I(tankn, srcn) <+ ddt(ds_cv * V(tankn, srcn) + ds_a1 * ds_s1 * lncosh((V(tankn, srcn) - ds_v1) / ds_s1) + ds_a2 * ds_s2 * lncosh((V(tankn, srcn) - ds_v2) / ds_s2));
 
         // Put the fixed conductances that would draw bias current behind a
         // 1 nF block, so that they act at the carrier and leave the bias alone.
