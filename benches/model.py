@@ -203,9 +203,9 @@ def measure_devices(tank):
     }
 
 
-def pair_body():
+def pair_body(library=None):
     """The cards that hold the pair's tankp transistor, its card and its gate node."""
-    library = testbench.simulated_library()
+    library = testbench.simulated_library() if library is None else library
     for name in ("vco_core", "colpitts_pair"):
         if name not in library:
             continue

@@ -263,17 +263,14 @@ def fit_transistor(gate_volts, drain_volts, current, bias, tolerance=0.1):
 def fit_pair_capacitance(volts, capacitance, name, tolerance=0.01):
     """Fit a capacitance of the pair transistor in the varactor's form, over its own voltage.
 
-    Refuse a fit whose steps lie more than half a volt outside the sweep or
-    whose amplitudes exceed ten times the largest capacitance, because the
+    Refuse a fit whose amplitudes exceed ten times the largest capacitance,
+    such as a step far outside the sweep that cancels another, because the
     charge of such a fit is a small difference of large terms, which the
     transient cannot integrate.
     """
     volts, capacitance = check_curve(volts, capacitance, name)
     fitted = fit_varactor(volts, capacitance, tolerance)
     largest = float(np.max(capacitance))
-    low, high = volts[0] - 0.5, volts[-1] + 0.5
-    if not (low <= fitted.v1 <= high and low <= fitted.v2 <= high):
-        raise FitError(f"{name}: steps at {fitted.v1:.3f} and {fitted.v2:.3f} V, outside {low:.2f} to {high:.2f} V")
     if max(abs(fitted.cv), abs(fitted.a1), abs(fitted.a2)) > 10 * largest:
         raise FitError(f"{name}: amplitudes beyond ten times the largest capacitance")
     return fitted

@@ -19,6 +19,14 @@ Cw125 vss xbank_gatep 1.49666e-14
 Cw170 xbank_gatep xpair_gaten 4.164e-17
 Cw134 vvar wellp 8.2142e-14
 Cw111 vss wellp 9.59936e-14
+X21 srcp xpair_gatep tankp srcp sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.65 as=1.65 pd=10.33 ps=10.33 m=40 mult=40
+X258 srcp srcp srcp srcp sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4
+X798 tankp srcp sky130_fd_pr__cap_mim_m3_1 l=20.7 w=20.7
+X67 srcp vss sky130_fd_pr__cap_mim_m3_1 l=12.9 w=12.9
+X161 vss srcp sky130_fd_pr__cap_mim_m3_1 l=12.9 w=12.9
+X562 xpair_gatep tankn sky130_fd_pr__cap_mim_m3_1 l=18.3 w=18.3
+X188 xpair_gaten tankp sky130_fd_pr__cap_mim_m3_1 l=18.3 w=18.3
+X630 vdd xpair_gatep vss sky130_fd_pr__res_high_po_0p35 l=20
 .ends vco_core
 """
 
@@ -72,3 +80,34 @@ def test_printed_values_must_all_be_there():
     assert model.printed(log, ("i(vres)",))["i(vres)"] == pytest.approx(-4.79e-05)
     with pytest.raises(spice.SimulationError, match="i\\(vtrack\\)"):
         model.printed(log, ("i(vres)", "i(vtrack)"))
+
+
+def test_pair_transistor_is_found_with_its_gate():
+    print("finding the pair's tankp transistor, not its dummy")
+    _, transistor, gate = model.pair_body(netlist.subcircuits(CORE))
+    assert (transistor[0], gate) == ("X21", "xpair_gatep")
+
+
+def test_pair_parts_are_the_tankp_side_ones():
+    print("sorting the pair's MIMs and gate resistor")
+    parts = model.pair_parts(body(), "xpair_gatep")
+    assert {name: [words[0] for words in cards] for name, cards in parts.items()} == {
+        "c1": ["X798"],
+        "c2": ["X67", "X161"],
+        "cc": ["X562"],
+        "rg": ["X630"],
+    }
+
+
+def test_a_pair_without_its_gate_resistor_is_refused():
+    print("refusing a pair side with no gate resistor")
+    cards = [words for words in body() if words[0] != "X630"]
+    with pytest.raises(netlist.NetlistError, match="rg"):
+        model.pair_parts(cards, "xpair_gatep")
+
+
+def test_a_core_without_a_pair_is_refused():
+    print("refusing a core with no pair transistor")
+    library = netlist.subcircuits(CORE.replace("X21 srcp xpair_gatep tankp", "X21 srcp xpair_gatep vss"))
+    with pytest.raises(netlist.NetlistError, match="pair transistor"):
+        model.pair_body(library)

@@ -65,44 +65,156 @@ def test_varactor_fit_rejects_a_curve_it_cannot_follow():
         vco_model.fit_varactor(VOLTS, notched)
 
 
-def synthetic(c0, cpair, gp, gm):
-    """Passive and running resonances of a side built from known parts."""
-    def side(omega, pair):
-        return vco_model.known_admittance(omega, TANK, KNOWN, BIAS) + gp + 1j * omega * c0 + pair * (1j * omega * 2 * cpair - 2 * gm)
-
-    def resonance(pair):
-        frequencies = np.linspace(1.2e9, 2.6e9, 200001)
-        imaginary = np.array([side(2 * math.pi * f, pair).imag for f in frequencies])
-        i = int(np.nonzero(np.diff(np.sign(imaginary)))[0][0])
-        f0 = frequencies[i] - imaginary[i] * (frequencies[i + 1] - frequencies[i]) / (imaginary[i + 1] - imaginary[i])
-        return f0, complex(side(2 * math.pi * f0, pair).real / 2, 0.0)
-
-    return resonance(0), resonance(1)
+PAIR = vco_model.Transistor(ispec=2.5e-3, vth=0.72, slope=0.067, nfactor=1.4, clm=0.19, alpha=1.56, dibl=0.043)
+GATE_VOLTS = np.round(np.arange(0.0, 1.2001, 0.025), 3)
+DRAIN_VOLTS = np.round(np.arange(0.05, 1.2501, 0.1), 3)
+PAIR_BIAS = (0.673, 0.669)
 
 
-def test_tank_fit_recovers_known_parts():
-    print("fitting the tank to resonances built from known parts")
-    passive, active = synthetic(c0=1.9e-12, cpair=-0.12e-12, gp=0.23e-3, gm=4.2e-3)
-    fitted = vco_model.fit_tank(TANK, KNOWN, BIAS, passive, active)
-    assert fitted["c0"] == pytest.approx(1.9e-12, rel=1e-3)
-    assert fitted["cpair"] == pytest.approx(-0.12e-12, rel=1e-2)
-    assert fitted["gp"] == pytest.approx(0.23e-3, rel=1e-3)
-    assert fitted["gm"] == pytest.approx(4.2e-3, rel=1e-3)
+def sweep(transistor):
+    vgs, vds = np.meshgrid(GATE_VOLTS, DRAIN_VOLTS)
+    return transistor.current(vgs, vds)
 
 
-def test_tank_fit_rejects_a_circuit_that_cannot_start():
-    print("fitting a running circuit with more loss than the passive tank")
-    passive, active = synthetic(c0=1.9e-12, cpair=0.0, gp=0.23e-3, gm=4.2e-3)
-    lossy = (active[0], complex(2 * passive[1].real, 0.0))
-    with pytest.raises(vco_model.FitError, match="would not start"):
-        vco_model.fit_tank(TANK, KNOWN, BIAS, passive, lossy)
+def test_transistor_fit_recovers_known_current():
+    print("fitting the EKV current to a sweep made from known parameters")
+    tail = float(PAIR.current(*PAIR_BIAS))
+    fitted = vco_model.fit_transistor(GATE_VOLTS, DRAIN_VOLTS, sweep(PAIR), (*PAIR_BIAS, tail))
+    assert np.max(np.abs(sweep(fitted) - sweep(PAIR)) / (sweep(PAIR) + 0.05 * tail)) < 1e-3
+    assert fitted.transconductance(*PAIR_BIAS) == pytest.approx(PAIR.transconductance(*PAIR_BIAS), rel=1e-3)
 
 
-def test_tank_fit_rejects_a_missing_resonance():
-    print("fitting with no passive resonance")
-    passive, active = synthetic(c0=1.9e-12, cpair=0.0, gp=0.23e-3, gm=4.2e-3)
-    with pytest.raises(vco_model.FitError, match="passive"):
-        vco_model.fit_tank(TANK, KNOWN, BIAS, (float("nan"), passive[1]), active)
+def test_transistor_fit_meets_the_bias_current():
+    print("scaling the fitted current to a tail current twice the sweep's")
+    tail = 2 * float(PAIR.current(*PAIR_BIAS))
+    fitted = vco_model.fit_transistor(GATE_VOLTS, DRAIN_VOLTS, 2 * sweep(PAIR), (*PAIR_BIAS, tail))
+    assert float(fitted.current(*PAIR_BIAS)) == pytest.approx(tail, rel=1e-9)
+    assert fitted.ispec == pytest.approx(2 * PAIR.ispec, rel=1e-2)
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda current: -current, "reaches"),
+        (lambda current: current[:, :-1], "currents for"),
+        (lambda current: np.where(current > 1e-2, np.nan, current), "NaN"),
+        (lambda current: current * (1 + 0.4 * np.sin(30 * GATE_VOLTS)), "off by"),
+    ],
+)
+def test_transistor_fit_rejects_garbled_sweeps(change, message):
+    print(f"fitting a garbled pair sweep ({message})")
+    tail = float(PAIR.current(*PAIR_BIAS))
+    with pytest.raises(vco_model.FitError, match=message):
+        vco_model.fit_transistor(GATE_VOLTS, DRAIN_VOLTS, change(sweep(PAIR)), (*PAIR_BIAS, tail))
+
+
+def test_softplus_holds_far_out():
+    print("checking ln(1 + exp) where exp overflows")
+    assert vco_model.softplus(1000.0) == pytest.approx(1000.0)
+    assert vco_model.softplus(-0.3) == pytest.approx(math.log1p(math.exp(-0.3)))
+
+
+OMEGA = 2 * math.pi * 1.75e9
+
+
+def device(cgs, cgd, cds, gm):
+    """A transistor's admittance from its parts, drain on the tank."""
+    matrix = np.zeros((3, 3), dtype=complex)
+    vco_model.add_element(matrix, vco_model.GATE, vco_model.SOURCE, 1j * OMEGA * cgs)
+    vco_model.add_element(matrix, vco_model.GATE, vco_model.TANK, 1j * OMEGA * cgd)
+    vco_model.add_element(matrix, vco_model.TANK, vco_model.SOURCE, 1j * OMEGA * cds)
+    matrix[vco_model.TANK, vco_model.GATE] += gm
+    matrix[vco_model.TANK, vco_model.SOURCE] -= gm
+    matrix[vco_model.SOURCE, vco_model.GATE] -= gm
+    matrix[vco_model.SOURCE, vco_model.SOURCE] += gm
+    return matrix
+
+
+def test_device_matrix_and_capacitances_recover_known_parts():
+    print("rebuilding a transistor's admittance from its gate and drain drives")
+    known = device(cgs=322e-15, cgd=136e-15, cds=93e-15, gm=20.8e-3)
+    matrix = vco_model.device_matrix(known[:, vco_model.GATE], known[:, vco_model.TANK])
+    assert np.allclose(matrix, known, rtol=0, atol=1e-12)
+    found = vco_model.pair_capacitances(matrix, OMEGA)
+    assert found["cgs"] == pytest.approx(322e-15)
+    assert found["cgd"] == pytest.approx(136e-15)
+    assert found["cds"] == pytest.approx(93e-15)
+    assert matrix[vco_model.TANK, vco_model.GATE].real == pytest.approx(20.8e-3)
+
+
+def test_device_matrix_catches_swapped_drives():
+    print("swapping the gate and drain drives")
+    known = device(cgs=322e-15, cgd=136e-15, cds=93e-15, gm=20.8e-3)
+    swapped = vco_model.device_matrix(known[:, vco_model.TANK], known[:, vco_model.GATE])
+    assert vco_model.pair_capacitances(swapped, OMEGA)["cgs"] != pytest.approx(322e-15, rel=0.1, abs=0)
+
+
+NETWORK = {"c1": 0.87e-12, "c2": 1.36e-12, "cc": 0.68e-12, "rg": 20.9e3}
+REST = {"ct": 0.66e-12, "gt": 0.2e-3, "cs": 0.43e-12, "gs": 14e-6, "cg": 0.11e-12, "gg": -5e-6,
+        "cts": 0.13e-12, "gts": -0.6e-6, "ctg": -27e-15, "gtg": 6e-6, "csg": 17e-15, "gsg": -0.6e-6}
+
+
+def test_network_fit_recovers_known_parts():
+    print("fitting the rest of a passive side built from known parts")
+    off = device(cgs=245e-15, cgd=99e-15, cds=177e-15, gm=1e-6)
+    known = vco_model.known_matrix(OMEGA, TANK, KNOWN, BIAS, NETWORK, off)
+    measured = known + vco_model.fitted_matrix(OMEGA, REST)
+    fitted = vco_model.fit_network(OMEGA, measured, known)
+    for name, value in REST.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6, abs=1e-21), name
+
+
+def test_network_fit_catches_a_doubled_coupling_mim():
+    print("fitting with the coupling MIM counted twice")
+    off = device(cgs=245e-15, cgd=99e-15, cds=177e-15, gm=1e-6)
+    known = vco_model.known_matrix(OMEGA, TANK, KNOWN, BIAS, NETWORK, off)
+    measured = known + vco_model.fitted_matrix(OMEGA, REST)
+    doubled = vco_model.known_matrix(OMEGA, TANK, KNOWN, BIAS, {**NETWORK, "cc": 2 * NETWORK["cc"]}, off)
+    fitted = vco_model.fit_network(OMEGA, measured, doubled)
+    assert fitted["ctg"] == pytest.approx(REST["ctg"] + NETWORK["cc"] * 2, rel=1e-3)
+
+
+def test_network_fit_refuses_a_matrix_that_is_not_reciprocal():
+    print("fitting with the source and gate rows swapped")
+    off = device(cgs=245e-15, cgd=99e-15, cds=177e-15, gm=1e-6)
+    known = vco_model.known_matrix(OMEGA, TANK, KNOWN, BIAS, NETWORK, off)
+    measured = known + vco_model.fitted_matrix(OMEGA, REST)
+    with pytest.raises(vco_model.FitError, match="reciprocal"):
+        vco_model.fit_network(OMEGA, measured[[0, 2, 1]], known)
+    with pytest.raises(vco_model.FitError, match="3 by 3"):
+        vco_model.fit_network(OMEGA, measured[:2], known)
+
+
+def test_side_loss_of_a_lossless_network_is_the_tank_loss():
+    print("reading the tank node's loss with every other part lossless")
+    lossless = {**NETWORK, "rg": 1e30}
+    rest = {name: (value if name.startswith("c") or name == "gt" else 0.0) for name, value in REST.items()}
+    off = device(cgs=245e-15, cgd=99e-15, cds=177e-15, gm=0.0)
+    expected = vco_model.known_admittance(OMEGA, TANK, KNOWN, BIAS).real + REST["gt"]
+    assert vco_model.side_loss(OMEGA, TANK, KNOWN, BIAS, lossless, off, rest) == pytest.approx(expected, rel=1e-6)
+
+
+CGS_VOLTS = np.round(np.arange(-0.4, 1.6001, 0.05), 3)
+CGS = vco_model.Varactor(cv=0.35e-12, a1=-53e-15, v1=-0.28, s1=0.52, a2=74e-15, v2=0.6, s2=0.22)
+
+
+def test_pair_capacitance_fit_recovers_known_curve():
+    print("fitting a known gate-source C(V)")
+    fitted = vco_model.fit_pair_capacitance(CGS_VOLTS, CGS.capacitance(CGS_VOLTS), "cgs")
+    assert np.max(np.abs(fitted.capacitance(CGS_VOLTS) - CGS.capacitance(CGS_VOLTS))) < 1e-17
+
+
+def test_pair_capacitance_fit_refuses_cancelling_steps():
+    print("fitting a C(V) that rises exponentially, which only cancelling steps far outside the sweep can follow")
+    rising = 98e-15 + 1e-15 * np.exp(2 * CGS_VOLTS)
+    with pytest.raises(vco_model.FitError, match="amplitudes"):
+        vco_model.fit_pair_capacitance(CGS_VOLTS, rising, "cgd")
+
+
+def test_pair_capacitance_fit_rejects_garbled_curves():
+    print("fitting a garbled C(V)")
+    with pytest.raises(vco_model.FitError, match="not positive"):
+        vco_model.fit_pair_capacitance(CGS_VOLTS, -CGS.capacitance(CGS_VOLTS), "cgs")
 
 
 def test_phase_noise_curve_meets_the_budget_code():
