@@ -61,16 +61,19 @@ def check_curve(volts, values, name):
     return volts, values
 
 
-def fit_varactor(volts, capacitance, tolerance=0.01):
+def fit_varactor(volts, capacitance, tolerance=0.01, bounded=False):
     """Fit two tanh steps to a C-V curve and return a Varactor.
 
     The four shape parameters are fitted by Levenberg-Marquardt, with the three
-    amplitudes solved linearly at each step. The fit fails when its largest
-    error exceeds tolerance times the largest capacitance.
+    amplitudes solved linearly at each step. bounded keeps both steps inside
+    the sweep and no wider than it. The fit fails when its largest error
+    exceeds tolerance times the largest capacitance.
     """
     volts, capacitance = check_curve(volts, capacitance, "C-V")
     scale = float(np.max(capacitance))
     target = capacitance / scale
+    span = float(volts[-1] - volts[0]) if bounded else math.inf
+    low, high = (float(volts[0]), float(volts[-1])) if bounded else (-math.inf, math.inf)
 
     def amplitudes(shape):
         v1, s1, v2, s2 = shape
@@ -96,8 +99,10 @@ def fit_varactor(volts, capacitance, tolerance=0.01):
             normal = jacobian.T @ jacobian
             move = -np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), jacobian.T @ residual)
             trial = shape + move
-            trial[1] = max(trial[1], 0.02)
-            trial[3] = max(trial[3], 0.02)
+            trial[1] = min(max(trial[1], 0.02), span)
+            trial[3] = min(max(trial[3], 0.02), span)
+            trial[0] = min(max(trial[0], low), high)
+            trial[2] = min(max(trial[2], low), high)
             _, trial_residual = amplitudes(trial)
             trial_cost = float(trial_residual @ trial_residual)
             if trial_cost < cost:
@@ -263,13 +268,13 @@ def fit_transistor(gate_volts, drain_volts, current, bias, tolerance=0.1):
 def fit_pair_capacitance(volts, capacitance, name, tolerance=0.01):
     """Fit a capacitance of the pair transistor in the varactor's form, over its own voltage.
 
-    Refuse a fit whose amplitudes exceed ten times the largest capacitance,
-    such as a step far outside the sweep that cancels another, because the
-    charge of such a fit is a small difference of large terms, which the
-    transient cannot integrate.
+    Keep its steps inside the sweep, and refuse a fit whose amplitudes exceed
+    ten times the largest capacitance, because the charge of steps that cancel
+    each other is a small difference of large terms, which the transient
+    cannot integrate.
     """
     volts, capacitance = check_curve(volts, capacitance, name)
-    fitted = fit_varactor(volts, capacitance, tolerance)
+    fitted = fit_varactor(volts, capacitance, tolerance, bounded=True)
     largest = float(np.max(capacitance))
     if max(abs(fitted.cv), abs(fitted.a1), abs(fitted.a2)) > 10 * largest:
         raise FitError(f"{name}: amplitudes beyond ten times the largest capacitance")

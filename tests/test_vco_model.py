@@ -204,11 +204,21 @@ def test_pair_capacitance_fit_recovers_known_curve():
     assert np.max(np.abs(fitted.capacitance(CGS_VOLTS) - CGS.capacitance(CGS_VOLTS))) < 1e-17
 
 
-def test_pair_capacitance_fit_refuses_cancelling_steps():
-    print("fitting a C(V) that rises exponentially, which only cancelling steps far outside the sweep can follow")
+def test_pair_capacitance_fit_keeps_its_steps_in_the_sweep():
+    print("fitting a C(V) that rises exponentially, which free steps follow from far outside the sweep")
     rising = 98e-15 + 1e-15 * np.exp(2 * CGS_VOLTS)
+    free = vco_model.fit_varactor(CGS_VOLTS, rising, tolerance=0.05)
+    kept = vco_model.fit_pair_capacitance(CGS_VOLTS, rising, "cgd", tolerance=0.05)
+    assert max(free.v1, free.v2) > CGS_VOLTS[-1] or max(abs(free.cv), abs(free.a1)) > 10 * rising.max()
+    assert CGS_VOLTS[0] <= min(kept.v1, kept.v2) and max(kept.v1, kept.v2) <= CGS_VOLTS[-1]
+
+
+def test_pair_capacitance_fit_refuses_cancelling_terms(monkeypatch):
+    print("refusing a fit whose terms cancel")
+    cancelling = vco_model.Varactor(cv=4.6e-7, a1=-4.6e-7, v1=-9.9, s1=1.39, a2=1.9e-12, v2=-1.1, s2=1.2)
+    monkeypatch.setattr(vco_model, "fit_varactor", lambda *args, **kwargs: cancelling)
     with pytest.raises(vco_model.FitError, match="amplitudes"):
-        vco_model.fit_pair_capacitance(CGS_VOLTS, rising, "cgd")
+        vco_model.fit_pair_capacitance(CGS_VOLTS, CGS.capacitance(CGS_VOLTS), "cds")
 
 
 def test_pair_capacitance_fit_rejects_garbled_curves():
