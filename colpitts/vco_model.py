@@ -155,7 +155,8 @@ ELEMENTS = {"t": (TANK, TANK), "s": (SOURCE, SOURCE), "g": (GATE, GATE), "ts": (
 
 @dataclass(frozen=True)
 class Transistor:
-    """EKV drain current with an alpha power, Id = ispec (F(vgs)^alpha - F(vgs - nfactor vds)^alpha) (1 + clm vds),
+    """EKV drain current with an alpha power,
+    Id = ispec (F(vgs)^alpha - F(vgs - nfactor vds)^alpha) (1 + clm vds) / (1 + theta slope F(vgs)),
     with F(v) = ln(1 + exp((v - vth + dibl vds)/slope)), from gate, drain and source to the source."""
 
     ispec: float
@@ -165,13 +166,14 @@ class Transistor:
     clm: float
     alpha: float
     dibl: float
+    theta: float
 
     def current(self, vgs, vds):
         vgs, vds = np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float)
         threshold = self.vth - self.dibl * vds
         forward = softplus((vgs - threshold) / self.slope)
         reverse = softplus((vgs - threshold - self.nfactor * vds) / self.slope)
-        return self.ispec * (forward**self.alpha - reverse**self.alpha) * (1 + self.clm * vds)
+        return self.ispec * (forward**self.alpha - reverse**self.alpha) * (1 + self.clm * vds) / (1 + self.theta * self.slope * forward)
 
     def transconductance(self, vgs, vds, step=1e-6):
         return float((self.current(vgs + step, vds) - self.current(vgs - step, vds)) / (2 * step))
@@ -215,14 +217,14 @@ def least_squares(residual, start, steps=400):
     return point, values
 
 
-def fit_transistor(gate_volts, drain_volts, current, bias, tolerance=0.1):
+def fit_transistor(gate_volts, drain_volts, current, bias, tolerance=0.05):
     """Fit the EKV current to a DC sweep of the pair transistor, then scale it to the tail current at its bias.
 
     current holds one row for each drain voltage, over the gate voltages. bias
     is (vgs, vds, current) of the running circuit's operating point. The fit
-    weighs each point by its current plus a tenth of the bias current, and
-    fails when the points that carry a twentieth of the bias current or more
-    are off by more than tolerance, RMS.
+    weighs each point's error by its current plus half the bias current, so
+    that the currents far below the bias count as a share of it, and fails
+    when the weighted error exceeds tolerance, RMS.
     """
     gate_volts, drain_volts = np.asarray(gate_volts, dtype=float), np.asarray(drain_volts, dtype=float)
     current = np.asarray(current, dtype=float)
@@ -240,26 +242,26 @@ def fit_transistor(gate_volts, drain_volts, current, bias, tolerance=0.1):
     if np.max(current) < 2 * id0 or np.any(np.diff(current[:, -1]) < -1e-3 * np.max(current)):
         raise FitError("pair sweep: the current neither reaches twice the bias current nor rises with drain voltage")
     vgs, vds = np.meshgrid(gate_volts, drain_volts)
-    weight = np.abs(current) + 0.1 * id0
+    weight = np.abs(current) + 0.5 * id0
 
     def build(point):
         positive = [math.exp(min(value, 50.0)) for value in point]
-        return Transistor(positive[0], point[1], positive[2], positive[3], point[4], positive[5], point[6])
+        return Transistor(positive[0], point[1], positive[2], positive[3], point[4], positive[5], point[6], point[7])
 
     def residual(point):
         return ((build(point).current(vgs, vds) - current) / weight).ravel()
 
     # Start from a slope of 1.3 kT/q at room temperature and the bias current
-    start = Transistor(1.0, vgs0 - 0.15, 0.067, 1.3, 0.1, 2.0, 0.05)
-    start_point = [0.0, start.vth, math.log(start.slope), math.log(start.nfactor), start.clm, math.log(start.alpha), start.dibl]
+    start = Transistor(1.0, vgs0 - 0.15, 0.067, 1.3, 0.1, 2.0, 0.05, 0.0)
+    start_point = [0.0, start.vth, math.log(start.slope), math.log(start.nfactor), start.clm, math.log(start.alpha), start.dibl, start.theta]
     start_point[0] = math.log(id0 / float(start.current(vgs0, vds0)))
     point, _ = least_squares(residual, start_point)
     fitted = build(point)
     scale = id0 / float(fitted.current(vgs0, vds0))
-    fitted = Transistor(fitted.ispec * scale, fitted.vth, fitted.slope, fitted.nfactor, fitted.clm, fitted.alpha, fitted.dibl)
-    carrying = np.abs(current) >= 0.05 * id0
-    relative = (fitted.current(vgs, vds)[carrying] - current[carrying]) / current[carrying]
-    error = float(np.sqrt(np.mean(relative**2))) if relative.size else math.inf
+    fitted = Transistor(fitted.ispec * scale, fitted.vth, fitted.slope, fitted.nfactor, fitted.clm, fitted.alpha, fitted.dibl, fitted.theta)
+    if fitted.theta < 0:
+        raise FitError(f"pair current fit has theta {fitted.theta:.4g}, below 0, so its current would diverge at high vgs")
+    error = float(np.sqrt(np.mean(((fitted.current(vgs, vds) - current) / weight) ** 2)))
     if not np.isfinite(error) or error > tolerance:
         raise FitError(f"pair current fit is off by {error * 100:.1f}% RMS, {tolerance * 100:.1f}% allowed")
     return fitted

@@ -33,7 +33,7 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
     parameter real rg = 21e3 from (0:inf);
     parameter real itail = 1.25e-3 from [0:inf);
 
-    // pair transistor: EKV current with an alpha power
+    // pair transistor: EKV current with an alpha power and mobility reduction
     parameter real ispec = 5e-3 from (0:inf);
     parameter real vth = 0.45;
     parameter real slope = 0.067 from (0:inf);
@@ -41,6 +41,7 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
     parameter real clm = 0;
     parameter real alpha = 2 from (0:inf);
     parameter real dibl = 0;
+    parameter real theta = 0 from [0:inf);
 
     // pair transistor: gate-source, gate-drain and drain-source C(V), each in the varactor's form of its own voltage
     parameter real gs_cv = 0;
@@ -104,12 +105,12 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
 
     // EKV drain current from vgs and vds
     analog function real drain;
-        input vgs, vds, ispec, vth, slope, nfactor, clm, alpha, dibl;
-        real vgs, vds, ispec, vth, slope, nfactor, clm, alpha, dibl, forward, reverse;
+        input vgs, vds, ispec, vth, slope, nfactor, clm, alpha, dibl, theta;
+        real vgs, vds, ispec, vth, slope, nfactor, clm, alpha, dibl, theta, forward, reverse;
         begin
             forward = softplus((vgs - vth + dibl * vds) / slope);
             reverse = softplus((vgs - vth + dibl * vds - nfactor * vds) / slope);
-            drain = ispec * (pow(forward, alpha) - pow(reverse, alpha)) * (1 + clm * vds);
+            drain = ispec * (pow(forward, alpha) - pow(reverse, alpha)) * (1 + clm * vds) / (1 + theta * slope * forward);
         end
     endfunction
 
@@ -142,8 +143,8 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
         I(srcn, vss) <+ itail;
 
         // pair transistors
-        I(tankp, srcp) <+ drain(V(pairgatep, srcp), V(tankp, srcp), ispec, vth, slope, nfactor, clm, alpha, dibl);
-        I(tankn, srcn) <+ drain(V(pairgaten, srcn), V(tankn, srcn), ispec, vth, slope, nfactor, clm, alpha, dibl);
+        I(tankp, srcp) <+ drain(V(pairgatep, srcp), V(tankp, srcp), ispec, vth, slope, nfactor, clm, alpha, dibl, theta);
+        I(tankn, srcn) <+ drain(V(pairgaten, srcn), V(tankn, srcn), ispec, vth, slope, nfactor, clm, alpha, dibl, theta);
         // Write the pair's charges out in full. OpenVAF gave wrong charges
         // when charge() was called with a second set of coefficients beside
         // the varactor's, and the frequency fell by 4%.

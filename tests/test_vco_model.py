@@ -65,8 +65,8 @@ def test_varactor_fit_rejects_a_curve_it_cannot_follow():
         vco_model.fit_varactor(VOLTS, notched)
 
 
-PAIR = vco_model.Transistor(ispec=2.5e-3, vth=0.72, slope=0.067, nfactor=1.4, clm=0.19, alpha=1.56, dibl=0.043)
-GATE_VOLTS = np.round(np.arange(0.0, 1.2001, 0.025), 3)
+PAIR = vco_model.Transistor(ispec=2.5e-3, vth=0.72, slope=0.067, nfactor=1.4, clm=0.19, alpha=1.8, dibl=0.043, theta=5.0)
+GATE_VOLTS = np.round(np.arange(0.0, 1.0001, 0.025), 3)
 DRAIN_VOLTS = np.round(np.arange(0.05, 1.2501, 0.1), 3)
 PAIR_BIAS = (0.673, 0.669)
 
