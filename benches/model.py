@@ -249,34 +249,30 @@ def measure_pair(running, passive, frequency):
     body, transistor, gate = pair_body()
     parts = pair_parts(body, gate)
     print(f"model: pair transistor {transistor[0]} with gate {gate}, " + ", ".join(f"{name} {' '.join(words[0] for words in cards)}" for name, cards in parts.items()), flush=True)
-    tops = {"c1": ({"tankp": "c1top", "srcp": "0"}), "c2": {"srcp": "c2top", "vss": "0"}, "cc": {gate: "cctop", "tankn": "0"}}
+    tops = {"c1": {"tankp": "c1top", "srcp": "0"}, "c2": {"srcp": "c2top", "vss": "0"}, "cc": {gate: "cctop", "tankn": "0"}}
     cards = [device_card(transistor, {"tankp": "d", gate: "g", "srcp": "s"}, "Xpair")]
     for name, mapping in tops.items():
         cards += [device_card(words, mapping, f"X{name}_{k}") for k, words in enumerate(parts[name])]
     cards.append(device_card(parts["rg"][0], {gate: "rgtop", "vdd": "0", "vss": "0"}, "Xrg"))
 
-    # Drive the gate, then the drain, at each bias
-    steps = []
-    for vgs, vds in (running, passive):
-        for gate_drive, drain_drive in ((1, 0), (0, 1)):
-            steps.append(
-                f"alter Vg dc = {vgs:.6f}\nalter Vd dc = {vds:.6f}\n"
-                f"alter @Vg[acmag] = {gate_drive}\nalter @Vd[acmag] = {drain_drive}\n"
-                f"ac lin 1 {frequency:.6g} {frequency:.6g}\n"
-                "wrdata admittance.txt " + " ".join(f"real(i({source})) imag(i({source}))" for source in ("Vd", "Vs", "Vg", "Vc1", "Vc2", "Vcc"))
-            )
+    def drives(biases, sources, target):
+        """Drive the gate, then the drain, at each bias, and write the sources' currents."""
+        steps = []
+        for vgs, vds in biases:
+            for gate_drive, drain_drive in ((1, 0), (0, 1)):
+                steps.append(
+                    f"alter Vg dc = {vgs:.6f}\nalter Vd dc = {vds:.6f}\n"
+                    f"alter @Vg[acmag] = {gate_drive}\nalter @Vd[acmag] = {drain_drive}\n"
+                    f"ac lin 1 {frequency:.6g} {frequency:.6g}\n"
+                    f"wrdata {target} " + " ".join(f"real(i({source})) imag(i({source}))" for source in sources)
+                )
+        return steps
 
     # Sweep the gate at the running vds, then the drain at the running vgs, for the capacitances
     vgs0, vds0 = running
     sweeps = [(volts, vds0) for volts in CAPACITANCE_GATE_VOLTS] + [(vgs0, volts) for volts in CAPACITANCE_DRAIN_VOLTS]
-    for vgs, vds in sweeps:
-        for gate_drive, drain_drive in ((1, 0), (0, 1)):
-            steps.append(
-                f"alter Vg dc = {vgs:.6f}\nalter Vd dc = {vds:.6f}\n"
-                f"alter @Vg[acmag] = {gate_drive}\nalter @Vd[acmag] = {drain_drive}\n"
-                f"ac lin 1 {frequency:.6g} {frequency:.6g}\n"
-                "wrdata sweep.txt " + " ".join(f"real(i({source})) imag(i({source}))" for source in ("Vd", "Vs", "Vg"))
-            )
+    steps = drives((running, passive), ("Vd", "Vs", "Vg", "Vc1", "Vc2", "Vcc"), "admittance.txt")
+    steps += drives(sweeps, ("Vd", "Vs", "Vg"), "sweep.txt")
     gate_volts, drain_volts = PAIR_GATE_VOLTS, PAIR_DRAIN_VOLTS
     deck = (
         f"Pair bench\n{spice.header(testbench.corner())}"
@@ -469,15 +465,25 @@ def main():
     varactor = vco_model.fit_varactor(devices["volts"], devices["capacitance"])
     print(f"model: C-V of one half fitted over {devices['volts'][0]} to {devices['volts'][-1]} V", flush=True)
 
-    # tank fits
+    # operating points and the passive tank
     vvar, tail, running_bias = operating_point(code)
     bias = testbench.operating_point("bias", FIT_VOLTS, code)
     passive = passive_tank(code, bias)
     matrix, passive_bias = passive_matrix(code, bias, passive[0])
     active = active_tank(code)
+
+    # pair fits
     pair = measure_pair(running_bias, passive_bias, passive[0])
     transistor = vco_model.fit_transistor(PAIR_GATE_VOLTS, PAIR_DRAIN_VOLTS, pair["current"], (*running_bias, tail))
     print(f"model: pair current fitted over vgs {PAIR_GATE_VOLTS[0]} to {PAIR_GATE_VOLTS[-1]} V and vds {PAIR_DRAIN_VOLTS[0]} to {PAIR_DRAIN_VOLTS[-1]} V", flush=True)
+    charges = {}
+    for prefix, name, across in (("gs", "cgs", "vgs"), ("gd", "cgd", "vgd"), ("ds", "cds", "vds")):
+        keep = pair[across] >= DRAIN_FIT_VOLTS if across == "vds" else np.ones(pair[across].size, dtype=bool)
+        curve = vco_model.fit_pair_capacitance(pair[across][keep], pair[name][keep], name)
+        charges.update({f"{prefix}_{key}": value for key, value in curve.parameters().items()})
+    print(f"model: pair capacitances fitted over vgs {pair['vgs'][0]} to {pair['vgs'][-1]} V and vds {DRAIN_FIT_VOLTS} to {pair['vds'][-1]} V", flush=True)
+
+    # fixed parts of the passive tank
     parts = {"l": tank["l"], "rs": tank["rs"] + devices["track"]}
     parts.update({name: devices[name] for name in ("cmim", "rbias", "cwire", "csuba", "csubb")})
     network = {name: pair[name] for name in ("c1", "c2", "cc", "rg")}
@@ -485,14 +491,8 @@ def main():
     omega = 2 * math.pi * passive[0]
     known = vco_model.known_matrix(omega, parts, varactor, bias_volts, network, pair["passive"])
     fitted = vco_model.fit_network(omega, matrix, known)
-    charges = {}
-    for prefix, name, across in (("gs", "cgs", "vgs"), ("gd", "cgd", "vgd"), ("ds", "cds", "vds")):
-        keep = pair[across] >= DRAIN_FIT_VOLTS if across == "vds" else np.ones(pair[across].size, dtype=bool)
-        curve = vco_model.fit_pair_capacitance(pair[across][keep], pair[name][keep], name)
-        charges.update({f"{prefix}_{key}": value for key, value in curve.parameters().items()})
-    print(f"model: pair capacitances fitted over vgs {pair['vgs'][0]} to {pair['vgs'][-1]} V and vds {DRAIN_FIT_VOLTS} to {pair['vds'][-1]} V", flush=True)
-    running = vco_model.pair_capacitances(pair["running"], omega)
     parameters = {**parts, **fitted, **network, "itail": tail, **transistor.parameters(), **charges, **varactor.parameters()}
+    running = vco_model.pair_capacitances(pair["running"], omega)
     pair_gm = float(pair["running"][vco_model.TANK, vco_model.GATE].real)
     model_gm = transistor.transconductance(*running_bias)
 
@@ -521,6 +521,8 @@ def main():
     middle = next(row for row in rows if row[0] == FIT_VOLTS)
     carrier, swing = middle[1]["f_hz"], middle[1]["vdiff_pk_v"]
     carrier_omega = 2 * math.pi * carrier
+
+    # Take the tank node's loss with the pair off, its capacitances moved to the carrier
     device = pair["passive"].real + 1j * pair["passive"].imag * carrier_omega / omega
     conductance = vco_model.side_loss(carrier_omega, parts, varactor, bias_volts, network, device, fitted)
     tank_q = vco_model.quality(carrier, conductance, parts["l"])
