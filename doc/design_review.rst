@@ -80,8 +80,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - T4
      - A model whose capacitance comes from a small-signal .ac misses the oscillating transistors by 0.6 to 1.05%, against the 0.5% of model_track.
      - serious
-     - The model's varactor charge depends on the instantaneous voltage across it, fitted from a bias-swept C-V of one half with its MIM in series.
-     - Open. The model and its row model_track are listed in signoff/pending.
+     - The model's varactor charge depends on the instantaneous voltage across it, fitted from a bias-swept C-V of one half with its MIM in series. Each side is a Colpitts stage with its own source and gate, whose transistor current and capacitances are fitted to simulations of the pair transistor, so that the model makes the pulses and the harmonics of the pair itself.
+     - model_track read 0.341% at tt, 0.420% at ss and 0.208% at ff (`signoff sim -j 1 --samples 0 signoff/vco.toml model --corner CORNER`, commit d0f1592), the model low at every tuning voltage. The design notes (The model ran high against the transistors) give the three attempts.
    * - T5
      - The schematic wrote each varactor half as one cap_var_lvt with vm=170, which LVS compares as one unit and which leaves out 169 copies of the model's fixed gate-to-substrate capacitance. Magic extracts no p-well to deep n-well or n-well to substrate diode, so diodes in the LVS schematic never match.
      - serious

@@ -90,23 +90,34 @@ The picture comes from `make picture` (layout/picture.py). `make merged` extract
 
 ## Model
 
-model/vco.va is a Verilog-A model of the VCO for OpenVAF, and `make model` compiles it to build/model/vco.osdi. Each side holds its inductor half with the series resistance of the inductor and the tank track, a fixed capacitance, a parallel loss and two varactor halves, each a charge q(V) of its gate-to-well voltage behind its MIM, with its wiring and bias resistor. A differential tanh transconductor, limited at the tail current, drives the tanks, and the pair's capacitance sits in a charge that follows the transconductor's current. The ports are tankp, tankn, vdd, vss, vtune and vvar.
+model/vco.va is a Verilog-A model of the VCO for OpenVAF, and `make model` compiles it to build/model/vco.osdi. Each side is a Colpitts stage, as the pair is. It holds its inductor half with the series resistance of the inductor and the tank track, two varactor halves, each a charge q(V) of its gate-to-well voltage behind its MIM with its wiring and bias resistor, and C1 from tank to source, C2 from source to vss, the coupling MIM from its gate to the far tank and the gate resistor to vdd. An ideal sink draws the tail current from the source. The pair transistor is an EKV drain current of its vgs and vds, and its gate-source, gate-drain and drain-source capacitances are charges of their own voltages. A fixed capacitance and conductance at the tank, source and gate nodes and between them hold the rest of the passive tank. The ports are tankp, tankn, vdd, vss, vtune and vvar.
 
-The model bench (benches/model.py) fits the model at its corner. The varactor's C(V) comes from a bias-swept .ac of one half and its MIM as the simulated netlist writes them, the tail current from an operating point, the loss and the fixed capacitance from the passive tank's .ac, and the pair's transconductance and capacitance from the running circuit's .ac. It searches the bank code as the tuning bench does, then runs the model and the transistors at seven tuning voltages from 0.2 to 1.4 V.
+The model bench (benches/model.py) fits the model at its corner from the simulated netlist.
+
+| Part | Block simulation |
+|---|---|
+| Varactor C(V) | bias-swept .ac of one half and its MIM |
+| C1, C2, coupling MIM, gate resistor | .ac and operating point of the netlist's own devices |
+| Tail current, the pair's running bias | operating point of the VCO |
+| Pair current | DC sweep of the tankp transistor, vgs 0 to 1.0 V and vds 0.05 to 1.25 V, scaled to the tail current at the running bias |
+| Pair capacitances | .ac of the tankp transistor along a gate and a drain sweep |
+| Fixed parts and loss | passive tank's .ac, driven in antiphase at its tank, source and gate nodes in turn, less all of the above |
+
+It searches the bank code as the tuning bench does, then runs the model and the transistors at seven tuning voltages from 0.2 to 1.4 V.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Bank code | 9 | 5 | 14 |
-| Largest frequency error, limit 0.5 (%) | 0.640 | 0.650 | 0.628 |
-| Largest local gain, model and transistors (MHz/V) | 154.2, 150.0 | 144.9, 142.1 | 147.3, 142.0 |
-| Model swing at 0.8 V, differential peak (V) | 1.007 | 1.054 | 0.959 |
-| Loaded tank Q of the model at 0.8 V | 9.27 | 9.51 | 9.09 |
-| Free-running phase noise at 100 kHz (dBc/Hz) | −100.05 | −101.20 | −98.83 |
-| Free-running phase noise at 1 MHz (dBc/Hz) | −120.04 | −121.20 | −118.83 |
-| Crossover with the in-loop noise, the recommended loop bandwidth (kHz) | 31.9 | 28.0 | 36.7 |
-| RMS phase from 1 kHz to 10 MHz (degrees) | 0.632 | 0.591 | 0.679 |
+| Largest frequency error, limit 0.5 (%) | 0.341 | 0.420 | 0.208 |
+| Largest local gain, model and transistors (MHz/V) | 150.7, 150.0 | 142.9, 142.1 | 141.7, 142.0 |
+| Model swing at 0.8 V, differential peak (V) | 0.937 | 1.003 | 0.860 |
+| Loaded tank Q of the model at 0.8 V | 9.22 | 9.45 | 9.04 |
+| Free-running phase noise at 100 kHz (dBc/Hz) | −99.50 | −100.86 | −97.95 |
+| Free-running phase noise at 1 MHz (dBc/Hz) | −119.50 | −120.86 | −117.95 |
+| Crossover with the in-loop noise, the recommended loop bandwidth (kHz) | 34.0 | 29.1 | 40.7 |
+| RMS phase from 1 kHz to 10 MHz (degrees) | 0.653 | 0.603 | 0.715 |
 
-The figures come from `signoff sim -j 1 --samples 0 signoff/vco.toml model --corner CORNER` on commit f75b5a8. The phase noise is Leeson's from the model's swing and Q with the 10 dB noise factor of the phase-noise budget, and the in-loop level of −90.13 dBc/Hz is that of a −203 dBc/Hz detector at the 16 MHz reference with N = 110. `colpitts.vco_model.phase_noise` draws the free-running and the locked curve from the printed figures. The model runs high at every tuning voltage, and the design notes (The model runs high) give the attempts and the cause.
+The figures come from `signoff sim -j 1 --samples 0 signoff/vco.toml model --corner CORNER` on commit d0f1592, which took 2.2 to 2.6 minutes a corner with one core each. The model runs 0.13 to 0.42% below the transistors at every tuning voltage. The loaded Q is that of the tank node with the pair off, at the carrier. The phase noise is Leeson's from the model's swing and Q with the 10 dB noise factor of the phase-noise budget, and the in-loop level of −90.13 dBc/Hz is that of a −203 dBc/Hz detector at the 16 MHz reference with N = 110. `colpitts.vco_model.phase_noise` draws the free-running and the locked curve from the printed figures. The design notes (The model ran high against the transistors) give the three attempts that led to this model.
 
 ## Sequencer flow
 

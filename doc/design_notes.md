@@ -120,11 +120,11 @@ The varactors keep one shared mismatch draw for each half, because the kit scale
 
 With the macro on its own pins, the power-down bench runs the analog part and the kit-cell sequencer in one deck, from a supply ramp with en held low and the reference running, which the deep n-well mend above made possible. Averaged from 0.4 to 2.4 µs, as the split bench did, it read 0.55 µA at ff, because the macro's leakage was still settling from the ramp (0.63 µA from 0.4 to 1.4 µs, 0.41 µA from 4 to 6 µs and 0.40 µA from 6 to 8 µs, in one 8 µs run of the bench's deck at ff). The bench now averages from 6 to 8 µs.
 
-## The model runs high against the transistors
+## The model ran high against the transistors
 
-The model bench reads a largest frequency error of 0.640% at tt, 0.650% at ss and 0.628% at ff against the 0.5% limit, with the model high at every tuning voltage, by 0.39 to 0.44% at 0.2 V and 0.63 to 0.65% at 1.4 V (`signoff sim -j 1 --samples 0 signoff/vco.toml model --corner CORNER`, commit f75b5a8). The bank codes were 9, 5 and 14, as in the tuning bench. Each attempt below was a run of the bench's fits at tt and code 9 with the model's parameters changed by hand, against the transistors' 1.7162, 1.7646 and 1.7988 GHz at 0.2, 0.8 and 1.4 V.
+The model bench as first built read a largest frequency error of 0.640% at tt, 0.650% at ss and 0.628% at ff against the 0.5% limit, with the model high at every tuning voltage, by 0.39 to 0.44% at 0.2 V and 0.63 to 0.65% at 1.4 V (`signoff sim -j 1 --samples 0 signoff/vco.toml model --corner CORNER`, commit f75b5a8). The bank codes were 9, 5 and 14, as in the tuning bench. Each step below was a run of the bench's fits at tt and code 9 with the model's parameters changed by hand, against the transistors' 1.7162, 1.7646 and 1.7988 GHz at 0.2, 0.8 and 1.4 V.
 
-| Attempt | Model at 0.2, 0.8, 1.4 V (GHz) | Largest error |
+| Step | Model at 0.2, 0.8, 1.4 V (GHz) | Largest error |
 |---|---|---|
 | Fixed capacitance from the running circuit's .ac less the varactor branches, half wiring in the fixed capacitance | 1.7648, 1.8290, 1.8810 | +4.6% |
 | Fixed capacitance from the passive tank, pair off | 1.6858, 1.7424, 1.7866 | −1.8% |
@@ -138,4 +138,21 @@ Two findings bear on the cause. The transistors' tank nodes each carry a second 
 
 The swing and the limit do not move the frequency. With the limit at 1.25, 1.20 and 1.10 mA the model's frequency at 0.8 V stays within 0.04% while its swing falls from 1.01 to 0.89 V, because the pair's charge follows its current. The bench limits the transconductor at the tail current, which puts the model's swing 2 to 9% above the transistors'.
 
-The fix is still open. A model that keeps each side's source node, with the divider, the tail sink and a tanh transistor from gate to source, would make the pulses and their harmonics itself, and its parts can be fitted from the same .ac runs.
+The model now keeps each side's source and gate nodes, as the pair has them. C1, C2, the coupling MIM to the far tank and the gate resistor are the simulated netlist's own devices, measured by an .ac at the corner as the varactor half's MIM is, and an ideal sink draws the tail current from each source. The pair transistor is an EKV drain current fitted to a DC sweep of the netlist's tankp transistor and scaled to the tail current at the running bias. The passive tank, driven in antiphase at its tank, source and gate nodes in turn, gives a side's admittance over those three nodes at its resonance. What it holds beyond the inductor half, the varactor halves, the MIMs, the gate resistor and the transistor's own admittance at the passive tank's bias becomes a fixed capacitance and conductance at each node and between each pair of nodes. At tt that leaves 0.66 pF on the tank, 0.43 pF on the source (the tail's drain, the p-well junction and the wiring) and 0.13 pF from tank to source.
+
+| Attempt | Commit | tt (%) | ss (%) | ff (%) |
+|---|---|---|---|---|
+| 1, tanh transconductor with a charge that follows its current | f75b5a8 | +0.640 | +0.650 | +0.628 |
+| 2, a Colpitts stage each side, the pair's capacitances fixed at the running bias | 121109b | −0.832 | −1.144 | −0.560 |
+| 3, the pair's capacitances as charges | 53c7d21 | −0.351 | −0.440 | no figure, the current fit failed |
+| 3, with mobility reduction in the pair's current | ce8322a and d0f1592 | −0.341 | −0.420 | −0.208 |
+
+Each figure is the largest frequency error of `signoff sim -j 1 --samples 0 signoff/vco.toml model --corner CORNER` on that commit, with its sign, and each run chose the bank codes 9, 5 and 14.
+
+In attempt 2 the transistor's capacitances were fixed at their values at the running bias, 322 fF from gate to source, 136 fF from gate to drain and 93 fF from drain to source at tt. That turned the error over. The model ran low at every tuning voltage, by about the same amount, while its swing came within 3% of the transistors'. The pair works in class C. In a run of the transistors at tt, code 9 and 0.2 and 1.4 V, with probes added by hand to the tuning bench's oscillating deck on commit 53c7d21, its vgs swung from 0.09 to 0.83 V and its vds from 0.05 to 0.82 V. Over that range its gate-source capacitance falls to 238 fF near 0.2 V, its gate-drain capacitance to 99 fF, and its drain-source capacitance rises to 140 fF near 0 V, so capacitances held at the running bias misstate the charge over a cycle.
+
+Attempt 3 gives each of the three a charge of its own voltage, in the varactor's two-step form, fitted to .ac runs of the transistor at the passive resonance. The gate-source and gate-drain capacitances come from a gate sweep from −0.4 to 1.6 V at the running vds, and the drain-source capacitance from a drain sweep from 0.2 to 1.6 V at the running vgs. The kit model's drain-source capacitance jumps by 45 fF at 50 mV, where it swaps source and drain, which is why that fit starts at 0.2 V. The first run of attempt 3 met the row at tt and ss, but at ff the pair's current fit missed its own 10% bound by 12.6% RMS. The current then gained a mobility-reduction term, and its fit now covers vgs from 0 to 1.0 V, the range that the swing reaches, with each error weighed against the bias current. That moved the figures at tt and ss by 0.02% at most, and the row is met at every corner.
+
+The model still runs 0.13 to 0.42% low at every tuning voltage, and its swing up to 6.5% below the transistors'. Its transconductance at the running bias reads 21.4 mS at tt against the 20.8 mS of the transistor's .ac. The three capacitances are each a function of one voltage, while the kit model's charges depend on two and are not reciprocal, and the tail is an ideal sink. Those are the next candidates if the margin is needed.
+
+OpenVAF gave wrong charges when the model's charge() function, which the varactor halves use, was called with a second set of coefficients for the pair. In a run of the model alone at tt, code 9 and 0.8 V, with the fits of commit 121109b and the pair's three charges given as calls of charge() with constant capacitances, the model ran at 1.6814 GHz, 3.9% below the 1.7499 GHz of the same model with plain capacitors. Writing the charges out in full gave 1.7499 GHz again. model/vco.va therefore writes the pair's charges out.
