@@ -39,8 +39,9 @@ if ! grep -qx 'threads(1)' "$deck"; then
 fi
 
 # Run every stage and the DRC on two cores, with the products in the output folder
+# Clear an outer make's job flags, since the stock flow's stages fail when make runs them in parallel.
 orfs() {
-    (cd "$out" && make -f "$FLOW_HOME/Makefile" \
+    (cd "$out" && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$FLOW_HOME/Makefile" \
         DESIGN_CONFIG="$root/flow/wake_sequencer.mk" \
         WORK_HOME="$out" \
         NUM_CORES=2 \
