@@ -20,6 +20,9 @@ STEP = 100e-9
 SEGMENT = 2e-6
 PROBE_WINDOW = 100e-9
 
+# Fast-charge phase, an inner net of the macro
+FAST = "v(xmacro.fast)"
+
 # Slow nodes of the bias block and the varactors, as the bench names them
 PROBES = {
     "vvar": "v(xmacro.xvco.vvar)",
@@ -53,8 +56,8 @@ def deck(stop, sequencer):
         text = edit(text, r"^\.include parts/wake_sequencer_cosim\.sp$", f".include {SEQUENCER_CELLS}")
     text = re.sub(r"^\.include parts/", f".include {ROOT / 'benches' / 'parts'}/", text, flags=re.M)
     text = edit(text, r"^(tran 1p )\S+( 0 5\.7p uic)$", rf"\g<1>{stop}\g<2>")
-    text = edit(text, r"^(save .*)$", rf"\g<1> v(fast) {' '.join(PROBES.values())}")
-    vectors = ["v(en)", "v(ready)", "v(fast)", "carrier", "tank", *PROBES.values()]
+    text = edit(text, r"^(save .*)$", rf"\g<1> {FAST} {' '.join(PROBES.values())}")
+    vectors = ["v(en)", "v(ready)", FAST, "carrier", "tank", *PROBES.values()]
     writes = f"let tank = v(xmacro.xvco.tankp) - v(xmacro.xvco.tankn)\nset filetype=binary\nwrite {RAW} {' '.join(vectors)}"
     text = edit(text, r"^let divider = .*\n", "")
     return edit(text, r"^wrdata .*$", writes)
@@ -100,7 +103,7 @@ def edge(time, signal, level, rising=True):
 
 
 def post(folder):
-    names = ["v(en)", "v(ready)", "v(fast)", "carrier", "tank", *PROBES.values()]
+    names = ["v(en)", "v(ready)", FAST, "carrier", "tank", *PROBES.values()]
     print(f"wake_long: reading {folder / RAW}", flush=True)
     time, columns = spice.read_raw(folder / RAW, names)
     wave = dict(zip(["en", "ready", "fast", "carrier", "tank", *PROBES], columns))
