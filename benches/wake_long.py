@@ -23,14 +23,14 @@ PROBE_WINDOW = 100e-9
 # Fast-charge phase, an inner net of the macro
 FAST = "v(xmacro.fast)"
 
-# Slow nodes of the bias block and the varactors, as the bench names them
+# Slow nodes of the bias block and the varactors, as the extracted core names them
 PROBES = {
     "vvar": "v(xmacro.xvco.vvar)",
     "vraw": "v(xmacro.xvco.vraw)",
     "vfilt": "v(xmacro.xvco.xbias.vfilt)",
     "vtail_gate": "v(xmacro.xvco.vtail_gate)",
-    "gatep": "v(xmacro.xvco.xtank.xcore.xbank.gatep)",
-    "gaten": "v(xmacro.xvco.xtank.xcore.xbank.gaten)",
+    "gatep": "v(xmacro.xvco.xtank.xcore.xbank_gatep)",
+    "gaten": "v(xmacro.xvco.xtank.xcore.xbank_gaten)",
     "wellp": "v(xmacro.xvco.xtank.wellp)",
     "welln": "v(xmacro.xvco.xtank.welln)",
     "vtune": "v(vtune)",
