@@ -63,9 +63,23 @@ def deck(stop, sequencer):
     return edit(text, r"^wrdata .*$", writes)
 
 
-def configuration(name, deck_path):
+def limits(corner):
+    """signoff/vco.limits.toml without the rows that are set at other corners only."""
+    text = (ROOT / "signoff" / "vco.limits.toml").read_text()
+    blocks = re.split(r"(?m)^(?=\[\[)", text)
+    kept = []
+    for block in blocks:
+        corners = re.search(r"(?m)^corners = \[(.*)\]$", block)
+        if block.startswith("[[spec]]") and corners and f'"{corner}"' not in corners.group(1):
+            continue
+        kept.append(block)
+    return "".join(kept)
+
+
+def configuration(deck_path, limits_path):
     """signoff/vco.toml with its wake bench pointed at the long deck and this script's figures."""
     text = (ROOT / "signoff" / "vco.toml").read_text()
+    text = edit(text, r'^include = "signoff/vco\.limits\.toml"$', f'include = "{limits_path}"')
     bench = (
         f'[[bench]]\nname = "wake"\ndeck = "{deck_path}"\n'
         'post = "PYTHONPATH=. python3 benches/wake_long.py post"\nminutes = 300\n'
@@ -82,9 +96,13 @@ def start(arguments):
     deck_path = folder / "wake.sp"
     deck_path.write_text(deck(arguments.stop, arguments.sequencer))
 
+    # Keep only the rows of this corner, since signoff sim --corner judges every row there
+    limits_path = folder / "limits.toml"
+    limits_path.write_text(limits(arguments.corner))
+
     # Name the configuration by its corner, so that runs at two corners keep apart folders
     config = folder / f"wake_long_{stamp}.toml"
-    config.write_text(configuration(config.stem, deck_path.relative_to(ROOT)))
+    config.write_text(configuration(deck_path.relative_to(ROOT), limits_path.relative_to(ROOT)))
     command = ["signoff", "sim", str(config.relative_to(ROOT)), "wake", "--corner", arguments.corner]
     for item in arguments.at:
         command += ["--at", item]

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The enable reached the state only through the synchroniser, so with the reference stopped the core kept running, and with the reference running about ten flops drew 4.8 µA at ff against 2 µA.
      - serious
      - en low resets every flop asynchronously and closes a kit clock gate. Only the release is synchronised.
-     - The logic bench drops en in every cycle of a wake at many phases of the reference, on the RTL and the gate netlist, and checks that every output is 0 within 10 ns, every flop within one reference period, and that the flop clock does not rise with en low (row logic_bench). The powerdown bench simulates the synthesised sequencer as kit cells with the clock running, at ff and 85 C, averaged over 2 µs, and read 0.39 µA in all, 0.18 µA of it in the sequencer, in the sign-off run of commit 99e4fd0 on the extracted core.
+     - The logic bench drops en in every cycle of a wake at many phases of the reference, on the RTL and the gate netlist, and checks that every output is 0 within 10 ns, every flop within one reference period, and that the flop clock does not rise with en low (row logic_bench). The powerdown bench simulates the macro with the sequencer as the kit cells of its routed netlist and the clock running, at ff and 85 C, from a supply ramp with en low, averaged from 6 to 8 µs, and read 0.41 µA in all in the sign-off run of commit de01ffd on the extracted core.
    * - R3
      - The bank switch terminals had no DC path, so from a supply ramp an on switch stayed off, and from an operating point an off switch conducted at every negative peak.
      - serious
@@ -70,18 +70,18 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - T2
      - The top cell vco has bias_en and fast as pins and no clk, en or ready, so the wake and power-down rows judge a bench assembly, not the macro.
      - serious
-     - A macro cell with the specification's pins holds vco and the sequencer as kit cells.
-     - Open. The macro top level comes with the model and the sequencer's sign-off, and is listed in signoff/pending.
+     - cells/islecolpittsvco.sp has the specification's pins and holds vco and the sequencer as the kit cells of the netlist that the sequencer's OpenROAD flow writes. bias_en and fast are inner nets.
+     - The wake bench drives the macro's pins from a supply ramp with en held low and no bench reset, with the sequencer in d_cosim under its kit-cell subcircuit's name, and met its rows at every corner in the sign-off run of commit de01ffd (t_ready 2.425 µs, frequency error 0.0001%). The powerdown bench runs the macro with the routed kit-cell sequencer from a supply ramp with en low and the reference running, and read 0.41 µA at ff in the same run. The same wake on the macro with the sequencer as the routed kit cells (`make wake-cells`, outside CI, commit 94147d1) read t_ready 2.4234, 2.4241 and 2.4232 µs and a frequency error of 0.0001% at tt, ss and ff.
    * - T3
      - With en as the only control, en high while vdd ramps clears nothing, and the state can power up as READY.
      - serious
      - No power-on reset. The datasheet requires en low while vdd ramps, an unused state code returns to OFF, and one en low clears every flop from X.
-     - The logic bench starts one sequencer from X with en low and one from X with en high, on the RTL and the gate netlist. With en high it judges nothing until en falls. The RTL then reads READY, because its case statement takes the unknown state as an unused code, while the gate netlist stays unknown. One en low clears every flop of both, and every state code outside the table returns to OFF. `signoff sim signoff/vco.toml logic --corner tt` on commit a2602cb read unknown_outputs = 0 (row logic_reset) and failures = 0 (row logic_bench). The macro top level that holds the datasheet's requirement stays open with T2.
+     - The logic bench starts one sequencer from X with en low and one from X with en high, on the RTL and the gate netlist. With en high it judges nothing until en falls. The RTL then reads READY, because its case statement takes the unknown state as an unused code, while the gate netlist stays unknown. One en low clears every flop of both, and every state code outside the table returns to OFF. `signoff sim signoff/vco.toml logic --corner tt` on commit a2602cb read unknown_outputs = 0 (row logic_reset) and failures = 0 (row logic_bench). The datasheet requires en low while vdd ramps, and the wake and powerdown benches hold en low through their supply ramps.
    * - T4
      - A model whose capacitance comes from a small-signal .ac misses the oscillating transistors by 0.6 to 1.05%, against the 0.5% of model_track.
      - serious
      - The model's varactor charge depends on the instantaneous voltage across it, fitted from a bias-swept C-V of one half with its MIM in series. Each side is a Colpitts stage with its own source and gate, whose transistor current and capacitances are fitted to simulations of the pair transistor, so that the model makes the pulses and the harmonics of the pair itself.
-     - model_track read 0.341% at tt, 0.420% at ss and 0.208% at ff (`signoff sim -j 1 --samples 0 signoff/vco.toml model --corner CORNER`, commit d0f1592), the model low at every tuning voltage. The design notes (The model ran high against the transistors) give the three attempts.
+     - model_track read 0.341% at tt, 0.420% at ss and 0.208% at ff (`signoff sim -j 1 --samples 0 signoff/vco.toml model --corner CORNER`, commit d0f1592, and the same in the sign-off run of commit de01ffd), the model low at every tuning voltage. The design notes (The model ran high against the transistors) give the three attempts.
    * - T5
      - The schematic wrote each varactor half as one cap_var_lvt with vm=170, which LVS compares as one unit and which leaves out 169 copies of the model's fixed gate-to-substrate capacitance. Magic extracts no p-well to deep n-well or n-well to substrate diode, so diodes in the LVS schematic never match.
      - serious

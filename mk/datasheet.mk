@@ -7,9 +7,15 @@ WAKE_COMMIT ?= $(error set WAKE_COMMIT to the commit of the make wake-cells-tt r
 MODEL_RUNS ?= build/signoff/vco/spec/model
 WAKE_RAW ?= build/signoff/wake_long_tt_cells.sim.wake/spec/wake/tt/wake_long.raw
 
-.PHONY: curves
+.PHONY: curves curve-tuning curve-noise curve-wake
 
-curves:
+curves: curve-tuning curve-noise curve-wake
+
+curve-tuning:
 	$(PYTHON) benches/curves.py tuning build/sweep/tt doc/tuning_tt.png --source "make sweep at tt, extracted core, commit $(SWEEP_COMMIT)"
+
+curve-noise:
 	$(PYTHON) benches/curves.py noise $(MODEL_RUNS) doc/phase_noise.png --source "model bench of signoff run signoff/vco.toml, commit $(MODEL_COMMIT)"
+
+curve-wake:
 	$(PYTHON) benches/curves.py wake $(WAKE_RAW) doc/wake_tt.png --source "make wake-cells-tt, macro with kit-cell sequencer, extracted core, commit $(WAKE_COMMIT)"

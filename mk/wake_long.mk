@@ -9,7 +9,7 @@ wake-long: rtl
 	$(PYTHON) benches/wake_long.py run --corner $(WAKE_LONG_CORNER) --stop $(WAKE_LONG_STOP)
 
 # Wake runs of the macro with its kit-cell sequencer, outside CI
-# Run them with make -j3 wake-cells, one corner a core, since each takes about as long as the wake bench.
+# Run them with make -j3 wake-cells, one corner a core. Each takes hours, because the kit cells make every time step costlier.
 WAKE_CELLS_CORNERS := tt ss ff
 
 .PHONY: wake-cells $(addprefix wake-cells-,$(WAKE_CELLS_CORNERS))

@@ -20,7 +20,7 @@ The pair's gates are AC-coupled to the opposite tank, so the differential mode i
 
 ## Results
 
-Every figure below comes from one sign-off run, `signoff run signoff/vco.toml`, started by .ci/run on a clean clone of commit 99e4fd0. Each bench simulated the drawn core as Magic extracted it with its capacitance (`parasitics = "c"`), its parallel units merged by layout/merge_units.py, the tank tracks as kit met5 resistors of their drawn size, and the tail mirror, bias, output buffer and sequencer as transistor netlists. The Source column says so with E (extracted core), in the specification's terms. The bank code is the one that the tuning bench chose at each corner, 9 at tt, 5 at ss and 14 at ff.
+Every figure below comes from one sign-off run, `signoff run signoff/vco.toml`, started by .ci/run on a clean clone of commit de01ffd, which ended SIGNOFF PASS. Each bench simulated the drawn core as Magic extracted it with its capacitance (`parasitics = "c"`), its parallel units merged by layout/merge_units.py, the tank tracks as kit met5 resistors of their drawn size, and the tail mirror, bias and output buffer as transistor netlists. The wake bench drives the macro's own pins, with the sequencer in d_cosim (Icarus) under the name of its kit-cell subcircuit, because the kit cells make the run about eight times slower. The same wake with the kit cells is a make target, whose figures are under Wake-up of the macro with its kit cells. The powerdown bench runs the macro with the sequencer as the kit cells of its routed netlist. The Source column says E (extracted core) or M (the model), in the specification's terms. The bank code is the one that the tuning bench chose at each corner, 9 at tt, 5 at ss and 14 at ff.
 
 | Row | Limit | Source | tt (1.8 V, 27 C) | ss (1.62 V, −20 C) | ff (1.98 V, 85 C) |
 |---|---|---|---|---|---|
@@ -31,12 +31,13 @@ Every figure below comes from one sign-off run, `signoff run signoff/vco.toml`, 
 | Supply pushing (MHz/V) | 15 or less | E | 1.07 | 1.18 | 0.92 |
 | Spur from 10 mV at 16 MHz (dBc), stretch | −45 or less | E | −49.19 | −50.68 | −48.02 |
 | Time from en to ready (µs) | 4 or less | E | 2.425 | 2.425 | 2.425 |
-| Frequency error at ready against 1 µs later (%) | 0.1 or less | E | under 0.0001 | under 0.0001 | 0.0001 |
-| Tank amplitude error at ready against 1 µs later (%) | 2 or less | E | 0.050 | 0.247 | 0.031 |
+| Frequency error at ready against 1 µs later (%) | 0.1 or less | E | 0.0001 | 0.0001 | 0.0001 |
+| Tank amplitude error at ready against 1 µs later (%) | 2 or less | E | 0.050 | 0.246 | 0.031 |
 | Carrier 1 µs after ready, code 8 and 0.8 V (GHz) | 1.73 to 1.79 at tt | E | 1.7762 | | |
 | Carrier at the divider input 1 µs after ready (V peak) | 0.2 or more | E | 0.704 | 0.670 | 0.715 |
 | Power (mW) | 7.6 or less at tt | E | 6.13 | | |
-| Power-down current (µA) | 2 or less at ff | E | | | 0.39 |
+| Power-down current (µA) | 2 or less at ff | E | | | 0.41 |
+| Model against the transistors, largest frequency error (%) | 0.5 or less | M against E | 0.341 | 0.420 | 0.208 |
 | Differential loop gain, lowest of codes 0, 8, 15 | 2 or more | E | 2.67 | 3.05 | 2.27, and 2.20 lowest of 8 mismatch samples |
 | One less the common-mode loop gain | 0.5 or more | E | 2.82 | 3.00 | 2.68, and 2.63 lowest of 8 mismatch samples |
 | Off bank switch margin (V) | 0 or more | E | 0.571 | 0.613 | 0.508 |
@@ -45,13 +46,13 @@ Every figure below comes from one sign-off run, `signoff run signoff/vco.toml`, 
 | Frequency beyond the tuning range keeps the gain's sign | held | E | held | held | held |
 | Passive Rp per side, code 8 and 0.8 V (ohm) | 300 or more | E | 324.7 | 322.0 | 329.0 |
 
-The loop-gain rows also ran 8 mismatch samples at ss, where both read 2.95 at the least. The passive Rp row belongs to the core's own configuration (`signoff run signoff/vco_core.toml`, same CI run), which also judges the core's DRC and LVS.
+The sequencer's rows ran once in the same sign-off run. The logic bench read 0 failures (row logic_bench) and 0 unknown outputs (row logic_reset), and the flow read 0 violations, a worst setup slack of 8.94 ns and a worst hold slack of 0.173 ns (rows flow_routed, flow_setup and flow_hold). The loop-gain rows also ran 8 mismatch samples at ss, where both read 2.95 at the least. At tt, outside CI, 2 of 8 mismatch samples stopped on an error in the operating point, and the design notes (The operating point stopped on a cosh overflow at tt with mismatch) say why. The passive Rp row belongs to the core's own configuration (`signoff run signoff/vco_core.toml`, same CI run), which also judges the core's DRC and LVS. All three planted faults of signoff/vco.toml and the layout fault of signoff/vco_core.toml were caught in that run.
 
-The phase-noise figure is a Leeson estimate from .noise and the tank Q, because ngspice has no periodic noise analysis. Its noise factor counts the active circuit alone, since the tank's own loss noise, 13% of the shorted-tank .noise, is already the 1 in the noise factor. The figure is the sum of the Leeson term and the noise that the control lines' .noise brings through the varactor gain. Both sign-off runs ended SIGNOFF OPEN. In signoff/vco.toml the rows model_track, logic_bench, logic_reset, flow_routed, flow_setup and flow_hold had no bench yet in that run. In signoff/vco_core.toml Magic's rule licon.16 flags every varactor unit, which KLayout's deck passes. These, and the parts that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
+The phase-noise figure is a Leeson estimate from .noise and the tank Q, because ngspice has no periodic noise analysis. Its noise factor counts the active circuit alone, since the tank's own loss noise, 13% of the shorted-tank .noise, is already the 1 in the noise factor. The figure is the sum of the Leeson term and the noise that the control lines' .noise brings through the varactor gain. The core's configuration ended SIGNOFF OPEN, because Magic's rule licon.16 flags every varactor unit, which KLayout's deck passes. That item and the other open items are listed with their reasons in signoff/pending, which CI prints. doc/datasheet.md gives the macro's characteristics and curves for you as a user.
 
 ### Sequencer logic
 
-The logic bench (`signoff sim signoff/vco.toml logic --corner tt`, commit a2602cb) runs the sequencer's RTL and its gate netlist from `make rtl` in Icarus, on the kit's functional cell models, around a model of the carrier's frequency error and amplitude. It counts over both designs.
+The logic bench runs the sequencer's RTL and its gate netlist from `make rtl` in Icarus, on the kit's functional cell models, around a model of the carrier's frequency error and amplitude. It counts over both designs.
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -65,6 +66,21 @@ The bench wakes the sequencer with en rising at 33 phases of the reference, drop
 The carrier is settled at ready, and stays so. In a wake run of 20 µs at tt on the schematic core (`make wake-long`, which runs `python3 benches/wake_long.py run --corner tt --stop 20u` on a copy of the wake bench under build/, on commit 0d394f4), the carrier drifts by −0.0088 MHz/µs over the microsecond after ready, 0.0005% of it, and by −0.0033 MHz/µs 14 µs later. Before commit ed24bab the fast phase left vvar 34 mV short and the same run read −0.69 MHz/µs, 0.039%.
 
 At 0.7 V of tuning, near the steepest varactor gain, the wake bench on the schematic core read a frequency error of 0.0002% at tt, 0.0001% at ss and under 0.0001% at ff (`signoff sim signoff/vco.toml wake --corner CORNER --at vtune=0.7`, commit 0d394f4). vvar then stood 0.8 mV below its source at ready at tt and 2.6 mV at ss, within the 7 mV that the wake budget allows (`python3 benches/wake_long.py run --corner CORNER --stop 3.75u --at vtune=0.7`).
+
+### Wake-up of the macro with its kit cells
+
+`make wake-cells` runs the wake bench's deck on the macro with the sequencer as the kit cells of its routed netlist (build/flow/wake_sequencer.spice) in place of d_cosim, once at each corner, stopped at 3.75 µs (`python3 benches/wake_long.py run --corner CORNER --stop 3.75u --sequencer cells`). CI leaves it out, because each corner took 81 to 85 minutes on one core, against about 10 minutes for the wake bench. On commit 94147d1 it read the figures below, which agree with the wake bench of the results table within 2 ns and 0.1 MHz.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Time from en to ready (µs) | 4 or less | 2.4234 | 2.4241 | 2.4232 |
+| Frequency error at ready against 1 µs later (%) | 0.1 or less | 0.0001 | 0.0001 | 0.0001 |
+| Tank amplitude error at ready against 1 µs later (%) | 2 or less | 0.051 | 0.248 | 0.032 |
+| Carrier 1 µs after ready, code 8 and 0.8 V (GHz) | 1.73 to 1.79 at tt | 1.7762 | 1.7329 | 1.8258 |
+| Carrier at the divider input 1 µs after ready (V peak) | 0.2 or more | 0.704 | 0.670 | 0.715 |
+| Drift over the microsecond after ready (MHz/µs) | | −0.0015 | −0.0012 | +0.0025 |
+
+In that run the ff corner's make step exited non-zero, because `signoff sim --corner ff` judges every row at ff and so held the 1.8258 GHz carrier to the band that the specification sets at tt. benches/wake_long.py now gives each run a copy of the limits without the rows that are set at other corners only, and a d_cosim run at ff with that change (`make wake-long WAKE_LONG_CORNER=ff WAKE_LONG_STOP=3.75u`) exited 0 with its four rows met.
 
 ### Pushing by node
 
@@ -150,7 +166,9 @@ signoff run signoff/vco_core.toml
 signoff run signoff/vco.toml
 ```
 
-`bash .ci/run` does all of this, then prints signoff/pending and the time of each bench run. On a clean clone of commit 39c08f1 with 8 cores it took 1356 s, of which the VCO's benches took 1308 s beside the tests. The wake bench took 960 to 993 s a corner, tune 295 to 378 s, spur 285 to 315 s, push 159 to 168 s and noise 113 to 123 s, and every other run 86 s or less. That run read every figure of the results table as it stands.
+`bash .ci/run` does all of this, then prints signoff/pending and the time of each bench run. On a clean clone of commit de01ffd with 8 cores, three of them busy with kit-cell wake runs that were later cut off, it took 885 s. The wake bench took 572 to 592 s a corner, spur 237 to 246 s, powerdown 230 s, tune 180 to 229 s, model 177 to 207 s, flow 121 s, push 95 to 105 s, and every other run 62 s or less. That run read every figure of the results table as it stands.
+
+The datasheet's curves come from recorded runs. `make sweep` runs the tuning bench at every bank code at tt (benches/datasheet.toml), `make wake-cells` runs the wake of the macro with its kit-cell sequencer at each corner, and the model's curves come from the sign-off run's model bench. `make curves SWEEP_COMMIT=... MODEL_COMMIT=... WAKE_COMMIT=...` then draws doc/tuning_tt.png, doc/phase_noise.png and doc/wake_tt.png with benches/curves.py and prints each run's commit under its curve, and `make curve-tuning`, `make curve-noise` and `make curve-wake` draw one each.
 
 The crossing runs, outside CI, run each block's shortest bench where supply, temperature, passives and the bench current fall against the process (`make crossings`, with `make tank-mismatch` and `make spur-mismatch` for the mismatch runs, and `make push-split` for the pushing by group). The document Crossing runs lists the crossings, their figures and what is still open.
 
@@ -187,4 +205,4 @@ The outputs sit one NMOS gate-source voltage below vdd. Their mean level while r
 | mk/ | make targets for the layout, the sequencer, the gm/ID tables, the model and the runs outside CI |
 | signoff/ | locked limits, configuration, pending list |
 | tests/ | pytest, and the planted faults in tests/faults/ |
-| doc/ | design review table and design notes |
+| doc/ | datasheet and its curves, design review table, design notes, crossing runs |

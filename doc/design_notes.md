@@ -156,3 +156,11 @@ Attempt 3 gives each of the three a charge of its own voltage, in the varactor's
 The model still runs 0.13 to 0.42% low at every tuning voltage, and its swing up to 6.5% below the transistors'. Its transconductance at the running bias reads 21.4 mS at tt against the 20.8 mS of the transistor's .ac. The three capacitances are each a function of one voltage, while the kit model's charges depend on two and are not reciprocal, and the tail is an ideal sink. Those are the next candidates if the margin is needed.
 
 OpenVAF gave wrong charges when the model's charge() function, which the varactor halves use, was called with a second set of coefficients for the pair. In a run of the model alone at tt, code 9 and 0.8 V, with the fits of commit 121109b and the pair's three charges given as calls of charge() with constant capacitances, the model ran at 1.6814 GHz, 3.9% below the 1.7499 GHz of the same model with plain capacitors. Writing the charges out in full gave 1.7499 GHz again. model/vco.va therefore writes the pair's charges out.
+
+## The operating point stopped on a cosh overflow at tt with mismatch
+
+`signoff sim signoff/vco.toml tank --corner tt` on commit 18b9d63, outside CI, gave no figure in 2 of its 8 mismatch samples. In samples 2 and 7, ngspice's source stepping carried the well-side varactor of half B past the range of cosh in the kit's cap_var_lvt charge, printed an error, and then completed the operating point with the bias at its usual levels. colpitts/spice.py fails any run whose log holds an error, so the bench stopped there. Nodesets on the tank and the pair's sources cured sample 2 but moved the failure to the tank's .ac in sample 7, and the fixed source stepping of `srcsteps=20` left the nominal run without an operating point, so both changes were taken back. The nominal runs and the 8 samples of the ss and ff mismatch rows pass in CI, and the loop gain with mismatch at tt stays unjudged.
+
+## The long wake run named nets that the macro and the extraction had renamed
+
+The first kit-cell wake runs on the macro would have failed only at their end, because ngspice's write found no vector v(fast), which became the macro's inner net xmacro.fast, and no xbank.gatep, which the extracted core flattens to xbank_gatep. A 30 ns run of benches/wake_long.py showed both in a minute. The script now probes those names, and each change of the deck's probes gets such a short run before a long one.
