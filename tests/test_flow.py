@@ -13,6 +13,87 @@ CASES = ROOT / "tests" / "cases"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 STAGE = Path("sky130hd") / "wake_sequencer" / "base"
 
+# Small routed case, written here because the project commits no extraction output
+ROUTED_SPEF = r"""*SPEF "ieee 1481-1999"
+*DESIGN "wake_sequencer"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 en
+*2 net1
+*3 state\[0\]
+*4 clk
+*5 bias_en
+*6 fast
+*7 ready
+*20 state\[0\]\$_DFF_PN0_
+
+*PORTS
+en I
+clk I
+bias_en O
+fast O
+ready O
+
+*D_NET *1 0.0025
+*CONN
+*P en I
+*I *10:A I *D sky130_fd_sc_hd__inv_1
+*I *20:RESET_B I *D sky130_fd_sc_hd__dfrtp_1
+*CAP
+1 en 0.0025
+*END
+
+*D_NET *2 0.0005
+*CONN
+*I *10:Y O *D sky130_fd_sc_hd__inv_1
+*I *20:D I *D sky130_fd_sc_hd__dfrtp_1
+*CAP
+1 *10:Y 0.0005
+*END
+
+*D_NET *3 0.004
+*CONN
+*I *20:Q O *D sky130_fd_sc_hd__dfrtp_1
+*CAP
+1 *20:Q 0.004
+*END
+
+*D_NET *4 0.001
+*CONN
+*P clk I
+*CAP
+1 clk 0.001
+*END
+
+*D_NET *5 0.0007
+*CONN
+*P bias_en O
+*CAP
+1 bias_en 0.0007
+*END
+
+*D_NET *6 0.0008
+*CONN
+*P fast O
+*CAP
+1 fast 0.0008
+*END
+
+*D_NET *7 0.0009
+*CONN
+*P ready O
+*CAP
+1 ready 0.0009
+*END
+"""
+
 sys.path.insert(0, str(ROOT / "flow"))
 import wake_sequencer_spice as spice  # noqa: E402
 
@@ -156,7 +237,7 @@ def write_routed(tmp_path, netlist=None, spef=None):
     netlist_path = tmp_path / "routed.v"
     spef_path = tmp_path / "routed.spef"
     netlist_path.write_text(netlist if netlist is not None else (CASES / "flow_routed.v").read_text())
-    spef_path.write_text(spef if spef is not None else (CASES / "flow_routed.spef").read_text())
+    spef_path.write_text(spef if spef is not None else ROUTED_SPEF)
     output = tmp_path / "routed.spice"
     command = [
         sys.executable, str(ROOT / "flow" / "wake_sequencer_spice.py"), str(netlist_path),
@@ -198,7 +279,7 @@ def test_routed_loads_come_from_the_extraction(tmp_path):
 
 def test_net_with_pins_but_no_extraction_fails(tmp_path):
     print("checking that a net on two pins that the extraction lacks fails")
-    spef = (CASES / "flow_routed.spef").read_text().replace("*D_NET *2 0.0005", "*D_NET *99 0.0005")
+    spef = ROUTED_SPEF.replace("*D_NET *2 0.0005", "*D_NET *99 0.0005")
     result, _ = write_routed(tmp_path, spef=spef)
     assert result.returncode != 0
     assert "net1 has no capacitance" in result.stderr
@@ -238,8 +319,10 @@ def test_statement_not_understood_fails(tmp_path):
 
 def test_spef_unit_scales_the_loads(tmp_path):
     print("checking that the SPEF capacitance unit scales the loads, and that an unknown unit fails")
-    text = (CASES / "flow_routed.spef").read_text()
-    assert spice.spef_caps(CASES / "flow_routed.spef")["en"] == pytest.approx(2.5)
+    text = ROUTED_SPEF
+    path = tmp_path / "pico.spef"
+    path.write_text(text)
+    assert spice.spef_caps(path)["en"] == pytest.approx(2.5)
     path = tmp_path / "femto.spef"
     path.write_text(text.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
     assert spice.spef_caps(path)["en"] == pytest.approx(0.0025)

@@ -1,4 +1,4 @@
-* core, extracted by Magic
+* core, written by hand in the form that Magic extracts
 .subckt core tank gate well vss
 X0 gate well vss sky130_fd_pr__cap_var_lvt w=2 l=0.18
 X1 gate well vss sky130_fd_pr__cap_var_lvt w=2 l=0.18
