@@ -1,19 +1,33 @@
 # islecolpittsvco
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all test signoff clean
+# Put the project's virtual environment first, so that the benches' python3 is its own
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all:
+.PHONY: all setup test signoff clean
+
+all: setup
 
 -include mk/*.mk
 
-test:
+# Install the Python packages into a virtual environment
+# The distribution's python3 refuses pip install outside one (externally-managed-environment).
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	/usr/bin/env python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: setup
 	$(PYTHON) -m pytest -v tests
 
 signoff: all
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
 
+# Keep the virtual environment, which only setup makes
 clean:
-	rm -rf build
+	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} + 2>/dev/null || true
