@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from colpitts import measure, spice, vco_model
+from colpitts import measure, spice
 
 WIDTH = 6.0
 HEIGHT = 3.6
@@ -88,28 +88,25 @@ def wake(raw, output, source):
 
 
 def noise(folder, output, source):
-    """Free-running and locked phase noise against offset at each corner, from the model bench's figures."""
-    names = ("pn_carrier_ghz", "pn_tank_q", "pn_noise_factor_db", "pn_swing_v", "pn_rp_diff_ohm", "pn_temperature_k", "in_loop_dbc")
-    offsets = np.logspace(3, 7, 121)
+    """Free-running and locked phase noise against offset at each corner, from the model bench's curves."""
     figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT))
     for corner, colour in (("tt", "C0"), ("ss", "C1"), ("ff", "C2")):
-        log = Path(folder) / corner / "command.log"
-        print(f"curves: reading {log}")
-        found = spice.figures(log.read_text())
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise SystemExit(f"curves: {log} lacks {', '.join(missing)}")
-
-        # Rebuild the signal power that the bench's Leeson term used
-        power = found["pn_swing_v"] ** 2 / 2 / found["pn_rp_diff_ohm"]
-        arguments = (found["pn_carrier_ghz"] * 1e9, found["pn_tank_q"], found["pn_noise_factor_db"], power, found["pn_temperature_k"])
-        free = vco_model.phase_noise(offsets, *arguments)
-        locked = vco_model.phase_noise(offsets, *arguments, in_loop=found["in_loop_dbc"])
-        axes.semilogx(offsets, free, color=colour, label=f"{corner} free-running")
-        axes.semilogx(offsets, locked, color=colour, linestyle="--", label=f"{corner} locked, N = 110")
+        tables = sorted((Path(folder) / corner).rglob("phase_noise.csv"))
+        if len(tables) != 1:
+            raise SystemExit(f"curves: {len(tables)} phase_noise.csv under {Path(folder) / corner}, one is needed")
+        print(f"curves: reading {tables[0]}")
+        rows = list(csv.DictReader(tables[0].open()))
+        if len(rows) < 2:
+            raise SystemExit(f"curves: {tables[0]} holds {len(rows)} rows")
+        columns = {name: np.array([float(row[name]) for row in rows]) for name in rows[0]}
+        offsets = columns["offset_hz"]
+        axes.semilogx(offsets, columns["free_dbc"], color=colour, label=f"{corner} free-running")
+        axes.semilogx(offsets, columns["leeson_dbc"], color=colour, linestyle=":", linewidth=0.8, label=f"{corner} Leeson term")
+        axes.semilogx(offsets, columns["fm_dbc"], color=colour, linestyle="-.", linewidth=0.8, label=f"{corner} FM term")
+        axes.semilogx(offsets, columns["locked_dbc"], color=colour, linestyle="--", label=f"{corner} locked, N = 110")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.legend(fontsize=6)
+    axes.legend(fontsize=5, ncol=3)
     axes.grid(alpha=0.3, which="both")
     save(figure, output, source)
 

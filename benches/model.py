@@ -1,5 +1,6 @@
 # Model bench
 
+import csv
 import math
 import subprocess
 import sys
@@ -34,7 +35,9 @@ NOISE_FACTOR_DB = 10.0
 REFERENCE_HZ = 16e6
 DIVIDER = 110
 DETECTOR_NOISE_DBC = -203.0
-OFFSETS = (100e3, 1e6)
+OFFSETS = (10e3, 100e3, 1e6)
+LABELS = ("10khz", "100khz", "1mhz")
+GAIN_STEP = 0.05
 
 
 def tank_level():
@@ -428,6 +431,35 @@ def run_model(osdi, parameters, vvar, volts, name):
     return {"f_hz": measure.frequency(time[keep], differential[keep]), "vdiff_pk_v": swing}
 
 
+def close_in(osdi, parameters, vvar, code):
+    """The control line's noise spectrum and the model's local gain at the fitting point."""
+    print(f"model: .noise of the varactor control from 1 kHz to 10 MHz at {FIT_VOLTS} V", flush=True)
+    offsets, density = testbench.control_noise("control_noise", FIT_VOLTS, code)
+    below = run_model(osdi, parameters, vvar, FIT_VOLTS - GAIN_STEP, "model_gain_below")
+    above = run_model(osdi, parameters, vvar, FIT_VOLTS + GAIN_STEP, "model_gain_above")
+    gain = abs(above["f_hz"] - below["f_hz"]) / (2 * GAIN_STEP)
+    return offsets, density, gain
+
+
+def free_running(offsets, density, gain, carrier, tank_q, power, temperature):
+    """Leeson term, FM term of the control line and their sum at each offset, in dBc/Hz."""
+    leeson = vco_model.phase_noise(offsets, carrier, tank_q, NOISE_FACTOR_DB, power, temperature)
+    fm = np.array([budget.fm_noise(offset, gain, value) for offset, value in zip(offsets, density)])
+    return leeson, fm, 10 * np.log10(10 ** (leeson / 10) + 10 ** (fm / 10))
+
+
+def write_curve(offsets, leeson, fm, free, locked):
+    """Write the phase-noise curve that the datasheet draws."""
+    path = testbench.run_folder("phase_noise") / "phase_noise.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("offset_hz", "leeson_dbc", "fm_dbc", "free_dbc", "locked_dbc"))
+        for row in zip(offsets, leeson, fm, free, locked):
+            writer.writerow(f"{value:.6g}" for value in row)
+    print(f"model: wrote the phase-noise curve to {path}", flush=True)
+
+
 def search_code():
     """The tuning bench's bank code search, on the same oscillating runs."""
     results = {}
@@ -513,6 +545,9 @@ def main():
             flush=True,
         )
 
+    # control line noise and local gain
+    noise_offsets, density, local_gain = close_in(osdi, parameters, vvar, code)
+
     # gain
     model_gains = [(b[1]["f_hz"] - a[1]["f_hz"]) / (b[0] - a[0]) for a, b in zip(rows, rows[1:])]
     circuit_gains = [(b[2]["f_hz"] - a[2]["f_hz"]) / (b[0] - a[0]) for a, b in zip(rows, rows[1:])]
@@ -529,9 +564,15 @@ def main():
     power = budget.signal_power(swing, 2 / conductance)
     temperature = testbench.kelvin()
     in_loop = budget.in_loop_noise(DETECTOR_NOISE_DBC, REFERENCE_HZ, DIVIDER)
-    crossover = budget.crossover(carrier, tank_q, NOISE_FACTOR_DB, power, in_loop, temperature)
-    free = vco_model.phase_noise(OFFSETS, carrier, tank_q, NOISE_FACTOR_DB, power, temperature)
-    rms = budget.integrated_phase(in_loop, crossover)
+    leeson, fm, free = free_running(noise_offsets, density, local_gain, carrier, tank_q, power, temperature)
+    crossover = budget.curve_crossover(noise_offsets, free, in_loop)
+    rms = budget.curve_integrated_phase(noise_offsets, free, in_loop, crossover)
+    locked = np.where(noise_offsets <= crossover, in_loop, free)
+    write_curve(noise_offsets, leeson, fm, free, locked)
+
+    # Keep the figures of the Leeson term alone beside them
+    leeson_crossover = budget.crossover(carrier, tank_q, NOISE_FACTOR_DB, power, in_loop, temperature)
+    leeson_rms = budget.integrated_phase(in_loop, leeson_crossover)
 
     worst = max(rows, key=lambda row: abs(row[3]))
     print(f"model: corner {corner}, largest frequency error at {worst[0]:.1f} V")
@@ -562,11 +603,18 @@ def main():
     print(f"pn_tank_q = {tank_q:.3f}")
     print(f"pn_noise_factor_db = {NOISE_FACTOR_DB:.1f}")
     print(f"pn_temperature_k = {temperature:.2f}")
-    print(f"pn_100khz_dbc = {free[0]:.2f}")
-    print(f"pn_1mhz_dbc = {free[1]:.2f}")
+    print(f"local_gain_mhz_per_v = {local_gain / 1e6:.2f}")
+    for offset, label in zip(OFFSETS, LABELS):
+        control = testbench.density_at(noise_offsets, density, offset)
+        print(f"control_noise_{label}_nv = {math.sqrt(control) * 1e9:.3f}")
+        print(f"leeson_{label}_dbc = {budget.curve_level(noise_offsets, leeson, offset):.2f}")
+        print(f"fm_{label}_dbc = {budget.curve_level(noise_offsets, fm, offset):.2f}")
+        print(f"pn_{label}_dbc = {budget.curve_level(noise_offsets, free, offset):.2f}")
     print(f"in_loop_dbc = {in_loop:.2f}")
     print(f"crossover_khz = {crossover / 1e3:.1f}")
     print(f"rms_phase_deg = {rms:.4f}")
+    print(f"leeson_crossover_khz = {leeson_crossover / 1e3:.1f}")
+    print(f"leeson_rms_phase_deg = {leeson_rms:.4f}")
     print(f"f_error_pct = {abs(worst[3]):.4f}")
 
 

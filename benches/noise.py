@@ -8,15 +8,11 @@ import numpy as np
 from colpitts import budget, spice, testbench
 from colpitts.measure import MeasurementError
 
-OFFSET = 1e6
+OFFSETS = (10e3, 100e3, 1e6)
 VTUNE = 0.8
 CODE = 8
 GAIN_STEP = 0.05
-HALVES = ("gatep", "gaten")
-
-# .noise needs an input source with an AC value, and no bench source may carry one
-NOISE_INPUT = "Vnoise_input noise_input 0 dc 0 ac 1\nRnoise_input noise_input 0 1k\n"
-WELLS = ("wellp", "welln")
+LABELS = {10e3: "10khz", 100e3: "100khz", 1e6: "1mhz"}
 
 
 def active_noise(f0):
@@ -30,7 +26,7 @@ def active_noise(f0):
         "Cshortp xvco.tankp shortp 1u\nVshortp shortp vdd 0\n"
         "Cshortn xvco.tankn shortn 1u\nVshortn shortn vdd 0\n"
         "Hdiff idiff 0 poly(2) Vshortp Vshortn 0 0.5 -0.5\n"
-        f"{NOISE_INPUT}"
+        f"{testbench.NOISE_INPUT}"
     )
     analysis = f"noise v(idiff) Vnoise_input lin 1 {f0} {f0} 1\nsetplot noise1\nprint all"
     log = spice.run(testbench.vco_deck(analysis, VTUNE, CODE, extra=extra), testbench.run_folder("tank_noise"))
@@ -41,27 +37,6 @@ def active_noise(f0):
         raise spice.SimulationError(f"the noise summary holds {len(found)} of the pair's {len(pair)} transistors")
     tank = sum(value for name, value in devices.items() if ".xvco.xtank." in f".{name}." and name not in found)
     return total, tank
-
-
-def control_noise():
-    """Noise density of the varactors' mean control voltage at the offset, in V²/Hz.
-
-    Half A is controlled by its gate less vtune and half B by vvar less its well.
-    The four halves share the tuning equally, so their mean sets the frequency.
-    """
-    terms = [f"v({testbench.core_node('xbank.' + gate)}) - v(vtune)" for gate in HALVES]
-    terms += [f"v(xvco.vvar) - v(xvco.xtank.{well})" for well in WELLS]
-    extra = f"Econtrol control 0 vol = '({' + '.join(f'({term})' for term in terms)}) / 4'\n{NOISE_INPUT}"
-    analysis = f"noise v(control) Vnoise_input lin 1 {OFFSET} {OFFSET}\nsetplot noise1\nprint onoise_spectrum"
-    log = spice.run(testbench.vco_deck(analysis, VTUNE, CODE, extra=extra), testbench.run_folder("control_noise"))
-    return spectrum_value(log) ** 2
-
-
-def spectrum_value(log):
-    for line in log.splitlines():
-        if line.strip().startswith("onoise_spectrum"):
-            return float(line.split("=")[1])
-    raise spice.SimulationError("noise analysis printed no onoise_spectrum")
 
 
 def passive_tank(bias, f0):
@@ -96,17 +71,27 @@ def main():
     above = testbench.oscillate("gain_above", VTUNE + GAIN_STEP, CODE, stop=100e-9)["f_hz"]
     gain = abs(above - below) / (2 * GAIN_STEP)
 
-    print("noise: .noise of the varactor control at 1 MHz", flush=True)
-    density = control_noise()
+    print("noise: .noise of the varactor control from 1 kHz to 10 MHz", flush=True)
+    frequency, density = testbench.control_noise("control_noise", VTUNE, CODE)
+
+    print("noise: the largest parts of the control noise at 100 kHz", flush=True)
+    total, devices = testbench.control_contributions("control_parts", 100e3, VTUNE, CODE)
+    for name, value in sorted(devices.items(), key=lambda item: -item[1])[:5]:
+        print(f"noise:   {name} {math.sqrt(value) * 1e9:.2f} nV/rtHz, {value / total * 100:.1f}%")
 
     power = budget.signal_power(swing, parallel)
-    leeson = budget.leeson(OFFSET, f0, quality, 10 * math.log10(factor), power, temperature)
-    fm = budget.fm_noise(OFFSET, gain, density)
-    total = budget.add_dbc(leeson, fm)
+    terms = {}
+    for offset in OFFSETS:
+        control = testbench.density_at(frequency, density, offset)
+        leeson = budget.leeson(offset, f0, quality, 10 * math.log10(factor), power, temperature)
+        terms[offset] = (control, leeson, budget.fm_noise(offset, gain, control))
 
     print("noise: pn_1mhz_dbc is a Leeson estimate from .noise and the tank Q, not a periodic noise analysis")
     print(f"noise: noise_factor_db counts the active circuit alone. The tank's own loss noise, {tank / injected * 100:.1f}% "
           "of the shorted-tank .noise, is taken out, since the 1 in the noise factor already stands for it")
+    for offset, (control, leeson, fm) in terms.items():
+        print(f"noise: at {offset / 1e3:g} kHz, control {math.sqrt(control) * 1e9:.2f} nV/rtHz, "
+              f"FM term {fm:.2f} dBc/Hz, Leeson term {leeson:.2f} dBc/Hz")
     print(f"f0_ghz = {f0 / 1e9:.5f}")
     print(f"vdiff_pk_v = {swing:.4f}")
     print(f"vcm_pk_v = {running['vcm_pk_v']:.4f}")
@@ -116,10 +101,13 @@ def main():
     print(f"noise_factor_db = {10 * math.log10(factor):.2f}")
     print(f"tank_noise_pct = {tank / injected * 100:.2f}")
     print(f"local_gain_mhz_per_v = {gain / 1e6:.1f}")
-    print(f"control_noise_nv = {math.sqrt(density) * 1e9:.2f}")
-    print(f"leeson_1mhz_dbc = {leeson:.2f}")
-    print(f"fm_1mhz_dbc = {fm:.2f}")
-    print(f"pn_1mhz_dbc = {total:.2f}")
+    for offset, (control, leeson, fm) in terms.items():
+        label = LABELS[offset]
+        print(f"control_noise_{label}_nv = {math.sqrt(control) * 1e9:.3f}")
+        print(f"leeson_{label}_dbc = {leeson:.2f}")
+        print(f"fm_{label}_dbc = {fm:.2f}")
+    print(f"fm_over_leeson_100khz_db = {terms[100e3][2] - terms[100e3][1]:.2f}")
+    print(f"pn_1mhz_dbc = {budget.add_dbc(terms[1e6][1], terms[1e6][2]):.2f}")
 
 
 if __name__ == "__main__":

@@ -29,7 +29,7 @@ def swing(stop=100e-9, window=50e-9, folder=FOLDER):
 
 def wake(window=32e-9, later=1e-6, folder=FOLDER):
     """Wake time, settling and the carrier at the divider input 1 us after ready."""
-    names = ("en", "ready", "tankp", "tankn", "carrier", "divider")
+    names = ("en", "ready", "tankp", "tankn", "carrier", "divider", "vraw", "vvar")
     time, wave = measure.read_waveform(folder / "wake.txt", names)
     supply = float(np.max(wave["en"]))
     enabled = first_rise(time, wave["en"], supply / 2, "en")
@@ -56,6 +56,11 @@ def wake(window=32e-9, later=1e-6, folder=FOLDER):
     print(f"vcm_pk_v = {measure.common_mode_amplitude(time, wave['tankp'], wave['tankn'], start, stop):.4f}")
     switching = measure.amplitude(time, divider, start, stop)
     print(f"divider_pk_v = {switching:.4f}")
+
+    # Compare vvar with its unfiltered source at ready, since the filter left to finish the charge creeps for milliseconds
+    short = measure.cycle_mean(time, wave["vraw"], tank, ready, ready + window) - measure.cycle_mean(time, wave["vvar"], tank, ready, ready + window)
+    print(f"vvar_short_mv = {short * 1e3:.3f}")
+    print(f"vvar_offset_mv = {abs(short) * 1e3:.3f}")
 
     # Fail unless the divider's CML pair switches, since a pair left off by the
     # buffer's DC level would still pass the carrier amplitude at its input.

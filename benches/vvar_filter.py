@@ -14,7 +14,7 @@ PROBE = "Iprobe 0 xvco.vvar dc 0 ac 1\n"
 
 def impedance(name, enables):
     """Resistance and capacitance of vvar to ground, from a one-pole fit of its .ac impedance."""
-    analysis = "ac dec 40 100 100meg\nlet z = v(xvco.vvar)\nwrdata impedance.txt real(z) imag(z)"
+    analysis = "ac dec 40 1 100meg\nlet z = v(xvco.vvar)\nwrdata impedance.txt real(z) imag(z)"
     folder = testbench.run_folder(name)
     spice.run(testbench.vco_deck(analysis, VTUNE, CODE, enables=enables, extra=PROBE, seed=False), folder)
     frequency, (real, imaginary) = spice.read_wrdata(folder / "impedance.txt", 2)

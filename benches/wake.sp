@@ -19,11 +19,11 @@ Ren en_set en 1k
 
 .options method=trap gminsteps=0
 .control
-save v(en) v(ready) v(xmacro.xvco.tankp) v(xmacro.xvco.tankn) v(outp) v(outn) v(divp) v(divn)
+save v(en) v(ready) v(xmacro.xvco.tankp) v(xmacro.xvco.tankn) v(outp) v(outn) v(divp) v(divn) v(xmacro.xvco.vraw) v(xmacro.xvco.vvar)
 set numdgt=12
 tran 1p 3.75u 0 5.7p uic
 let carrier = v(outp) - v(outn)
 let divider = v(divp) - v(divn)
-wrdata wake.txt v(en) v(ready) v(xmacro.xvco.tankp) v(xmacro.xvco.tankn) carrier divider
+wrdata wake.txt v(en) v(ready) v(xmacro.xvco.tankp) v(xmacro.xvco.tankn) carrier divider v(xmacro.xvco.vraw) v(xmacro.xvco.vvar)
 .endc
 .end

@@ -153,6 +153,10 @@ def post(folder):
     print(f"vout_pk_v = {measure.amplitude(time, carrier, ready + LATER, ready + LATER + WINDOW):.4f}")
     print(f"vdiff_ready_v = {swing_ready:.4f}")
     print(f"amplitude_error_pct = {abs(swing_ready - swing_later) / swing_later * 100:.3f}")
+    short = (measure.cycle_mean(time, wave["vraw"], wave["tank"], ready, ready + WINDOW)
+             - measure.cycle_mean(time, wave["vvar"], wave["tank"], ready, ready + WINDOW))
+    print(f"vvar_short_mv = {short * 1e3:.3f}")
+    print(f"vvar_offset_mv = {abs(short) * 1e3:.3f}")
 
     # Drift in segments from ready to the end of the run
     print("wake_long: tracking the carrier in 32 ns windows every 100 ns", flush=True)

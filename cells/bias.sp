@@ -23,12 +23,12 @@ xrcas vcas nbias vss sky130_fd_pr__res_high_po w=1.41 l=70.4
 + $ 70.4/1.41 high poly, 16.5 kohm, 0.33 V at 20 uA
 xrefcas nbias vcas nref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 + $ 2 fingers of 2/0.5, 10 uA a finger, the cascode unit
-xref nref nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-+ $ 2 fingers of 4/1, 10 uA a finger, gm/ID 12.5, the NMOS unit shared with the tail and buffer
+xref nref nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
++ $ 2 fingers of 16/4, 10 uA a finger, the 4/1 unit's density at 16 times its area to cut flicker noise
 
 * PMOS reference branch
-xpsink psink nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ one NMOS unit, 10 uA
+xpsink psink nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
++ $ one 16/4 finger matched to xref, 10 uA
 xpsinkcas vpc vcas psink vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + $ 2/1, L 1 for gain against vdd, narrow so its VGS and psink's drain match the reference cascode's
 * Rpcas sets vpc 0.3 V below vp, so every PMOS unit in this block has 0.22 to 0.27 V across it.
@@ -59,7 +59,8 @@ xpvar pvar vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 
 xpvarcas vraw vpc pvar vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
 + $ matched to xpvar, holds dvvar/dvdd under 0.01 V/V
 * Size this branch for the fast phase, which must bring vvar from 0 V to within 1 mV of vraw in 0.5 us.
-* With fast high, vvar sees 16.1 pF behind 2.35 kohm at tt, a time constant of 38 ns (benches/vvar_filter.py).
+* With fast high, vvar sees 29 pF behind 1.99 kohm at tt, a time constant of 58 ns (benches/vvar_filter.py),
+* after the branch's 200 uA has slewed it most of the way in about 150 ns.
 * Trim vvar with Rvar's length alone. Each micrometre moves vvar by about 12 mV.
 xrvar vraw vdiode vss sky130_fd_pr__res_high_po w=5.73 l=23.8
 + $ 23.8/5.73 high poly, 1.4 kohm, 0.28 V
@@ -67,14 +68,17 @@ xvardiode vdiode vdiode vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=11.6 a
 + $ 20 NMOS units, most of the 1.0 V at 0.4 kohm
 
 * varactor filter
-* The filter is 646 kohm and 14.7 pF at tt, mostly the bank's vvar decoupling, so its time constant is
-* 9.5 us and its corner 16.7 kHz. It cannot finish vvar's charge in the settle phase, so the fast phase must.
-xrfilt1 vraw vfilt vss sky130_fd_pr__res_high_po w=0.35 l=323
-+ $ 323/0.35 high poly, half of the filter's resistance
-xrfilt2 vfilt vvar vss sky130_fd_pr__res_high_po w=0.35 l=323
+* The filter's corner sits near 500 Hz, so that the reference's noise and the
+* resistors' own noise stay below the varactor bias resistors' floor near a
+* PLL's loop bandwidth. A large resistance keeps the capacitance small enough
+* for the 200 uA branch to charge it in the fast phase (30 pF through 1 V in
+* 150 ns), where 250 pF behind 646 kohm would take 1.25 us.
+xrfilt1 vraw vfilt vss sky130_fd_pr__res_high_po w=0.35 l=5300
++ $ 5300/0.35 high poly, 5.3 Mohm, half of the filter's resistance
+xrfilt2 vfilt vvar vss sky130_fd_pr__res_high_po w=0.35 l=5300
 + $ matched to xrfilt1
-xcvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-+ $ 1 pF, a floor for the filter when the bank's varactors are small
+xcfilt vss vvar vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=9 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ $ MOS capacitor, 9 of 20/10 in inversion at vvar, 15 pF beside the bank's 15 pF at four times the MIM's density
 
 * tail gate filter resistor
 xrtail vtail_ref vtail_gate vss sky130_fd_pr__res_high_po w=0.35 l=214
@@ -85,10 +89,10 @@ xtailn vtail_ref fast vtail_gate vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0
 + $ 2/0.35 lvt, kept small because its channel charge lands on the gate when fast falls
 xtailp vtail_ref fast_b vtail_gate vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ 10/0.35 lvt, carries the gate near 0.8 V where the NMOS is weak at ss
-xvarn vraw fast vvar vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ 4/0.35 lvt, about 0.6 kohm with the PMOS, a quarter of the fast-charge resistance
-xvarp vraw fast_b vvar vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-+ $ 16/0.35 lvt, carries vvar near 1 V where the NMOS is off at ss
+xvarn vraw fast vvar vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
++ $ 12/0.35 lvt, about 0.2 kohm with the PMOS, a tenth of vraw's own source resistance
+xvarp vraw fast_b vvar vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
++ $ 48/0.35 lvt, carries vvar near 1 V where the NMOS is off at ss
 
 * power-down clamps
 xoffcas vcas bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

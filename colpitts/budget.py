@@ -104,3 +104,75 @@ def add_dbc(*levels):
     if not levels:
         raise ValueError("add_dbc needs at least one level")
     return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
+
+
+def check_curve(offsets, levels):
+    """Offsets and dBc/Hz levels of a sampled curve as float lists, refused unless usable."""
+    offsets = [float(offset) for offset in offsets]
+    levels = [float(level) for level in levels]
+    if len(offsets) != len(levels) or len(offsets) < 2:
+        raise ValueError("a phase-noise curve needs two points or more, one level an offset")
+    if not all(math.isfinite(value) for value in offsets + levels):
+        raise ValueError("the phase-noise curve holds a value that is not a number")
+    if offsets[0] <= 0 or any(b <= a for a, b in zip(offsets, offsets[1:])):
+        raise ValueError("the phase-noise curve's offsets must be positive and rising")
+    return offsets, levels
+
+
+def curve_level(offsets, levels, offset):
+    """The curve's level at one offset, straight between points on a log offset scale."""
+    offsets, levels = check_curve(offsets, levels)
+    if not offsets[0] <= offset <= offsets[-1]:
+        raise ValueError(f"{offset:g} Hz lies outside the curve's {offsets[0]:g} to {offsets[-1]:g} Hz")
+    for (f1, l1), (f2, l2) in zip(zip(offsets, levels), zip(offsets[1:], levels[1:])):
+        if f1 <= offset <= f2:
+            return l1 + (l2 - l1) * math.log(offset / f1) / math.log(f2 / f1)
+    raise ValueError(f"{offset:g} Hz was not found on the curve")
+
+
+def curve_crossover(offsets, levels, in_loop):
+    """Offset above which a sampled free-running curve stays below the in-loop level.
+
+    The crossing is interpolated on a log offset scale. A curve that starts
+    below the in-loop level, or never falls to it, has no crossover here.
+    """
+    offsets, levels = check_curve(offsets, levels)
+    above = [i for i, level in enumerate(levels) if level >= in_loop]
+    if not above:
+        raise ValueError(f"the curve stays below the in-loop level of {in_loop:.2f} dBc/Hz from {offsets[0]:g} Hz")
+    i = above[-1]
+    if i == len(levels) - 1:
+        raise ValueError(f"the curve is still at or above the in-loop level at {offsets[-1]:g} Hz")
+    share = (levels[i] - in_loop) / (levels[i] - levels[i + 1])
+    return offsets[i] * (offsets[i + 1] / offsets[i]) ** share
+
+
+def curve_integrated_phase(offsets, levels, in_loop, corner, low=1e3, high=10e6):
+    """RMS phase in degrees from low to high of a locked loop around a sampled curve.
+
+    The single-sideband density is flat at the in-loop level below the corner
+    and follows the curve above it, as a power law between its points. Both
+    sidebands count, so the phase variance is twice the integral.
+    """
+    offsets, levels = check_curve(offsets, levels)
+    if not offsets[0] <= low < high <= offsets[-1]:
+        raise ValueError(f"the curve spans {offsets[0]:g} to {offsets[-1]:g} Hz, the integral {low:g} to {high:g} Hz")
+
+    # Integrate the flat part
+    flat = 10 ** (in_loop / 10) * max(0.0, min(corner, high) - low)
+
+    # Integrate the curve above the corner, a power law on each span
+    start = max(corner, low)
+    points = [(start, curve_level(offsets, levels, start))]
+    points += [(f, level) for f, level in zip(offsets, levels) if start < f < high]
+    points.append((high, curve_level(offsets, levels, high)))
+    curve = 0.0
+    for (f1, l1), (f2, l2) in zip(points, points[1:]):
+        density = 10 ** (l1 / 10)
+        slope = (l2 - l1) / 10 / math.log10(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            curve += density * f1 * math.log(f2 / f1)
+        else:
+            curve += density * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+
+    return math.degrees(math.sqrt(2 * (flat + curve)))

@@ -263,3 +263,51 @@ def resonance(frequency, impedance_values):
     f0 = frequency[i] + share * (frequency[i + 1] - frequency[i])
     conductance = admittance.real[i] + share * (admittance.real[i + 1] - admittance.real[i])
     return f0, conductance
+
+
+# .noise needs an input source with an AC value, and no bench source may carry one
+NOISE_INPUT = "Vnoise_input noise_input 0 dc 0 ac 1\nRnoise_input noise_input 0 1k\n"
+
+
+def control_deck(analysis, vtune=0.8, code=8):
+    """The VCO bench with a source that follows the varactors' mean control voltage.
+
+    Half A is controlled by its gate less vtune and half B by vvar less its well.
+    The four halves share the tuning equally, so their mean sets the frequency.
+    """
+    terms = [f"v({core_node('xbank.' + gate)}) - v(vtune)" for gate in ("gatep", "gaten")]
+    terms += [f"v(xvco.vvar) - v(xvco.xtank.{well})" for well in ("wellp", "welln")]
+    extra = f"Econtrol control 0 vol = '({' + '.join(f'({term})' for term in terms)}) / 4'\n{NOISE_INPUT}"
+    return vco_deck(analysis, vtune, code, extra=extra)
+
+
+def control_noise(name, vtune=0.8, code=8, start=1e3, stop=10e6, per_decade=10):
+    """Noise density of the varactors' mean control voltage in V²/Hz, swept by decades."""
+    spectrum = "control_noise.txt"
+    analysis = f"noise v(control) Vnoise_input dec {per_decade} {start:g} {stop:g}\nsetplot noise1\nwrdata {spectrum} onoise_spectrum"
+    folder = run_folder(name)
+    spice.run(control_deck(analysis, vtune, code), folder)
+    frequency, (density,) = spice.read_wrdata(folder / spectrum, 1)
+    return frequency, density ** 2
+
+
+def control_contributions(name, offset, vtune=0.8, code=8):
+    """Each device's share of the control voltage's noise at one offset, in V²/Hz."""
+    analysis = f"noise v(control) Vnoise_input lin 1 {offset:g} {offset:g} 1\nsetplot noise1\nprint all"
+    log = spice.run(control_deck(analysis, vtune, code), run_folder(name))
+    return spice.noise_contributions(log)
+
+
+def density_at(frequency, density, offset):
+    """A noise density at one offset, interpolated on log scales between the swept points."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise measure.MeasurementError("a noise spectrum needs two points or more, one density a frequency")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise measure.MeasurementError("the noise spectrum holds a value that is not a number")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or np.any(density <= 0):
+        raise measure.MeasurementError("the noise spectrum must rise in frequency and hold positive densities")
+    if not frequency[0] * (1 - 1e-9) <= offset <= frequency[-1] * (1 + 1e-9):
+        raise measure.MeasurementError(f"{offset:g} Hz lies outside the swept {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.exp(np.interp(np.log(offset), np.log(frequency), np.log(density))))

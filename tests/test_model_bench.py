@@ -111,3 +111,18 @@ def test_a_core_without_a_pair_is_refused():
     library = netlist.subcircuits(CORE.replace("X21 srcp xpair_gatep tankp", "X21 srcp xpair_gatep vss"))
     with pytest.raises(netlist.NetlistError, match="pair transistor"):
         model.pair_body(library)
+
+
+# Free-running curve
+
+def test_free_running_adds_the_fm_term_to_leeson():
+    offsets = model.np.array([1e4, 1e5, 1e6])
+    gain = 150e6
+    # Pick a flat control noise whose FM term at 100 kHz is -100 dBc/Hz
+    density = model.np.full(3, 2 * (1e5 * 10 ** (-5)) ** 2 / gain**2)
+    leeson, fm, free = model.free_running(offsets, density, gain, 1.76e9, 8.0, 1e-3, 300.0)
+    print(f"FM term {fm[1]:.2f} dBc/Hz (-100), Leeson {leeson[1]:.2f}, sum {free[1]:.2f} dBc/Hz")
+    assert fm[1] == pytest.approx(-100.0, abs=1e-9)
+    assert fm[0] - fm[1] == pytest.approx(20.0, abs=1e-9)
+    assert free == pytest.approx(10 * model.np.log10(10 ** (leeson / 10) + 10 ** (fm / 10)))
+    assert all(free > leeson) and all(free > fm)

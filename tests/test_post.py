@@ -31,14 +31,19 @@ def edge(time, at):
     return SUPPLY * np.clip((time - at) / 1e-9, 0, 1)
 
 
-def write_wake(folder, swing_at_ready, swing_later, stop=STOP, garble=None):
-    """A wake record whose tank steps from one amplitude to another halfway between the windows."""
+def write_wake(folder, swing_at_ready, swing_later, stop=STOP, garble=None, short=0.0):
+    """A wake record whose tank steps from one amplitude to another halfway between the windows.
+
+    vvar stands short of vraw by `short` volts and carries a little of the tank's swing.
+    """
     generator = np.random.default_rng(7)
     time = np.concatenate([[0.0], np.cumsum(generator.uniform(2e-12, 8e-12, int(stop / 2e-12)))])
     time = time[time <= stop]
     envelope = np.where(time < READY + 0.5e-6, swing_at_ready, swing_later)
     tank = envelope * np.sin(2 * np.pi * CARRIER * time)
-    columns = [edge(time, ENABLED), edge(time, READY), 0.9 + tank / 2, 0.9 - tank / 2, 0.4 * tank, 0.35 * np.sign(tank)]
+    vraw = np.full_like(time, 1.0)
+    vvar = vraw - short + 0.01 * tank
+    columns = [edge(time, ENABLED), edge(time, READY), 0.9 + tank / 2, 0.9 - tank / 2, 0.4 * tank, 0.35 * np.sign(tank), vraw, vvar]
     if garble:
         garble(columns)
     data = np.column_stack([value for column in columns for value in (time, column)])
@@ -68,6 +73,34 @@ def test_amplitude_falling_reads_the_same_error(tmp_path, capsys):
     found = figures(capsys)
     print(f"falling amplitude reads {found['amplitude_error_pct']}%")
     assert found["amplitude_error_pct"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_vvar_short_of_vraw_at_ready(tmp_path, capsys):
+    write_wake(tmp_path, 0.8, 0.8, short=4e-3)
+    post.wake(folder=tmp_path)
+    found = figures(capsys)
+    print(f"vvar 4 mV short reads {found['vvar_short_mv']} mV, offset {found['vvar_offset_mv']} mV")
+    assert found["vvar_short_mv"] == pytest.approx(4.0, abs=0.01)
+    assert found["vvar_offset_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_vvar_above_vraw_reads_a_positive_offset(tmp_path, capsys):
+    write_wake(tmp_path, 0.8, 0.8, short=-3e-3)
+    post.wake(folder=tmp_path)
+    found = figures(capsys)
+    print(f"vvar 3 mV above reads {found['vvar_short_mv']} mV, offset {found['vvar_offset_mv']} mV")
+    assert found["vvar_short_mv"] == pytest.approx(-3.0, abs=0.01)
+    assert found["vvar_offset_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_wake_fails_on_a_garbled_vvar(tmp_path):
+    def hole(columns):
+        columns[7][100] = np.nan
+
+    write_wake(tmp_path, 0.8, 0.8, garble=hole)
+    with pytest.raises(MeasurementError, match="NaN"):
+        post.wake(folder=tmp_path)
+    print("a NaN in the vvar record fails")
 
 
 def test_wake_fails_without_a_record(tmp_path):

@@ -30,3 +30,28 @@ def test_corner_supply_and_temperature(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     assert testbench.supply() == 1.62
     assert abs(testbench.kelvin() - 253.15) < 1e-9
+
+
+# Noise density between swept points
+
+def test_density_at_follows_a_power_law():
+    frequency = [1e3, 1e4, 1e5, 1e6]
+    density = [1e-12, 1e-14, 1e-16, 1e-18]
+    found = testbench.density_at(frequency, density, 3e4)
+    print(f"a 1/f² spectrum reads {found:.4e} V²/Hz at 30 kHz (1.1111e-15)")
+    assert found == pytest.approx(1e-14 / 9, rel=1e-9)
+    assert testbench.density_at(frequency, density, 1e6) == pytest.approx(1e-18)
+
+
+def test_density_at_refuses_garbled_spectra():
+    print("checking that a short, unsorted, negative or NaN spectrum, or an offset outside it, is refused")
+    with pytest.raises(MeasurementError, match="two points"):
+        testbench.density_at([1e3], [1e-12], 1e3)
+    with pytest.raises(MeasurementError, match="rise in frequency"):
+        testbench.density_at([1e4, 1e3], [1e-12, 1e-14], 5e3)
+    with pytest.raises(MeasurementError, match="positive"):
+        testbench.density_at([1e3, 1e4], [1e-12, 0.0], 5e3)
+    with pytest.raises(MeasurementError, match="not a number"):
+        testbench.density_at([1e3, 1e4], [1e-12, float("nan")], 5e3)
+    with pytest.raises(MeasurementError, match="outside"):
+        testbench.density_at([1e3, 1e4], [1e-12, 1e-14], 2e4)
