@@ -13,6 +13,8 @@ module logic_bench;
     localparam int PRINTED = 40;
     localparam int TOGGLES = 3000;
     localparam int BINS = 25;
+    localparam int READY_HOLD = 200;
+    localparam realtime PULSE = 5.0;
 
     // Analog side at tt, times in ns
     // vvar steps from 0 V to vraw, about 1.0 V, when bias_en rises. The tuning figures at tt, 1.7162 GHz at 0.2 V
@@ -50,6 +52,10 @@ module logic_bench;
     int output_changes = 0;
     int clock_rises = 0;
     int clock_toggles = 0;
+    int ready_clock_rises = 0;
+    int ready_episodes = 0;
+    int held_rises = 0;
+    bit ready_clock_failed = 1'b0;
     realtime slowest_clear = 0;
     int drops[5] = '{0, 0, 0, 0, 0};
     int rise_bins[BINS];
@@ -197,6 +203,37 @@ module logic_bench;
     always @(posedge dut.clock)
         clock_rises++;
 
+    // Keep the flop clock still in READY
+    // ready is read before the edge that clocks it, so the edge that enters READY is not counted.
+    always @(posedge ready) begin
+        ready_episodes++;
+        ready_clock_failed = 1'b0;
+    end
+
+    always @(posedge dut.clock)
+        if (judging && ready === 1'b1) begin
+            ready_clock_rises++;
+            if (!ready_clock_failed)
+                fail("the flop clock rises in READY");
+            ready_clock_failed = 1'b1;
+        end
+
+    // Expect ready within a wake's length of every rise of en that holds
+    // This catches a gate left shut with the state short of READY, which would leave the sequencer stuck.
+    always @(posedge en)
+        if (judging) begin
+            fork
+                begin
+                    #(READY_EDGE * PERIOD + 10.0);
+                    held_rises++;
+                    if (ready !== 1'b1)
+                        fail($sformatf("en has been high for %0d cycles and ready is %b", READY_EDGE, ready));
+                end
+                @(negedge en);
+            join_any
+            disable fork;
+        end
+
     always @(dut.clock)
         clock_toggles++;
 
@@ -251,8 +288,9 @@ module logic_bench;
         return 3'b101;
     endfunction
 
-    // Raise en at an offset after a reference edge and follow every cycle to ready
-    task automatic wake(input realtime offset);
+    // Raise en at an offset after a reference edge and follow every cycle to ready, then hold READY
+    // With a pulse, en falls from READY for that long just before it rises, while the clock gate is shut.
+    task automatic wake(input realtime offset, input realtime pulse = 0);
         int changes;
         int bias_edge;
         int fast_edge;
@@ -262,8 +300,16 @@ module logic_bench;
         real later_error;
         logic [2:0] last;
         logic [2:0] now;
+        int toggles;
+        string start;
         @(posedge clk);
-        #(offset);
+        if (pulse > 0) begin
+            #(offset >= pulse ? offset - pulse : PERIOD + offset - pulse);
+            en = 1'b0;
+            #(pulse);
+        end else begin
+            #(offset);
+        end
         en = 1'b1;
         changes = output_changes;
         bias_edge = 0;
@@ -311,9 +357,25 @@ module logic_bench;
             fail($sformatf("ready %.1f ns after en, against the recorded %.1f ns", ready_at - en_rose, RECORDED_READY));
         if (ready_edge != 0 && later_error > RECORDED_ERROR)
             fail($sformatf("the modelled error against 1 us later is %.2e%%", 100 * later_error));
-        $display("wake at %5.2f ns: bias %0d, fast %0d, settle %0d cycles, ready %.1f ns after en, carrier %.1e%% off",
-                 offset, fast_edge - bias_edge, fast_end - fast_edge, ready_edge - fast_end, ready_at - en_rose,
-                 100 * later_error / (1 - $exp(-1000.0 / VVAR_TAU)));
+
+        // Hold READY with the flop clock still
+        toggles = clock_toggles;
+        repeat (READY_HOLD)
+            @(posedge clk);
+        #5;
+        if (clock_toggles != toggles)
+            fail($sformatf("the flop clock toggles %0d times over %0d reference cycles in READY", clock_toggles - toggles,
+                           READY_HOLD));
+        if ({bias_en, fast, ready} !== 3'b101 || dut.state !== 3'd4)
+            fail($sformatf("READY gives way to state %b, bias_en %b fast %b ready %b with en high", dut.state, bias_en,
+                           fast, ready));
+        if (pulse > 0)
+            start = $sformatf("from READY through %.1f ns of en low", pulse);
+        else
+            start = "from OFF";
+        $display("wake at %5.2f ns %0s: bias %0d, fast %0d, settle %0d cycles, ready %.1f ns after en, carrier %.1e%% off, clock toggles %0d times over %0d cycles of READY",
+                 offset, start, fast_edge - bias_edge, fast_end - fast_edge, ready_edge - fast_end, ready_at - en_rose,
+                 100 * later_error / (1 - $exp(-1000.0 / VVAR_TAU)), clock_toggles - toggles, READY_HOLD);
     endtask
 
     // Drop en at an offset after a reference edge and keep the flops unclocked
@@ -356,17 +418,25 @@ module logic_bench;
     endtask
 
     // Put an unused code in the state flops and watch it return to OFF, then wake again
-    // The gate netlist takes the code through the flops' inputs over one edge. The RTL's state is a variable, which
-    // keeps a forced value after its release, so it takes the code between edges.
+    // The clock stands still in READY, so the gate netlist holds the code on the state flops' outputs over one edge,
+    // and those flops then hold what that edge clocked in. Bit 2 of the state is the ready flop there, which is high
+    // in READY as every unused code needs. The RTL's state is a variable, which keeps a forced value after its
+    // release, so it takes the code between edges.
     task automatic unused_code(input logic [2:0] code);
         int edges;
         judging = 1'b0;
         forced_code = code;
         @(negedge clk);
 `ifdef GATES
-        force dut.next_state = forced_code;
-        @(negedge clk);
-        release dut.next_state;
+        if (code[0]) force dut.state[0] = 1'b1; else force dut.state[0] = 1'b0;
+        if (code[1]) force dut.state[1] = 1'b1; else force dut.state[1] = 1'b0;
+        #0.1;
+        if (dut.state !== code)
+            fail($sformatf("state %b could not be set to %b", dut.state, code));
+        @(posedge clk);
+        #5;
+        release dut.state[0];
+        release dut.state[1];
 `else
         if (code[0]) force dut.state[0] = 1'b1; else force dut.state[0] = 1'b0;
         if (code[1]) force dut.state[1] = 1'b1; else force dut.state[1] = 1'b0;
@@ -375,9 +445,9 @@ module logic_bench;
         release dut.state[0];
         release dut.state[1];
         release dut.state[2];
-`endif
         if (dut.state !== code)
             fail($sformatf("state %b could not be set to %b", dut.state, code));
+`endif
         @(negedge clk);
         if (dut.state !== 3'd0 || {bias_en, fast, ready} !== 3'b000)
             fail($sformatf("unused code %b goes to state %b with outputs %b", code, dut.state, {bias_en, fast, ready}));
@@ -427,6 +497,7 @@ module logic_bench;
         offsets.push_back(62.49);
         foreach (offsets[index]) begin
             wake(offsets[index]);
+            wake(offsets[(index * 11 + 5) % offsets.size()], PULSE);
             power_down(offsets[(index * 7 + 3) % offsets.size()], index == 0 ? 40 : 3);
         end
 
@@ -462,6 +533,8 @@ module logic_bench;
             fail($sformatf("%0d of %0d phase bins of en saw no edge", empty, 2 * BINS));
         $display("toggles: %0d edges of en, every %.1f ns phase bin hit %0s, ready rose %0d times",
                  TOGGLES, PERIOD / BINS, empty == 0 ? "by both edges" : "not always", readies);
+        $display("ready: %0d rises of en held for a wake, and the flop clock rose %0d times in %0d spells of READY",
+                 held_rises, ready_clock_rises, ready_episodes);
 
         // Return each unused state code to OFF
         unused_code(3'd5);

@@ -26,6 +26,7 @@ module wake_sequencer #(
     } state_t;
 
     logic clock;
+    logic clock_enable;
     logic clear_n;
     logic [1:0] release_sync;
     logic run_n;
@@ -34,10 +35,15 @@ module wake_sequencer #(
     logic [WIDTH-1:0] count;
     logic [WIDTH-1:0] next_count;
 
-    // Gate the reference clock with en
+    // Gate the reference clock with en, and stop it in READY
+    // Only en leaves READY, and its fall clears the state at once, which opens the gate again for the next rise of en.
+    // The gate shuts only while the state and ready both read READY, so an unused code or a flop that disagrees
+    // still sees the next edge.
+    assign clock_enable = en && !(state == READY_PHASE && ready);
+
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK(clk),
-        .GATE(en),
+        .GATE(clock_enable),
         .GCLK(clock)
     );
 
