@@ -3,7 +3,6 @@
 import math
 import sys
 
-
 from colpitts import budget, spice, testbench
 from colpitts.measure import MeasurementError
 
