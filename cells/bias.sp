@@ -59,8 +59,8 @@ xpvar pvar vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 
 xpvarcas vraw vpc pvar vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
 + $ matched to xpvar, holds dvvar/dvdd under 0.01 V/V
 * Size this branch for the fast phase, which must bring vvar from 0 V to within 1 mV of vraw in 0.5 us.
-* With fast high, vvar sees 29 pF behind 1.99 kohm at tt, a time constant of 58 ns (benches/vvar_filter.py),
-* after the branch's 200 uA has slewed it most of the way in about 150 ns.
+* With fast high, vvar sees 23 pF behind 1.99 kohm at tt, a time constant of 46 ns (benches/vvar_filter.py),
+* after the branch's 200 uA has slewed it most of the way in about 100 ns.
 * Trim vvar with Rvar's length alone. Each micrometre moves vvar by about 12 mV.
 xrvar vraw vdiode vss sky130_fd_pr__res_high_po w=5.73 l=23.8
 + $ 23.8/5.73 high poly, 1.4 kohm, 0.28 V
@@ -71,14 +71,15 @@ xvardiode vdiode vdiode vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=11.6 a
 * The filter's corner sits near 500 Hz, so that the reference's noise and the
 * resistors' own noise stay below the varactor bias resistors' floor near a
 * PLL's loop bandwidth. A large resistance keeps the capacitance small enough
-* for the 200 uA branch to charge it in the fast phase (30 pF through 1 V in
-* 150 ns), where 250 pF behind 646 kohm would take 1.25 us.
-xrfilt1 vraw vfilt vss sky130_fd_pr__res_high_po w=0.35 l=5300
-+ $ 5300/0.35 high poly, 5.3 Mohm, half of the filter's resistance
-xrfilt2 vfilt vvar vss sky130_fd_pr__res_high_po w=0.35 l=5300
+* for the 200 uA branch to charge it in the fast phase (20 pF through 1 V in
+* 100 ns, then its last millivolts with a time constant near 50 ns), where
+* 250 pF behind 646 kohm would take 1.25 us.
+xrfilt1 vraw vfilt vss sky130_fd_pr__res_high_po w=0.35 l=7050
++ $ 7050/0.35 high poly, 6.9 Mohm, half of the filter's resistance
+xrfilt2 vfilt vvar vss sky130_fd_pr__res_high_po w=0.35 l=7050
 + $ matched to xrfilt1
-xcfilt vss vvar vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=9 ad=5.8 as=5.8 pd=40.58 ps=40.58
-+ $ MOS capacitor, 9 of 20/10 in inversion at vvar, 15 pF beside the bank's 15 pF at four times the MIM's density
+xcfilt vss vvar vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ $ MOS capacitor, 5 of 20/10 in inversion at vvar, 8 pF beside the bank's 12 pF at four times the MIM's density
 
 * tail gate filter resistor
 xrtail vtail_ref vtail_gate vss sky130_fd_pr__res_high_po w=0.35 l=214
