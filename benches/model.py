@@ -25,6 +25,14 @@ CAPACITANCE_DRAIN_VOLTS = np.round(np.arange(0.0, 1.6001, 0.05), 3)
 # The kit model's drain-source capacitance jumps by 45 fF at 50 mV, where it
 # swaps source and drain, so the fit of that capacitance starts at 0.2 V.
 DRAIN_FIT_VOLTS = 0.2
+# Let the model's operating point use gmin stepping, which the other benches
+# turn off for the kit varactor's sake. Source stepping fails on the pair's
+# tanh current, whose source node has no Newton step from zero volts.
+MODEL_OPTIONS = ".options method=trap"
+# Start the model with a 1 fC kick on tankp. Its operating point is exactly
+# symmetric, and ngspice 45 gives no current from a trrandom source whose
+# delay is not zero.
+MODEL_KICK = "Ikick 0 tankp dc 0 pulse(0 10u 1n 10p 10p 100p)"
 
 # Phase noise
 # Use the 10 dB noise factor of the phase-noise budget in the islecolpittsvco
@@ -410,8 +418,7 @@ def run_model(osdi, parameters, vvar, volts, name):
         "Vsupply vdd 0 {vdd}\n"
         f"Vvar vvar 0 {vvar}\nVtune vtune_set 0 {volts}\nRtune vtune_set vtune 1k\n"
         "Nvco tankp tankn vdd 0 vtune vvar vco_fit\n"
-        "Iseed 0 tankp dc 0 trrandom(2 1n 0.37n 4n 0)\n"
-        f"{spice.TRAN_OPTIONS}\n.control\npre_osdi {osdi}\nop\n"
+        f"{MODEL_KICK}\n{MODEL_OPTIONS}\n.control\npre_osdi {osdi}\nop\n"
         f"tran 1p {STOP} 0 {spice.TRAN_MAXSTEP}\nwrdata {wave} v(tankp) v(tankn)\n.endc\n.end\n"
     )
     folder = testbench.run_folder(name)
@@ -462,11 +469,14 @@ def main():
     # device fits
     tank = tank_level()
     devices = measure_devices(tank)
-    varactor = vco_model.fit_varactor(devices["volts"], devices["capacitance"])
-    print(f"model: C-V of one half fitted over {devices['volts'][0]} to {devices['volts'][-1]} V", flush=True)
 
     # operating points and the passive tank
     vvar, tail, running_bias = operating_point(code)
+
+    # Fit C(V) over the tuning range's bias widened by a side's largest peak swing
+    reach = max(low["vdiff_pk_v"], high["vdiff_pk_v"]) / 2
+    varactor = vco_model.fit_polynomial(devices["volts"], devices["capacitance"], vvar - TUNING[-1] - reach, vvar - TUNING[0] + reach)
+    print(f"model: C-V of one half fitted over {varactor.low:.3f} to {varactor.high:.3f} V, degree {len(varactor.coefficients) - 1}", flush=True)
     bias = testbench.operating_point("bias", FIT_VOLTS, code)
     passive = passive_tank(code, bias)
     matrix, passive_bias = passive_matrix(code, bias, passive[0])
@@ -474,7 +484,7 @@ def main():
 
     # pair fits
     pair = measure_pair(running_bias, passive_bias, passive[0])
-    transistor = vco_model.fit_transistor(PAIR_GATE_VOLTS, PAIR_DRAIN_VOLTS, pair["current"], (*running_bias, tail))
+    transistor = vco_model.fit_pair_current(PAIR_GATE_VOLTS, PAIR_DRAIN_VOLTS, pair["current"], (*running_bias, tail))
     print(f"model: pair current fitted over vgs {PAIR_GATE_VOLTS[0]} to {PAIR_GATE_VOLTS[-1]} V and vds {PAIR_DRAIN_VOLTS[0]} to {PAIR_DRAIN_VOLTS[-1]} V", flush=True)
     charges = {}
     for prefix, name, across in (("gs", "cgs", "vgs"), ("gd", "cgd", "vgd"), ("ds", "cds", "vds")):

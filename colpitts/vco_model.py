@@ -45,6 +45,68 @@ def lncosh(x):
     return x + np.log1p(np.exp(-2 * x)) - math.log(2)
 
 
+# Highest degree of the varactor polynomial that model/vco.va holds
+DEGREE_LIMIT = 16
+
+
+@dataclass(frozen=True)
+class Polynomial:
+    """C(V) = sum of coefficients[k] x^k, x = (2V - low - high)/(high - low), held at its end values outside low to high."""
+
+    low: float
+    high: float
+    coefficients: tuple
+
+    def normalized(self, volts):
+        return (np.asarray(volts, dtype=float) - (self.high + self.low) / 2) / ((self.high - self.low) / 2)
+
+    def capacitance(self, volts):
+        held = np.clip(self.normalized(volts), -1, 1)
+        return np.polynomial.polynomial.polyval(held, self.coefficients)
+
+    def charge(self, volts):
+        x = self.normalized(volts)
+        held = np.clip(x, -1, 1)
+        integral = np.polynomial.polynomial.polyint(self.coefficients)
+        half = (self.high - self.low) / 2
+        return half * (np.polynomial.polynomial.polyval(held, integral) + self.capacitance(volts) * (x - held))
+
+    def parameters(self):
+        padded = list(self.coefficients) + [0.0] * (DEGREE_LIMIT + 1 - len(self.coefficients))
+        return {"cv_low": self.low, "cv_high": self.high, **{f"cv{k}": float(value) for k, value in enumerate(padded)}}
+
+
+def fit_polynomial(volts, capacitance, low, high, tolerance=0.01):
+    """Fit the lowest-degree polynomial C(V) over low to high that meets tolerance.
+
+    The fit is a least-squares Chebyshev series, turned into powers of the
+    normalized voltage. It fails when no degree up to DEGREE_LIMIT keeps its
+    largest error within tolerance times the largest capacitance, or keeps C
+    positive over the whole range.
+    """
+    volts, capacitance = check_curve(volts, capacitance, "C-V")
+    if not (np.isfinite(low) and np.isfinite(high) and low < high):
+        raise FitError(f"C-V range {low!r} to {high!r} V is empty")
+    if volts[0] > low or volts[-1] < high:
+        raise FitError(f"C-V sweep from {volts[0]} to {volts[-1]} V does not cover {low:.3f} to {high:.3f} V")
+    inside = (volts >= low) & (volts <= high)
+    if np.count_nonzero(inside) < 12:
+        raise FitError(f"C-V: {np.count_nonzero(inside)} points from {low:.3f} to {high:.3f} V, 12 or more needed")
+    x = (volts[inside] - (high + low) / 2) / ((high - low) / 2)
+    target = capacitance[inside]
+    largest = float(np.max(target))
+    dense = np.linspace(-1, 1, 2001)
+    best = math.inf
+    for degree in range(2, min(DEGREE_LIMIT, x.size // 2) + 1):
+        series = np.polynomial.chebyshev.chebfit(x, target, degree)
+        coefficients = np.polynomial.chebyshev.cheb2poly(series)
+        error = float(np.max(np.abs(np.polynomial.polynomial.polyval(x, coefficients) - target))) / largest
+        best = min(best, error)
+        if error <= tolerance and np.min(np.polynomial.polynomial.polyval(dense, coefficients)) > 0:
+            return Polynomial(float(low), float(high), tuple(float(value) for value in coefficients))
+    raise FitError(f"C-V polynomial is off by {best * 100:.2f}% of the largest capacitance at best, {tolerance * 100:.2f}% allowed, or its C is not positive")
+
+
 def check_curve(volts, values, name):
     volts = np.asarray(volts, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -154,38 +216,23 @@ ELEMENTS = {"t": (TANK, TANK), "s": (SOURCE, SOURCE), "g": (GATE, GATE), "ts": (
 
 
 @dataclass(frozen=True)
-class Transistor:
-    """EKV drain current with an alpha power,
-    Id = ispec (F(vgs)^alpha - F(vgs - nfactor vds)^alpha) (1 + clm vds) / (1 + theta slope F(vgs)),
-    with F(v) = ln(1 + exp((v - vth + dibl vds)/slope)), from gate, drain and source to the source."""
+class PairCurrent:
+    """Id = ilimit (1 + tanh((vgs - vt)/vs))/2 (1 + clm vds), from gate and drain to the source."""
 
-    ispec: float
-    vth: float
-    slope: float
-    nfactor: float
+    ilimit: float
+    vt: float
+    vs: float
     clm: float
-    alpha: float
-    dibl: float
-    theta: float
 
     def current(self, vgs, vds):
         vgs, vds = np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float)
-        threshold = self.vth - self.dibl * vds
-        forward = softplus((vgs - threshold) / self.slope)
-        reverse = softplus((vgs - threshold - self.nfactor * vds) / self.slope)
-        return self.ispec * (forward**self.alpha - reverse**self.alpha) * (1 + self.clm * vds) / (1 + self.theta * self.slope * forward)
+        return self.ilimit * (1 + np.tanh((vgs - self.vt) / self.vs)) / 2 * (1 + self.clm * vds)
 
-    def transconductance(self, vgs, vds, step=1e-6):
-        return float((self.current(vgs + step, vds) - self.current(vgs - step, vds)) / (2 * step))
+    def transconductance(self, vgs, vds):
+        return float(self.ilimit / (2 * self.vs) / np.cosh((vgs - self.vt) / self.vs) ** 2 * (1 + self.clm * vds))
 
     def parameters(self):
         return asdict(self)
-
-
-def softplus(x):
-    """ln(1 + exp(x)) without overflow, as model/vco.va writes it."""
-    x = np.asarray(x, dtype=float)
-    return np.maximum(x, 0) + np.log1p(np.exp(-np.abs(x)))
 
 
 def least_squares(residual, start, steps=400):
@@ -217,54 +264,57 @@ def least_squares(residual, start, steps=400):
     return point, values
 
 
-def fit_transistor(gate_volts, drain_volts, current, bias, tolerance=0.05):
-    """Fit the EKV current to a DC sweep of the pair transistor, then scale it to the tail current at its bias.
-
-    current holds one row for each drain voltage, over the gate voltages. bias
-    is (vgs, vds, current) of the running circuit's operating point. The fit
-    weighs each point's error by its current plus half the bias current, so
-    that the currents far below the bias count as a share of it, and fails
-    when the weighted error exceeds tolerance, RMS.
-    """
+def check_sweep(gate_volts, drain_volts, current, bias):
+    """Refuse a DC sweep of the pair transistor that is garbled, too short, or holds no current beyond its bias."""
     gate_volts, drain_volts = np.asarray(gate_volts, dtype=float), np.asarray(drain_volts, dtype=float)
     current = np.asarray(current, dtype=float)
     if current.shape != (drain_volts.size, gate_volts.size):
         raise FitError(f"pair sweep: {current.shape} currents for {drain_volts.size} drain and {gate_volts.size} gate voltages")
-    if gate_volts.size < 12 or drain_volts.size < 4:
-        raise FitError(f"pair sweep: {gate_volts.size} gate and {drain_volts.size} drain voltages, 12 and 4 or more needed")
-    if not np.all(np.isfinite(current)):
-        raise FitError("pair sweep: NaN or infinite currents")
+    if gate_volts.size < 12 or drain_volts.size < 2:
+        raise FitError(f"pair sweep: {gate_volts.size} gate and {drain_volts.size} drain voltages, 12 and 2 or more needed")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(gate_volts)) and np.all(np.isfinite(drain_volts))):
+        raise FitError("pair sweep: NaN or infinite entries")
     if np.any(np.diff(gate_volts) <= 0) or np.any(np.diff(drain_volts) <= 0):
         raise FitError("pair sweep: voltages do not rise at every point")
     vgs0, vds0, id0 = (float(value) for value in bias)
     if not (id0 > 0 and np.all(np.isfinite([vgs0, vds0]))):
         raise FitError(f"pair bias: {id0!r} A at vgs {vgs0!r} V and vds {vds0!r} V")
+    if not (drain_volts[0] <= vds0 <= drain_volts[-1] and gate_volts[0] <= vgs0 <= gate_volts[-1]):
+        raise FitError(f"pair bias at vgs {vgs0:.3f} V and vds {vds0:.3f} V lies outside the sweep")
     if np.max(current) < 2 * id0 or np.any(np.diff(current[:, -1]) < -1e-3 * np.max(current)):
         raise FitError("pair sweep: the current neither reaches twice the bias current nor rises with drain voltage")
+    return gate_volts, drain_volts, current, (vgs0, vds0, id0)
+
+
+def fit_pair_current(gate_volts, drain_volts, current, bias, tolerance=0.1):
+    """Fit the tanh current to a DC sweep of the pair transistor, then scale it to the tail current at its bias.
+
+    current holds one row for each drain voltage, over the gate voltages. bias
+    is (vgs, vds, current) of the running circuit's operating point. The fit
+    weighs each point's error by its current plus half the bias current, and
+    fails when the weighted error exceeds tolerance, RMS, or when the current
+    would fall with drain voltage.
+    """
+    gate_volts, drain_volts, current, (vgs0, vds0, id0) = check_sweep(gate_volts, drain_volts, current, bias)
     vgs, vds = np.meshgrid(gate_volts, drain_volts)
     weight = np.abs(current) + 0.5 * id0
 
     def build(point):
-        positive = [math.exp(min(value, 50.0)) for value in point]
-        return Transistor(positive[0], point[1], positive[2], positive[3], point[4], positive[5], point[6], point[7])
+        return PairCurrent(math.exp(min(point[0], 50.0)), point[1], math.exp(min(point[2], 50.0)), point[3])
 
     def residual(point):
         return ((build(point).current(vgs, vds) - current) / weight).ravel()
 
-    # Start from a slope of 1.3 kT/q at room temperature and the bias current
-    start = Transistor(1.0, vgs0 - 0.15, 0.067, 1.3, 0.1, 2.0, 0.05, 0.0)
-    start_point = [0.0, start.vth, math.log(start.slope), math.log(start.nfactor), start.clm, math.log(start.alpha), start.dibl, start.theta]
-    start_point[0] = math.log(id0 / float(start.current(vgs0, vds0)))
-    point, _ = least_squares(residual, start_point)
+    # Start from the top of the sweep, a spread of 0.1 V and no modulation
+    point, _ = least_squares(residual, [math.log(float(np.max(current))), float(gate_volts[-1]), math.log(0.1), 0.0])
     fitted = build(point)
-    scale = id0 / float(fitted.current(vgs0, vds0))
-    fitted = Transistor(fitted.ispec * scale, fitted.vth, fitted.slope, fitted.nfactor, fitted.clm, fitted.alpha, fitted.dibl, fitted.theta)
-    if fitted.theta < 0:
-        raise FitError(f"pair current fit has theta {fitted.theta:.4g}, below 0, so its current would diverge at high vgs")
-    error = float(np.sqrt(np.mean(((fitted.current(vgs, vds) - current) / weight) ** 2)))
+    error = float(np.sqrt(np.mean(residual(point) ** 2)))
     if not np.isfinite(error) or error > tolerance:
         raise FitError(f"pair current fit is off by {error * 100:.1f}% RMS, {tolerance * 100:.1f}% allowed")
-    return fitted
+    if fitted.clm < 0:
+        raise FitError(f"pair current fit has clm {fitted.clm:.4g} per volt, below 0, so its current would fall with drain voltage")
+    scale = id0 / float(fitted.current(vgs0, vds0))
+    return PairCurrent(fitted.ilimit * scale, fitted.vt, fitted.vs, fitted.clm)
 
 
 def fit_pair_capacitance(volts, capacitance, name, tolerance=0.01):

@@ -33,15 +33,11 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
     parameter real rg = 21e3 from (0:inf);
     parameter real itail = 1.25e-3 from [0:inf);
 
-    // pair transistor: EKV current with an alpha power and mobility reduction
-    parameter real ispec = 5e-3 from (0:inf);
-    parameter real vth = 0.45;
-    parameter real slope = 0.067 from (0:inf);
-    parameter real nfactor = 1.3 from (0:inf);
-    parameter real clm = 0;
-    parameter real alpha = 2 from (0:inf);
-    parameter real dibl = 0;
-    parameter real theta = 0 from [0:inf);
+    // pair transistor: Id = ilimit (1 + tanh((vgs - vt)/vs))/2 (1 + clm vds)
+    parameter real ilimit = 5e-3 from (0:inf);
+    parameter real vt = 0.8;
+    parameter real vs = 0.1 from (0:inf);
+    parameter real clm = 0 from [0:inf);
 
     // pair transistor: gate-source, gate-drain and drain-source C(V), each in the varactor's form of its own voltage
     parameter real gs_cv = 0;
@@ -66,16 +62,28 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
     parameter real ds_v2 = 0;
     parameter real ds_s2 = 0.2 from (0:inf);
 
-    // varactor half: its MIM, its bias resistor and C(V) = cv + a1 tanh((V - v1)/s1) + a2 tanh((V - v2)/s2)
+    // varactor half: its MIM, its bias resistor and C(V) = sum of cvk x^k, x = (2V - cv_low - cv_high)/(cv_high - cv_low)
     parameter real cmim = 0.72e-12 from (0:inf);
     parameter real rbias = 21e3 from (0:inf);
-    parameter real cv = 0.5e-12 from [0:inf);
-    parameter real a1 = 0.1e-12;
-    parameter real v1 = 0;
-    parameter real s1 = 0.2 from (0:inf);
-    parameter real a2 = 0;
-    parameter real v2 = 0;
-    parameter real s2 = 0.1 from (0:inf);
+    parameter real cv_low = -1;
+    parameter real cv_high = 1.4;
+    parameter real cv0 = 0.5e-12;
+    parameter real cv1 = 0;
+    parameter real cv2 = 0;
+    parameter real cv3 = 0;
+    parameter real cv4 = 0;
+    parameter real cv5 = 0;
+    parameter real cv6 = 0;
+    parameter real cv7 = 0;
+    parameter real cv8 = 0;
+    parameter real cv9 = 0;
+    parameter real cv10 = 0;
+    parameter real cv11 = 0;
+    parameter real cv12 = 0;
+    parameter real cv13 = 0;
+    parameter real cv14 = 0;
+    parameter real cv15 = 0;
+    parameter real cv16 = 0;
 
     // wiring across each varactor and from each half's tank-side node to the substrate
     parameter real cwire = 0 from [0:inf);
@@ -94,32 +102,53 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
         end
     endfunction
 
-    // Write ln(1 + exp(x)) in a form that cannot overflow
-    analog function real softplus;
-        input x;
-        real x;
-        begin
-            softplus = max(x, 0) + ln(1 + exp(-abs(x)));
-        end
-    endfunction
-
-    // EKV drain current from vgs and vds
-    analog function real drain;
-        input vgs, vds, ispec, vth, slope, nfactor, clm, alpha, dibl, theta;
-        real vgs, vds, ispec, vth, slope, nfactor, clm, alpha, dibl, theta, forward, reverse;
-        begin
-            forward = softplus((vgs - vth + dibl * vds) / slope);
-            reverse = softplus((vgs - vth + dibl * vds - nfactor * vds) / slope);
-            drain = ispec * (pow(forward, alpha) - pow(reverse, alpha)) * (1 + clm * vds) / (1 + theta * slope * forward);
-        end
-    endfunction
-
-    // Integrate C(V) to the charge of one half
+    // Integrate the polynomial C(V) of one half to its charge
+    // Hold C at its end values outside the fitted range, where the
+    // polynomial would run away, as the operating point's steps may go there.
     analog function real charge;
-        input v, cv, a1, v1, s1, a2, v2, s2;
-        real v, cv, a1, v1, s1, a2, v2, s2;
+        input v, low, high, c0, c1, c2, c3, c4, c5, c6, c7, c8, c9, c10, c11, c12, c13, c14, c15, c16;
+        real v, low, high, c0, c1, c2, c3, c4, c5, c6, c7, c8, c9, c10, c11, c12, c13, c14, c15, c16;
+        real half, x, held, capacitance, integral;
         begin
-            charge = cv * v + a1 * s1 * lncosh((v - v1) / s1) + a2 * s2 * lncosh((v - v2) / s2);
+            half = (high - low) / 2;
+            x = (v - (high + low) / 2) / half;
+            held = min(max(x, -1), 1);
+            // Run Horner's rule on C(V) and on its integral
+            capacitance = c16;
+            integral = c16 / 17;
+            capacitance = capacitance * held + c15;
+            integral = integral * held + c15 / 16;
+            capacitance = capacitance * held + c14;
+            integral = integral * held + c14 / 15;
+            capacitance = capacitance * held + c13;
+            integral = integral * held + c13 / 14;
+            capacitance = capacitance * held + c12;
+            integral = integral * held + c12 / 13;
+            capacitance = capacitance * held + c11;
+            integral = integral * held + c11 / 12;
+            capacitance = capacitance * held + c10;
+            integral = integral * held + c10 / 11;
+            capacitance = capacitance * held + c9;
+            integral = integral * held + c9 / 10;
+            capacitance = capacitance * held + c8;
+            integral = integral * held + c8 / 9;
+            capacitance = capacitance * held + c7;
+            integral = integral * held + c7 / 8;
+            capacitance = capacitance * held + c6;
+            integral = integral * held + c6 / 7;
+            capacitance = capacitance * held + c5;
+            integral = integral * held + c5 / 6;
+            capacitance = capacitance * held + c4;
+            integral = integral * held + c4 / 5;
+            capacitance = capacitance * held + c3;
+            integral = integral * held + c3 / 4;
+            capacitance = capacitance * held + c2;
+            integral = integral * held + c2 / 3;
+            capacitance = capacitance * held + c1;
+            integral = integral * held + c1 / 2;
+            capacitance = capacitance * held + c0;
+            integral = integral * held + c0 / 1;
+            charge = half * (integral * held + capacitance * (x - held));
         end
     endfunction
 
@@ -143,11 +172,11 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
         I(srcn, vss) <+ itail;
 
         // pair transistors
-        I(tankp, srcp) <+ drain(V(pairgatep, srcp), V(tankp, srcp), ispec, vth, slope, nfactor, clm, alpha, dibl, theta);
-        I(tankn, srcn) <+ drain(V(pairgaten, srcn), V(tankn, srcn), ispec, vth, slope, nfactor, clm, alpha, dibl, theta);
+        I(tankp, srcp) <+ ilimit * (1 + tanh((V(pairgatep, srcp) - vt) / vs)) / 2 * (1 + clm * V(tankp, srcp));
+        I(tankn, srcn) <+ ilimit * (1 + tanh((V(pairgaten, srcn) - vt) / vs)) / 2 * (1 + clm * V(tankn, srcn));
         // Write the pair's charges out in full. OpenVAF gave wrong charges
-        // when charge() was called with a second set of coefficients beside
-        // the varactor's, and the frequency fell by 4%.
+        // when one analog function was called with two sets of coefficients,
+        // and the frequency fell by 4%.
         I(pairgatep, srcp) <+ ddt(gs_cv * V(pairgatep, srcp) + gs_a1 * gs_s1 * lncosh((V(pairgatep, srcp) - gs_v1) / gs_s1) + gs_a2 * gs_s2 * lncosh((V(pairgatep, srcp) - gs_v2) / gs_s2));
         I(pairgaten, srcn) <+ ddt(gs_cv * V(pairgaten, srcn) + gs_a1 * gs_s1 * lncosh((V(pairgaten, srcn) - gs_v1) / gs_s1) + gs_a2 * gs_s2 * lncosh((V(pairgaten, srcn) - gs_v2) / gs_s2));
         I(pairgatep, tankp) <+ ddt(gd_cv * V(pairgatep, tankp) + gd_a1 * gd_s1 * lncosh((V(pairgatep, tankp) - gd_v1) / gd_s1) + gd_a2 * gd_s2 * lncosh((V(pairgatep, tankp) - gd_v2) / gd_s2));
@@ -191,8 +220,8 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
         // half A, gate on the tank through its MIM, well at vtune
         I(tankp, gatep) <+ ddt(cmim * V(tankp, gatep));
         I(tankn, gaten) <+ ddt(cmim * V(tankn, gaten));
-        I(gatep, vtune) <+ ddt(charge(V(gatep, vtune), cv, a1, v1, s1, a2, v2, s2));
-        I(gaten, vtune) <+ ddt(charge(V(gaten, vtune), cv, a1, v1, s1, a2, v2, s2));
+        I(gatep, vtune) <+ ddt(charge(V(gatep, vtune), cv_low, cv_high, cv0, cv1, cv2, cv3, cv4, cv5, cv6, cv7, cv8, cv9, cv10, cv11, cv12, cv13, cv14, cv15, cv16));
+        I(gaten, vtune) <+ ddt(charge(V(gaten, vtune), cv_low, cv_high, cv0, cv1, cv2, cv3, cv4, cv5, cv6, cv7, cv8, cv9, cv10, cv11, cv12, cv13, cv14, cv15, cv16));
         I(gatep, vvar) <+ V(gatep, vvar) / rbias;
         I(gaten, vvar) <+ V(gaten, vvar) / rbias;
         I(gatep, vtune) <+ ddt(cwire * V(gatep, vtune));
@@ -203,8 +232,8 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
         // half B, well on the tank through its MIM, gate at vvar
         I(tankp, wellp) <+ ddt(cmim * V(tankp, wellp));
         I(tankn, welln) <+ ddt(cmim * V(tankn, welln));
-        I(vvar, wellp) <+ ddt(charge(V(vvar, wellp), cv, a1, v1, s1, a2, v2, s2));
-        I(vvar, welln) <+ ddt(charge(V(vvar, welln), cv, a1, v1, s1, a2, v2, s2));
+        I(vvar, wellp) <+ ddt(charge(V(vvar, wellp), cv_low, cv_high, cv0, cv1, cv2, cv3, cv4, cv5, cv6, cv7, cv8, cv9, cv10, cv11, cv12, cv13, cv14, cv15, cv16));
+        I(vvar, welln) <+ ddt(charge(V(vvar, welln), cv_low, cv_high, cv0, cv1, cv2, cv3, cv4, cv5, cv6, cv7, cv8, cv9, cv10, cv11, cv12, cv13, cv14, cv15, cv16));
         I(wellp, vtune) <+ V(wellp, vtune) / rbias;
         I(welln, vtune) <+ V(welln, vtune) / rbias;
         I(vvar, wellp) <+ ddt(cwire * V(vvar, wellp));
