@@ -65,7 +65,80 @@ def test_varactor_fit_rejects_a_curve_it_cannot_follow():
         vco_model.fit_varactor(VOLTS, notched)
 
 
-PAIR = vco_model.Transistor(ispec=2.5e-3, vth=0.72, slope=0.067, nfactor=1.4, clm=0.19, alpha=1.8, dibl=0.043, theta=5.0)
+LOW, HIGH = -0.91, 1.31
+
+
+def test_polynomial_fit_follows_the_curve_over_its_range():
+    print("fitting a polynomial C(V) to a two-step curve")
+    fitted = vco_model.fit_polynomial(VOLTS, KNOWN.capacitance(VOLTS), LOW, HIGH)
+    inside = VOLTS[(VOLTS >= LOW) & (VOLTS <= HIGH)]
+    largest = float(np.max(KNOWN.capacitance(inside)))
+    assert np.max(np.abs(fitted.capacitance(inside) - KNOWN.capacitance(inside))) <= 0.01 * largest
+    assert (fitted.low, fitted.high) == (LOW, HIGH)
+    assert len(fitted.coefficients) - 1 <= vco_model.DEGREE_LIMIT
+
+
+def test_polynomial_fit_takes_the_lowest_degree_that_meets_tolerance():
+    print("fitting a cubic C(V), which needs no more than degree 3")
+    cubic = 0.5e-12 + 0.1e-12 * VOLTS - 0.02e-12 * VOLTS**3
+    fitted = vco_model.fit_polynomial(VOLTS, cubic, -1.0, 1.0, tolerance=1e-6)
+    assert len(fitted.coefficients) - 1 <= 3
+    assert fitted.capacitance(0.3) == pytest.approx(0.5e-12 + 0.03e-12 - 0.02e-12 * 0.027, rel=1e-6)
+
+
+def test_polynomial_is_held_at_its_end_values_outside_its_range():
+    print("checking C(V) beyond the fitted range")
+    fitted = vco_model.fit_polynomial(VOLTS, KNOWN.capacitance(VOLTS), LOW, HIGH)
+    assert fitted.capacitance(LOW - 0.7) == pytest.approx(float(fitted.capacitance(LOW)), rel=1e-12)
+    assert fitted.capacitance(HIGH + 0.7) == pytest.approx(float(fitted.capacitance(HIGH)), rel=1e-12)
+
+
+def test_polynomial_charge_is_the_integral_of_capacitance():
+    print("checking the polynomial q(V) against the integral of C(V), inside and outside its range")
+    fitted = vco_model.fit_polynomial(VOLTS, KNOWN.capacitance(VOLTS), LOW, HIGH)
+    grid = np.linspace(-1.6, 2.0, 20001)
+    integral = np.concatenate([[0], np.cumsum((fitted.capacitance(grid[1:]) + fitted.capacitance(grid[:-1])) / 2 * np.diff(grid))])
+    charge = fitted.charge(grid) - fitted.charge(grid[0])
+    assert np.max(np.abs(charge - integral)) < 1e-18
+
+
+def test_polynomial_parameters_fill_every_coefficient_of_the_model():
+    print("writing the polynomial as the model's parameters")
+    fitted = vco_model.fit_polynomial(VOLTS, KNOWN.capacitance(VOLTS), LOW, HIGH)
+    parameters = fitted.parameters()
+    assert set(parameters) == {"cv_low", "cv_high"} | {f"cv{k}" for k in range(vco_model.DEGREE_LIMIT + 1)}
+    assert parameters["cv0"] == fitted.coefficients[0]
+    assert parameters[f"cv{vco_model.DEGREE_LIMIT}"] == (0.0 if len(fitted.coefficients) <= vco_model.DEGREE_LIMIT else fitted.coefficients[-1])
+
+
+@pytest.mark.parametrize(
+    "volts, values, low, high, message",
+    [
+        (VOLTS[:5], KNOWN.capacitance(VOLTS[:5]), LOW, HIGH, "points"),
+        (VOLTS[::-1], KNOWN.capacitance(VOLTS), LOW, HIGH, "rise"),
+        (VOLTS, np.where(VOLTS > 0.5, np.nan, KNOWN.capacitance(VOLTS)), LOW, HIGH, "NaN"),
+        (VOLTS, -KNOWN.capacitance(VOLTS), LOW, HIGH, "not positive"),
+        (VOLTS, KNOWN.capacitance(VOLTS)[:-1], LOW, HIGH, "voltages"),
+        (VOLTS, KNOWN.capacitance(VOLTS), HIGH, LOW, "empty"),
+        (VOLTS, KNOWN.capacitance(VOLTS), LOW, math.nan, "empty"),
+        (VOLTS, KNOWN.capacitance(VOLTS), -2.0, HIGH, "does not cover"),
+        (VOLTS, KNOWN.capacitance(VOLTS), 0.0, 0.3, "12 or more"),
+    ],
+)
+def test_polynomial_fit_rejects_garbled_input(volts, values, low, high, message):
+    print(f"fitting a polynomial to garbled input ({message})")
+    with pytest.raises(vco_model.FitError, match=message):
+        vco_model.fit_polynomial(volts, values, low, high)
+
+
+def test_polynomial_fit_rejects_a_curve_it_cannot_follow():
+    print("fitting a polynomial to a C-V with a narrow notch")
+    notched = KNOWN.capacitance(VOLTS) * (1 - 0.3 * np.exp(-((VOLTS - 0.2) / 0.05) ** 2))
+    with pytest.raises(vco_model.FitError, match="off by"):
+        vco_model.fit_polynomial(VOLTS, notched, LOW, HIGH)
+
+
+PAIR = vco_model.PairCurrent(ilimit=12e-3, vt=0.87, vs=0.124, clm=2.36)
 GATE_VOLTS = np.round(np.arange(0.0, 1.0001, 0.025), 3)
 DRAIN_VOLTS = np.round(np.arange(0.05, 1.2501, 0.1), 3)
 PAIR_BIAS = (0.673, 0.669)
@@ -76,42 +149,58 @@ def sweep(transistor):
     return transistor.current(vgs, vds)
 
 
-def test_transistor_fit_recovers_known_current():
-    print("fitting the EKV current to a sweep made from known parameters")
+def test_pair_current_is_a_tanh_limited_at_ilimit():
+    print("checking the tanh current's limit and slope")
+    assert float(PAIR.current(5.0, 0.0)) == pytest.approx(PAIR.ilimit)
+    assert float(PAIR.current(-5.0, 0.0)) == pytest.approx(0.0, abs=1e-12)
+    step = 1e-6
+    slope = float(PAIR.current(PAIR_BIAS[0] + step, PAIR_BIAS[1]) - PAIR.current(PAIR_BIAS[0] - step, PAIR_BIAS[1])) / (2 * step)
+    assert PAIR.transconductance(*PAIR_BIAS) == pytest.approx(slope, rel=1e-6)
+
+
+def test_pair_current_fit_recovers_known_current():
+    print("fitting the tanh current to a sweep made from known parameters")
     tail = float(PAIR.current(*PAIR_BIAS))
-    fitted = vco_model.fit_transistor(GATE_VOLTS, DRAIN_VOLTS, sweep(PAIR), (*PAIR_BIAS, tail))
+    fitted = vco_model.fit_pair_current(GATE_VOLTS, DRAIN_VOLTS, sweep(PAIR), (*PAIR_BIAS, tail))
     assert np.max(np.abs(sweep(fitted) - sweep(PAIR)) / (sweep(PAIR) + 0.05 * tail)) < 1e-3
+    assert fitted.clm == pytest.approx(PAIR.clm, rel=1e-3)
     assert fitted.transconductance(*PAIR_BIAS) == pytest.approx(PAIR.transconductance(*PAIR_BIAS), rel=1e-3)
 
 
-def test_transistor_fit_meets_the_bias_current():
+def test_pair_current_fit_meets_the_bias_current():
     print("scaling the fitted current to a tail current twice the sweep's")
     tail = 2 * float(PAIR.current(*PAIR_BIAS))
-    fitted = vco_model.fit_transistor(GATE_VOLTS, DRAIN_VOLTS, 2 * sweep(PAIR), (*PAIR_BIAS, tail))
+    fitted = vco_model.fit_pair_current(GATE_VOLTS, DRAIN_VOLTS, 2 * sweep(PAIR), (*PAIR_BIAS, tail))
     assert float(fitted.current(*PAIR_BIAS)) == pytest.approx(tail, rel=1e-9)
-    assert fitted.ispec == pytest.approx(2 * PAIR.ispec, rel=1e-2)
+    assert fitted.ilimit == pytest.approx(2 * PAIR.ilimit, rel=1e-2)
 
 
 @pytest.mark.parametrize(
-    "change, message",
+    "change, bias, message",
     [
-        (lambda current: -current, "reaches"),
-        (lambda current: current[:, :-1], "currents for"),
-        (lambda current: np.where(current > 1e-2, np.nan, current), "NaN"),
-        (lambda current: current * (1 + 0.4 * np.sin(30 * GATE_VOLTS)), "off by"),
+        (lambda current: -current, PAIR_BIAS, "reaches"),
+        (lambda current: current[:, :-1], PAIR_BIAS, "currents for"),
+        (lambda current: current[:2], PAIR_BIAS, "currents for"),
+        (lambda current: np.where(current > 1e-2, np.nan, current), PAIR_BIAS, "NaN"),
+        (lambda current: current * (1 + 0.4 * np.sin(30 * GATE_VOLTS)), PAIR_BIAS, "off by"),
+        (lambda current: current, (1.2, 0.669), "outside the sweep"),
+        (lambda current: current, (0.673, 1.5), "outside the sweep"),
+        (lambda current: current, (0.673, math.nan), "pair bias"),
     ],
 )
-def test_transistor_fit_rejects_garbled_sweeps(change, message):
+def test_pair_current_fit_rejects_garbled_sweeps(change, bias, message):
     print(f"fitting a garbled pair sweep ({message})")
     tail = float(PAIR.current(*PAIR_BIAS))
     with pytest.raises(vco_model.FitError, match=message):
-        vco_model.fit_transistor(GATE_VOLTS, DRAIN_VOLTS, change(sweep(PAIR)), (*PAIR_BIAS, tail))
+        vco_model.fit_pair_current(GATE_VOLTS, DRAIN_VOLTS, change(sweep(PAIR)), (*bias, tail))
 
 
-def test_softplus_holds_far_out():
-    print("checking ln(1 + exp) where exp overflows")
-    assert vco_model.softplus(1000.0) == pytest.approx(1000.0)
-    assert vco_model.softplus(-0.3) == pytest.approx(math.log1p(math.exp(-0.3)))
+def test_pair_current_fit_rejects_a_current_that_falls_with_drain_voltage():
+    print("fitting a sweep whose current falls slightly with drain voltage")
+    falling = vco_model.PairCurrent(ilimit=12e-3, vt=0.87, vs=0.124, clm=-0.005)
+    tail = float(falling.current(*PAIR_BIAS))
+    with pytest.raises(vco_model.FitError, match="clm"):
+        vco_model.fit_pair_current(GATE_VOLTS, DRAIN_VOLTS, sweep(falling), (*PAIR_BIAS, tail))
 
 
 OMEGA = 2 * math.pi * 1.75e9
