@@ -484,7 +484,7 @@ def main():
 
     # pair fits
     pair = measure_pair(running_bias, passive_bias, passive[0])
-    transistor = vco_model.fit_pair_current(PAIR_GATE_VOLTS, PAIR_DRAIN_VOLTS, pair["current"], (*running_bias, tail))
+    transistor = vco_model.fit_pair_current(PAIR_GATE_VOLTS, PAIR_DRAIN_VOLTS, pair["current"], (*running_bias, tail), modulated=False)
     print(f"model: pair current fitted over vgs {PAIR_GATE_VOLTS[0]} to {PAIR_GATE_VOLTS[-1]} V and vds {PAIR_DRAIN_VOLTS[0]} to {PAIR_DRAIN_VOLTS[-1]} V", flush=True)
     charges = {}
     for prefix, name, across in (("gs", "cgs", "vgs"), ("gd", "cgd", "vgd"), ("ds", "cds", "vds")):
@@ -501,6 +501,9 @@ def main():
     omega = 2 * math.pi * passive[0]
     known = vco_model.known_matrix(omega, parts, varactor, bias_volts, network, pair["passive"])
     fitted = vco_model.fit_network(omega, matrix, known)
+
+    # Add the pair's output conductance at the running bias, which the tanh current lacks
+    fitted["gts"] += float(pair["running"][vco_model.TANK, vco_model.TANK].real)
     parameters = {**parts, **fitted, **network, "itail": tail, **transistor.parameters(), **charges, **varactor.parameters()}
     running = vco_model.pair_capacitances(pair["running"], omega)
     pair_gm = float(pair["running"][vco_model.TANK, vco_model.GATE].real)

@@ -286,7 +286,7 @@ def check_sweep(gate_volts, drain_volts, current, bias):
     return gate_volts, drain_volts, current, (vgs0, vds0, id0)
 
 
-def fit_pair_current(gate_volts, drain_volts, current, bias, tolerance=0.1):
+def fit_pair_current(gate_volts, drain_volts, current, bias, tolerance=0.1, modulated=True):
     """Fit the tanh current to a DC sweep of the pair transistor, then scale it to the tail current at its bias.
 
     current holds one row for each drain voltage, over the gate voltages. bias
@@ -296,11 +296,14 @@ def fit_pair_current(gate_volts, drain_volts, current, bias, tolerance=0.1):
     would fall with drain voltage.
     """
     gate_volts, drain_volts, current, (vgs0, vds0, id0) = check_sweep(gate_volts, drain_volts, current, bias)
+    if not modulated:
+        current = np.array([[np.interp(vds0, drain_volts, column) for column in current.T]])
+        drain_volts = np.array([vds0])
     vgs, vds = np.meshgrid(gate_volts, drain_volts)
     weight = np.abs(current) + 0.5 * id0
 
     def build(point):
-        return PairCurrent(math.exp(min(point[0], 50.0)), point[1], math.exp(min(point[2], 50.0)), point[3])
+        return PairCurrent(math.exp(min(point[0], 50.0)), point[1], math.exp(min(point[2], 50.0)), point[3] if modulated else 0.0)
 
     def residual(point):
         return ((build(point).current(vgs, vds) - current) / weight).ravel()
