@@ -26,8 +26,8 @@ CAPACITANCE_DRAIN_VOLTS = np.round(np.arange(0.0, 1.6001, 0.05), 3)
 # swaps source and drain, so the fit of that capacitance starts at 0.2 V.
 DRAIN_FIT_VOLTS = 0.2
 # Let the model's operating point use gmin stepping, which the other benches
-# turn off for the kit varactor's sake. Source stepping fails on the pair's
-# tanh current, whose source node has no Newton step from zero volts.
+# turn off for the kit varactor's sake. Source stepping fails on the model's
+# tanh pair current.
 MODEL_OPTIONS = ".options method=trap"
 # Start the model with a 1 fC kick on tankp. Its operating point is exactly
 # symmetric, and ngspice 45 gives no current from a trrandom source whose
@@ -472,20 +472,21 @@ def main():
 
     # operating points and the passive tank
     vvar, tail, running_bias = operating_point(code)
-
-    # Fit C(V) over the tuning range's bias widened by a side's largest peak swing
-    reach = max(low["vdiff_pk_v"], high["vdiff_pk_v"]) / 2
-    varactor = vco_model.fit_polynomial(devices["volts"], devices["capacitance"], vvar - TUNING[-1] - reach, vvar - TUNING[0] + reach)
-    print(f"model: C-V of one half fitted over {varactor.low:.3f} to {varactor.high:.3f} V, degree {len(varactor.coefficients) - 1}", flush=True)
     bias = testbench.operating_point("bias", FIT_VOLTS, code)
     passive = passive_tank(code, bias)
     matrix, passive_bias = passive_matrix(code, bias, passive[0])
     active = active_tank(code)
 
+    # Fit C(V) over the tuning range's bias widened by a side's largest peak swing
+    reach = max(low["vdiff_pk_v"], high["vdiff_pk_v"]) / 2
+    varactor = vco_model.fit_polynomial(devices["volts"], devices["capacitance"], vvar - TUNING[-1] - reach, vvar - TUNING[0] + reach)
+    print(f"model: C-V of one half fitted over {varactor.low:.3f} to {varactor.high:.3f} V, degree {len(varactor.coefficients) - 1}", flush=True)
+
     # pair fits
     pair = measure_pair(running_bias, passive_bias, passive[0])
-    transistor = vco_model.fit_pair_current(PAIR_GATE_VOLTS, PAIR_DRAIN_VOLTS, pair["current"], (*running_bias, tail), modulated=False)
-    print(f"model: pair current fitted over vgs {PAIR_GATE_VOLTS[0]} to {PAIR_GATE_VOLTS[-1]} V and vds {PAIR_DRAIN_VOLTS[0]} to {PAIR_DRAIN_VOLTS[-1]} V", flush=True)
+    transistor = vco_model.fit_pair_current(PAIR_GATE_VOLTS, PAIR_DRAIN_VOLTS, pair["current"], (*running_bias, tail))
+    gds = vco_model.output_conductance(pair["running"])
+    print(f"model: pair current fitted over vgs {PAIR_GATE_VOLTS[0]} to {PAIR_GATE_VOLTS[-1]} V at vds {running_bias[1]:.3f} V", flush=True)
     charges = {}
     for prefix, name, across in (("gs", "cgs", "vgs"), ("gd", "cgd", "vgd"), ("ds", "cds", "vds")):
         keep = pair[across] >= DRAIN_FIT_VOLTS if across == "vds" else np.ones(pair[across].size, dtype=bool)
@@ -501,13 +502,10 @@ def main():
     omega = 2 * math.pi * passive[0]
     known = vco_model.known_matrix(omega, parts, varactor, bias_volts, network, pair["passive"])
     fitted = vco_model.fit_network(omega, matrix, known)
-
-    # Add the pair's output conductance at the running bias, which the tanh current lacks
-    fitted["gts"] += float(pair["running"][vco_model.TANK, vco_model.TANK].real)
-    parameters = {**parts, **fitted, **network, "itail": tail, **transistor.parameters(), **charges, **varactor.parameters()}
+    parameters = {**parts, **fitted, **network, "itail": tail, **transistor.parameters(), "gds": gds, **charges, **varactor.parameters()}
     running = vco_model.pair_capacitances(pair["running"], omega)
     pair_gm = float(pair["running"][vco_model.TANK, vco_model.GATE].real)
-    model_gm = transistor.transconductance(*running_bias)
+    model_gm = transistor.transconductance(running_bias[0])
 
     # comparison
     transistors = {LOW_VOLTS: low, HIGH_VOLTS: high}

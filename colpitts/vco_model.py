@@ -217,19 +217,17 @@ ELEMENTS = {"t": (TANK, TANK), "s": (SOURCE, SOURCE), "g": (GATE, GATE), "ts": (
 
 @dataclass(frozen=True)
 class PairCurrent:
-    """Id = ilimit (1 + tanh((vgs - vt)/vs))/2 (1 + clm vds), from gate and drain to the source."""
+    """Id = ilimit (1 + tanh((vgs - vt)/vs))/2, from gate to source."""
 
     ilimit: float
     vt: float
     vs: float
-    clm: float
 
-    def current(self, vgs, vds):
-        vgs, vds = np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float)
-        return self.ilimit * (1 + np.tanh((vgs - self.vt) / self.vs)) / 2 * (1 + self.clm * vds)
+    def current(self, vgs):
+        return self.ilimit * (1 + np.tanh((np.asarray(vgs, dtype=float) - self.vt) / self.vs)) / 2
 
-    def transconductance(self, vgs, vds):
-        return float(self.ilimit / (2 * self.vs) / np.cosh((vgs - self.vt) / self.vs) ** 2 * (1 + self.clm * vds))
+    def transconductance(self, vgs):
+        return float(self.ilimit / (2 * self.vs) / np.cosh((vgs - self.vt) / self.vs) ** 2)
 
     def parameters(self):
         return asdict(self)
@@ -286,38 +284,41 @@ def check_sweep(gate_volts, drain_volts, current, bias):
     return gate_volts, drain_volts, current, (vgs0, vds0, id0)
 
 
-def fit_pair_current(gate_volts, drain_volts, current, bias, tolerance=0.1, modulated=True):
-    """Fit the tanh current to a DC sweep of the pair transistor, then scale it to the tail current at its bias.
+def fit_pair_current(gate_volts, drain_volts, current, bias, tolerance=0.1):
+    """Fit the tanh current to a DC sweep of the pair transistor at its running vds, then scale it to the tail current at its bias.
 
     current holds one row for each drain voltage, over the gate voltages. bias
-    is (vgs, vds, current) of the running circuit's operating point. The fit
+    is (vgs, vds, current) of the running circuit's operating point. The row
+    at the running vds is interpolated between the sweep's rows. The fit
     weighs each point's error by its current plus half the bias current, and
-    fails when the weighted error exceeds tolerance, RMS, or when the current
-    would fall with drain voltage.
+    fails when the weighted error exceeds tolerance, RMS.
     """
     gate_volts, drain_volts, current, (vgs0, vds0, id0) = check_sweep(gate_volts, drain_volts, current, bias)
-    if not modulated:
-        current = np.array([[np.interp(vds0, drain_volts, column) for column in current.T]])
-        drain_volts = np.array([vds0])
-    vgs, vds = np.meshgrid(gate_volts, drain_volts)
-    weight = np.abs(current) + 0.5 * id0
+    row = np.array([np.interp(vds0, drain_volts, column) for column in current.T])
+    weight = np.abs(row) + 0.5 * id0
 
     def build(point):
-        return PairCurrent(math.exp(min(point[0], 50.0)), point[1], math.exp(min(point[2], 50.0)), point[3] if modulated else 0.0)
+        return PairCurrent(math.exp(min(point[0], 50.0)), point[1], math.exp(min(point[2], 50.0)))
 
     def residual(point):
-        return ((build(point).current(vgs, vds) - current) / weight).ravel()
+        return (build(point).current(gate_volts) - row) / weight
 
-    # Start from the top of the sweep, a spread of 0.1 V and no modulation
-    point, _ = least_squares(residual, [math.log(float(np.max(current))), float(gate_volts[-1]), math.log(0.1), 0.0])
+    # Start from the top of the sweep and a spread of 0.1 V
+    point, _ = least_squares(residual, [math.log(float(np.max(row))), float(gate_volts[-1]), math.log(0.1)])
     fitted = build(point)
     error = float(np.sqrt(np.mean(residual(point) ** 2)))
     if not np.isfinite(error) or error > tolerance:
         raise FitError(f"pair current fit is off by {error * 100:.1f}% RMS, {tolerance * 100:.1f}% allowed")
-    if fitted.clm < 0:
-        raise FitError(f"pair current fit has clm {fitted.clm:.4g} per volt, below 0, so its current would fall with drain voltage")
-    scale = id0 / float(fitted.current(vgs0, vds0))
-    return PairCurrent(fitted.ilimit * scale, fitted.vt, fitted.vs, fitted.clm)
+    scale = id0 / float(fitted.current(vgs0))
+    return PairCurrent(fitted.ilimit * scale, fitted.vt, fitted.vs)
+
+
+def output_conductance(matrix):
+    """The transistor's drain-source conductance from its admittance over tank, source and gate."""
+    conductance = float(np.asarray(matrix)[TANK, TANK].real)
+    if not (np.isfinite(conductance) and conductance > 0):
+        raise FitError(f"pair output conductance {conductance!r} S is not positive")
+    return conductance
 
 
 def fit_pair_capacitance(volts, capacitance, name, tolerance=0.01):

@@ -33,11 +33,11 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
     parameter real rg = 21e3 from (0:inf);
     parameter real itail = 1.25e-3 from [0:inf);
 
-    // pair transistor: Id = ilimit (1 + tanh((vgs - vt)/vs))/2 (1 + clm vds)
+    // pair transistor: Id = ilimit (1 + tanh((vgs - vt)/vs))/2 and its output conductance at the running bias
     parameter real ilimit = 5e-3 from (0:inf);
     parameter real vt = 0.8;
     parameter real vs = 0.1 from (0:inf);
-    parameter real clm = 0 from [0:inf);
+    parameter real gds = 0 from [0:inf);
 
     // pair transistor: gate-source, gate-drain and drain-source C(V), each in the varactor's form of its own voltage
     parameter real gs_cv = 0;
@@ -172,8 +172,12 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
         I(srcn, vss) <+ itail;
 
         // pair transistors
-        I(tankp, srcp) <+ ilimit * (1 + tanh((V(pairgatep, srcp) - vt) / vs)) / 2 * (1 + clm * V(tankp, srcp));
-        I(tankn, srcn) <+ ilimit * (1 + tanh((V(pairgaten, srcn) - vt) / vs)) / 2 * (1 + clm * V(tankn, srcn));
+        I(tankp, srcp) <+ ilimit * (1 + tanh((V(pairgatep, srcp) - vt) / vs)) / 2;
+        I(tankn, srcn) <+ ilimit * (1 + tanh((V(pairgaten, srcn) - vt) / vs)) / 2;
+        // Put the output conductance behind the tank-source block, so that
+        // the tanh current alone carries the bias.
+        I(tankp, blocktsp) <+ gds * V(tankp, blocktsp);
+        I(tankn, blocktsn) <+ gds * V(tankn, blocktsn);
         // Write the pair's charges out in full. OpenVAF gave wrong charges
         // when one analog function was called with two sets of coefficients,
         // and the frequency fell by 4%.

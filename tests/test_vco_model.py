@@ -138,40 +138,41 @@ def test_polynomial_fit_rejects_a_curve_it_cannot_follow():
         vco_model.fit_polynomial(VOLTS, notched, LOW, HIGH)
 
 
-PAIR = vco_model.PairCurrent(ilimit=12e-3, vt=0.87, vs=0.124, clm=2.36)
+PAIR = vco_model.PairCurrent(ilimit=34.7e-3, vt=0.878, vs=0.125)
 GATE_VOLTS = np.round(np.arange(0.0, 1.0001, 0.025), 3)
 DRAIN_VOLTS = np.round(np.arange(0.05, 1.2501, 0.1), 3)
 PAIR_BIAS = (0.673, 0.669)
+MODULATION = 0.8
 
 
 def sweep(transistor):
+    """A sweep whose current grows with drain voltage, and is transistor's at the running vds."""
     vgs, vds = np.meshgrid(GATE_VOLTS, DRAIN_VOLTS)
-    return transistor.current(vgs, vds)
+    return transistor.current(vgs) * (1 + MODULATION * vds) / (1 + MODULATION * PAIR_BIAS[1])
 
 
 def test_pair_current_is_a_tanh_limited_at_ilimit():
     print("checking the tanh current's limit and slope")
-    assert float(PAIR.current(5.0, 0.0)) == pytest.approx(PAIR.ilimit)
-    assert float(PAIR.current(-5.0, 0.0)) == pytest.approx(0.0, abs=1e-12)
+    assert float(PAIR.current(5.0)) == pytest.approx(PAIR.ilimit)
+    assert float(PAIR.current(-5.0)) == pytest.approx(0.0, abs=1e-12)
     step = 1e-6
-    slope = float(PAIR.current(PAIR_BIAS[0] + step, PAIR_BIAS[1]) - PAIR.current(PAIR_BIAS[0] - step, PAIR_BIAS[1])) / (2 * step)
-    assert PAIR.transconductance(*PAIR_BIAS) == pytest.approx(slope, rel=1e-6)
+    slope = float(PAIR.current(PAIR_BIAS[0] + step) - PAIR.current(PAIR_BIAS[0] - step)) / (2 * step)
+    assert PAIR.transconductance(PAIR_BIAS[0]) == pytest.approx(slope, rel=1e-6)
 
 
-def test_pair_current_fit_recovers_known_current():
+def test_pair_current_fit_recovers_known_current_at_the_running_vds():
     print("fitting the tanh current to a sweep made from known parameters")
-    tail = float(PAIR.current(*PAIR_BIAS))
+    tail = float(PAIR.current(PAIR_BIAS[0]))
     fitted = vco_model.fit_pair_current(GATE_VOLTS, DRAIN_VOLTS, sweep(PAIR), (*PAIR_BIAS, tail))
-    assert np.max(np.abs(sweep(fitted) - sweep(PAIR)) / (sweep(PAIR) + 0.05 * tail)) < 1e-3
-    assert fitted.clm == pytest.approx(PAIR.clm, rel=1e-3)
-    assert fitted.transconductance(*PAIR_BIAS) == pytest.approx(PAIR.transconductance(*PAIR_BIAS), rel=1e-3)
+    assert np.max(np.abs(fitted.current(GATE_VOLTS) - PAIR.current(GATE_VOLTS)) / (PAIR.current(GATE_VOLTS) + 0.05 * tail)) < 1e-3
+    assert fitted.transconductance(PAIR_BIAS[0]) == pytest.approx(PAIR.transconductance(PAIR_BIAS[0]), rel=1e-3)
 
 
 def test_pair_current_fit_meets_the_bias_current():
     print("scaling the fitted current to a tail current twice the sweep's")
-    tail = 2 * float(PAIR.current(*PAIR_BIAS))
-    fitted = vco_model.fit_pair_current(GATE_VOLTS, DRAIN_VOLTS, 2 * sweep(PAIR), (*PAIR_BIAS, tail))
-    assert float(fitted.current(*PAIR_BIAS)) == pytest.approx(tail, rel=1e-9)
+    tail = 2 * float(PAIR.current(PAIR_BIAS[0]))
+    fitted = vco_model.fit_pair_current(GATE_VOLTS, DRAIN_VOLTS, sweep(PAIR), (*PAIR_BIAS, tail))
+    assert float(fitted.current(PAIR_BIAS[0])) == pytest.approx(tail, rel=1e-9)
     assert fitted.ilimit == pytest.approx(2 * PAIR.ilimit, rel=1e-2)
 
 
@@ -179,8 +180,9 @@ def test_pair_current_fit_meets_the_bias_current():
     "change, bias, message",
     [
         (lambda current: -current, PAIR_BIAS, "reaches"),
+        (lambda current: current[:, ::-1], PAIR_BIAS, "off by"),
         (lambda current: current[:, :-1], PAIR_BIAS, "currents for"),
-        (lambda current: current[:2], PAIR_BIAS, "currents for"),
+        (lambda current: current[:1], PAIR_BIAS, "currents for"),
         (lambda current: np.where(current > 1e-2, np.nan, current), PAIR_BIAS, "NaN"),
         (lambda current: current * (1 + 0.4 * np.sin(30 * GATE_VOLTS)), PAIR_BIAS, "off by"),
         (lambda current: current, (1.2, 0.669), "outside the sweep"),
@@ -190,17 +192,32 @@ def test_pair_current_fit_meets_the_bias_current():
 )
 def test_pair_current_fit_rejects_garbled_sweeps(change, bias, message):
     print(f"fitting a garbled pair sweep ({message})")
-    tail = float(PAIR.current(*PAIR_BIAS))
+    tail = float(PAIR.current(PAIR_BIAS[0]))
     with pytest.raises(vco_model.FitError, match=message):
         vco_model.fit_pair_current(GATE_VOLTS, DRAIN_VOLTS, change(sweep(PAIR)), (*bias, tail))
 
 
-def test_pair_current_fit_rejects_a_current_that_falls_with_drain_voltage():
-    print("fitting a sweep whose current falls slightly with drain voltage")
-    falling = vco_model.PairCurrent(ilimit=12e-3, vt=0.87, vs=0.124, clm=-0.005)
-    tail = float(falling.current(*PAIR_BIAS))
-    with pytest.raises(vco_model.FitError, match="clm"):
-        vco_model.fit_pair_current(GATE_VOLTS, DRAIN_VOLTS, sweep(falling), (*PAIR_BIAS, tail))
+def test_pair_current_fit_rejects_a_sweep_that_falls_with_drain_voltage():
+    print("fitting a sweep whose current falls with drain voltage")
+    tail = float(PAIR.current(PAIR_BIAS[0]))
+    with pytest.raises(vco_model.FitError, match="rises with drain voltage"):
+        vco_model.fit_pair_current(GATE_VOLTS, DRAIN_VOLTS, sweep(PAIR)[::-1], (*PAIR_BIAS, tail))
+
+
+def test_output_conductance_is_the_drain_entry():
+    print("reading the output conductance from a transistor's admittance")
+    matrix = np.zeros((3, 3), dtype=complex)
+    matrix[vco_model.TANK, vco_model.TANK] = 1.19e-3 + 1j * 2 * math.pi * 1.75e9 * 93e-15
+    assert vco_model.output_conductance(matrix) == pytest.approx(1.19e-3)
+
+
+@pytest.mark.parametrize("conductance", [0.0, -1e-4, math.nan])
+def test_output_conductance_must_be_positive(conductance):
+    print(f"refusing an output conductance of {conductance} S")
+    matrix = np.zeros((3, 3), dtype=complex)
+    matrix[vco_model.TANK, vco_model.TANK] = conductance
+    with pytest.raises(vco_model.FitError, match="not positive"):
+        vco_model.output_conductance(matrix)
 
 
 OMEGA = 2 * math.pi * 1.75e9
