@@ -10,8 +10,10 @@ Vload vdd_load 0 pwl(0 0 100n {vdd})
 .include parts/macro_harness.sp
 .include parts/wake_sequencer_cosim.sp
 
-* Seed the start as parts/seed.sp does, into the macro's tank
-Iseed 0 xmacro.xvco.tankp dc 0 trrandom(2 1n 0.37n 4n 0)
+* Start from the extracted core's own asymmetry as the supply ramps
+* A trrandom seed would need a delay to keep its steps off the reference's edges,
+* whose breakpoints beside one of its steps once stopped a run with a timestep
+* too small, and ngspice 45 gives no current from a trrandom source with a delay.
 
 * Hold en low through the supply ramp, then enable
 Ven en_set 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})

@@ -94,6 +94,13 @@ xvarn vraw fast vvar vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48
 + $ 12/0.35 lvt, about 0.2 kohm with the PMOS, a tenth of vraw's own source resistance
 xvarp vraw fast_b vvar vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
 + $ 48/0.35 lvt, carries vvar near 1 V where the NMOS is off at ss
+* Precharge the filter's midpoint with vvar. Left behind the two 6.9 Mohm strips,
+* the poly's own capacitance there charged for microseconds after the fast phase
+* and drew about 50 nA from vvar through ready at ss.
+xfiltn vraw fast vfilt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ $ 1/0.35 lvt, the midpoint holds under a picofarad
+xfiltp vraw fast_b vfilt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ $ 4/0.35 lvt, carries the midpoint near 1 V where the NMOS is off at ss
 
 * power-down clamps
 xoffcas vcas bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -15,7 +15,7 @@ TABLES = ROOT / "build" / "gmid"
 
 # PMOS rows hold magnitudes, so both polarities read the same way.
 DEVICES = {
-    "sky130_fd_pr__nfet_01v8": {"polarity": 1, "lengths": (0.15, 0.18, 0.25, 0.5, 1, 2)},
+    "sky130_fd_pr__nfet_01v8": {"polarity": 1, "lengths": (0.15, 0.18, 0.25, 0.5, 1, 2, 4)},
     "sky130_fd_pr__pfet_01v8": {"polarity": -1, "lengths": (0.15, 0.18, 0.25, 0.5, 1, 2)},
     "sky130_fd_pr__nfet_01v8_lvt": {"polarity": 1, "lengths": (0.18, 0.25, 0.35, 0.5, 1, 2)},
     "sky130_fd_pr__pfet_01v8_lvt": {"polarity": -1, "lengths": (0.35, 0.5, 1, 2)},

@@ -36,7 +36,7 @@ class SizingError(ValueError):
 
 @dataclass(frozen=True)
 class Target:
-    """What fixes a width: a gm/ID, a gm, a saturation voltage, a VGS, or a count of units."""
+    """What fixes a width: a gm/ID, a gm, a saturation voltage, a VGS, or a count of units, plain or scaled."""
     kind: str
     value: float = 0.0
     unit: str = ""
@@ -78,6 +78,11 @@ def units(name, count):
     return Target("unit", unit=name, count=count)
 
 
+def scaled_units(name, count, scale, reason):
+    """A count of units, each drawn scale times wider and longer, at the unit's current density with scale² its area."""
+    return Target("scaled", value=scale, unit=name, count=count, reason=reason)
+
+
 # A vds of None marks a device whose drain sits at its gate's DC level, so VDS equals VGS.
 ENTRIES = (
     Entry("colpitts_pair", ("XMp", "XMn"), NMOS, 0.15, 1.25e-3,
@@ -85,9 +90,11 @@ ENTRIES = (
     Entry("output_buffer", ("XMfp", "XMfn"), NMOS, 0.15, 0.3e-3, Target("gm_id", 12), "finger", follower=True),
     Entry("output_buffer", ("XMsp", "XMsn"), NMOS, 1, 0.3e-3, units("NMOS unit", 30), "5%", vds=0.9),
     Entry("bias", ("xbuf",), NMOS, 1, UNIT_CURRENT, units("NMOS unit", 1), "5%"),
-    Entry("bias", ("xref",), NMOS, 1, 2 * UNIT_CURRENT, units("NMOS unit", 2), "5%", vds=0.25),
+    Entry("bias", ("xref",), NMOS, 4, 2 * UNIT_CURRENT,
+          scaled_units("NMOS unit", 2, 4, "2 x NMOS unit at 4 times its W and L, for flicker noise"), "5%", vds=0.25),
     Entry("bias", ("xrefcas",), NMOS, 0.5, 2 * UNIT_CURRENT, units("NMOS cascode unit", 2), "5%", vds=0.42, vsb=0.25),
-    Entry("bias", ("xpsink",), NMOS, 1, UNIT_CURRENT, units("NMOS unit", 1), "5%", vds=0.25),
+    Entry("bias", ("xpsink",), NMOS, 4, UNIT_CURRENT,
+          scaled_units("NMOS unit", 1, 4, "NMOS unit at 4 times its W and L, for flicker noise"), "5%", vds=0.25),
     Entry("bias", ("xpsinkcas",), NMOS, 1, UNIT_CURRENT,
           Target("vgs", unit="NMOS cascode unit", reason="VGS of the NMOS cascode unit"), "5%", vds=0.9, vsb=0.25),
     Entry("bias", ("xvardiode",), NMOS, 1, 20 * UNIT_CURRENT, units("NMOS unit", 20), "5%"),
@@ -239,6 +246,8 @@ def sized_width(entry):
         return solve("tt", entry, "vgs", gate)[1].w
     if target.kind == "unit":
         return target.count * sized_width(UNITS[target.unit])
+    if target.kind == "scaled":
+        return target.count * target.value * sized_width(UNITS[target.unit])
     raise SizingError(f"unknown target {target.kind}")
 
 

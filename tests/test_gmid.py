@@ -78,7 +78,7 @@ def test_size_interpolates_between_lengths(tables):
 
 
 @pytest.mark.parametrize("arguments", [
-    {"l": 3, "gm_id": 10},
+    {"l": 6, "gm_id": 10},
     {"l": 1, "gm_id": 60},
     {"l": 1, "gm_id": 0.5},
 ])
