@@ -1,6 +1,8 @@
 # Supply-pushing bench
 
 import argparse
+import cmath
+import math
 import re
 import sys
 
@@ -18,23 +20,73 @@ WINDOW = 60e-9
 # by over 1 MHz/us at 120 ns. At 250 ns that leaves about 3 kHz between runs.
 STOP = 250e-9
 
+# Ripple of the spur bench, and its window
+RIPPLE = 0.01
+RIPPLE_FREQUENCY = 16e6
+RIPPLE_START = 0.2e-6
+RIPPLE_STOP = 1.2e-6
+
 # Supply pins of the split copy of the vco level, one a group of blocks
 GROUPS = ("pair", "tail", "bank", "var", "buffer")
 FIGURE = {"pair": "pair", "tail": "tail", "bank": "bank", "var": "vvar", "buffer": "buffer"}
 HARNESS_VCO = re.compile(r"^Xvco vdd 0 ibias (.*) vco$", re.M)
 
+# Supply terminals of the tank level, which the ripple runs split further
+# The pair group's supply reaches the inductor halves, the core (gate resistors
+# and wiring) and the p-well junctions, each with its own count of lines.
+TANK_SUPPLIES = {
+    "inductor": (re.compile(r"^(L[pn] )vdd\b", re.M), 2),
+    "core": (re.compile(r"^(Xcore .* )vdd( vss vco_core)$", re.M), 1),
+    "wells": (re.compile(r"^(Cpwell[pn] \S+ )vdd\b", re.M), 2),
+}
+TANK_HEADER = re.compile(r"^\.subckt tank (.*) vdd vss$", re.M)
+SPLIT_TANK = re.compile(r"^(Xtank .* )vdd_pair( vss) tank$", re.M)
+SPLIT_HEADER = re.compile(r"^(\.subckt vco_split )vdd_pair\b", re.M)
+RIPPLE_GROUPS = ("inductor", "core", "wells", "tail", "bank", "var", "buffer")
+RIPPLE_FIGURE = dict(FIGURE, inductor="inductor", core="core", wells="wells")
 
-def split_deck(analysis, supplies):
-    """The VCO bench with the vco level replaced by its split-supply copy."""
-    harness, count = HARNESS_VCO.subn(
-        r"Xvco vdd_pair vdd_tail vdd_bank vdd_var vdd_buffer vdd_load 0 ibias \1 vco_split", testbench.part("vco_harness.sp")
-    )
-    if count != 1:
-        raise spice.SimulationError(f"push: {count} vco instances in the bench harness, one expected")
-    sources = "".join(f"Vsupply_{group} vdd_{group} 0 {supplies[group]}\n" for group in GROUPS)
+
+def substitute(pattern, replacement, text, expected, what):
+    """Replace pattern in text, and fail unless it matched expected times."""
+    replaced, count = pattern.subn(replacement, text)
+    if count != expected:
+        raise spice.SimulationError(f"push: {count} {what}, {expected} expected")
+    return replaced
+
+
+def split_tank():
+    """The tank level with its inductor, core and p-well supplies on pins of their own."""
+    text = (testbench.ROOT / "cells" / "tank.sp").read_text()
+    text = substitute(TANK_HEADER, r".subckt tank_split \1 vdd_inductor vdd_core vdd_wells vss", text, 1, "tank headers")
+    for name, (pattern, expected) in TANK_SUPPLIES.items():
+        text = substitute(pattern, rf"\1vdd_{name}\2" if name == "core" else rf"\1vdd_{name}", text, expected, f"{name} supply lines")
+    text = text.replace(".ends tank", ".ends tank_split")
+
+    # Refuse a supply terminal that the split missed
+    left = [line for line in text.splitlines() if not line.startswith(("*", "+")) and re.search(r"\bvdd\b", line)]
+    if left:
+        raise spice.SimulationError(f"push: the tank's supply split leaves {left[0]!r} on vdd")
+    return text
+
+
+def split_deck(analysis, supplies, groups=GROUPS):
+    """The VCO bench with the vco level replaced by its split-supply copy.
+
+    Groups beyond GROUPS split the pair group's supply by tank terminal.
+    """
+    pins = " ".join(f"vdd_{group}" for group in groups)
+    harness = substitute(HARNESS_VCO, rf"Xvco {pins} vdd_load 0 ibias \1 vco_split", testbench.part("vco_harness.sp"), 1,
+                         "vco instances in the bench harness")
+    split = (testbench.ROOT / "benches" / "parts" / "vco_split.sp").read_text()
+    tank = ""
+    if "pair" not in groups:
+        split = substitute(SPLIT_HEADER, r"\1vdd_inductor vdd_core vdd_wells", split, 1, "split headers")
+        split = substitute(SPLIT_TANK, r"\1vdd_inductor vdd_core vdd_wells\2 tank_split", split, 1, "tank instances in the split copy")
+        tank = split_tank()
+    sources = "".join(f"Vsupply_{group} vdd_{group} 0 {supplies[group]}\n" for group in groups)
     return (
         f"VCO split-supply bench\n{spice.header(testbench.corner())}{testbench.cells()}"
-        f".include {testbench.ROOT / 'benches' / 'parts' / 'vco_split.sp'}\n"
+        f"{split}\n{tank}\n"
         f".param vtune={VTUNE} {testbench.bits(CODE)}\n"
         f"Vsupply vdd 0 {{vdd}}\nVload vdd_load 0 {{vdd}}\n{sources}"
         f"{harness}\n{testbench.part('seed.sp')}\n{testbench.part('enabled.sp')}\n"
@@ -56,6 +108,52 @@ def split_frequency(name, supplies):
     start = STOP - WINDOW
     testbench.require_oscillation(measure.amplitude(time, differential, start, STOP), name)
     return measure.frequency(time, differential, start=start, stop=STOP)
+
+
+def split_modulation(name, supplies):
+    """FM of the split-supply VCO over the spur bench's window, as a deviation with its phase."""
+    wave = "wave.txt"
+    analysis = (
+        f"save v(xvco.tankp) v(xvco.tankn)\nop\ntran 1p {RIPPLE_STOP} 0 {spice.TRAN_MAXSTEP}\n"
+        f"wrdata {wave} v(xvco.tankp) v(xvco.tankn)"
+    )
+    folder = testbench.run_folder(name)
+    spice.run(split_deck(analysis, supplies, RIPPLE_GROUPS), folder)
+    time, vectors = measure.read_waveform(folder / wave, ("tankp", "tankn"))
+    differential = vectors["tankp"] - vectors["tankn"]
+    testbench.require_oscillation(measure.amplitude(time, differential, RIPPLE_START, RIPPLE_STOP), name)
+    found = measure.modulation(time, differential, RIPPLE_FREQUENCY, RIPPLE_START, RIPPLE_STOP)
+    print(f"push: {name} swings {found.deviation / 1e3:.1f} kHz at {math.degrees(found.fm_phase):+.0f} degrees, "
+          f"FM {found.fm_dbc:.1f} dBc, AM {found.am_dbc:.1f} dBc", flush=True)
+    return cmath.rect(found.deviation, found.fm_phase)
+
+
+def split_ripple():
+    """Ripple all supplies, then one at a time, and print each part's FM at 16 MHz."""
+    nominal = testbench.supply()
+    quiet = {group: nominal for group in RIPPLE_GROUPS}
+    ripple = f"dc {nominal} sin({nominal} {RIPPLE} {RIPPLE_FREQUENCY:g})"
+    print(f"push: {RIPPLE * 1e3:.0f} mV at {RIPPLE_FREQUENCY / 1e6:.0f} MHz on every supply", flush=True)
+    total = split_modulation("ripple_all", {group: ripple for group in RIPPLE_GROUPS})
+    parts = {}
+    for group in RIPPLE_GROUPS:
+        print(f"push: {RIPPLE * 1e3:.0f} mV at {RIPPLE_FREQUENCY / 1e6:.0f} MHz on the {group} supply alone", flush=True)
+        parts[group] = split_modulation(f"ripple_{group}", dict(quiet, **{group: ripple}))
+    residual = total - sum(parts.values())
+
+    # Print each part as its pushing at 16 MHz, with its phase against the total's
+    def described(deviation):
+        return f"{abs(deviation) / RIPPLE / 1e6:.2f} MHz/V at {math.degrees(cmath.phase(deviation / total)):+.0f} degrees"
+
+    print(f"push: at 16 MHz {abs(total) / RIPPLE / 1e6:.2f} MHz/V in all, "
+          + ", ".join(f"{RIPPLE_FIGURE[group]} {described(parts[group])}" for group in RIPPLE_GROUPS)
+          + f", {described(residual)} not accounted for")
+    print(f"ripple_mhz_per_v = {abs(total) / RIPPLE / 1e6:.3f}")
+    print(f"ripple_fm_dbc = {20 * math.log10(abs(total) / (2 * RIPPLE_FREQUENCY)):.2f}")
+    for group in RIPPLE_GROUPS:
+        print(f"ripple_{RIPPLE_FIGURE[group]}_mhz_per_v = {abs(parts[group]) / RIPPLE / 1e6:.3f}")
+        print(f"ripple_{RIPPLE_FIGURE[group]}_in_phase_mhz_per_v = {(parts[group] / total).real * abs(total) / RIPPLE / 1e6:.3f}")
+    print(f"ripple_residual_mhz_per_v = {abs(residual) / RIPPLE / 1e6:.3f}")
 
 
 def split(pushing):
@@ -81,7 +179,15 @@ def split(pushing):
 def main():
     parser = argparse.ArgumentParser(description="Supply pushing of the VCO at one corner.")
     parser.add_argument("--split", action="store_true", help="also split the pushing by group of blocks (six more runs)")
+    parser.add_argument(
+        "--ripple", action="store_true", help="with --split, ripple each group's supply by 10 mV at 16 MHz instead of stepping it"
+    )
     arguments = parser.parse_args()
+    if arguments.ripple and not arguments.split:
+        parser.error("--ripple needs --split")
+    if arguments.ripple:
+        split_ripple()
+        return
 
     nominal = testbench.supply()
     runs = {}

@@ -1,5 +1,6 @@
 # Supply-ripple spur bench
 
+import math
 import sys
 
 from colpitts import measure, spice, testbench
@@ -22,9 +23,19 @@ def main():
     testbench.require_oscillation(measure.amplitude(time, differential, START, STOP), "ripple")
     result = measure.spur(time, differential, REFERENCE, START, STOP)
     print(f"spur: carrier at {result.carrier / 1e9:.4f} GHz, sidebands {result.lower:.1f} and {result.upper:.1f} dBc")
+
+    # Split the sidebands into FM and AM
+    found = measure.modulation(time, differential, REFERENCE, START, STOP)
+    print(f"spur: frequency swings {found.deviation / 1e3:.1f} kHz, FM sideband {found.fm_dbc:.1f} dBc")
+    print(f"spur: amplitude swings {found.amplitude_deviation * 1e3:.3f} mV of {found.amplitude:.4f} V, "
+          f"AM sideband {found.am_dbc:.1f} dBc, {math.degrees(found.am_phase - found.fm_phase):+.0f} degrees from the FM")
     print(f"spur_dbc = {result.level:.2f}")
     print(f"lower_dbc = {result.lower:.2f}")
     print(f"upper_dbc = {result.upper:.2f}")
+    print(f"fm_dbc = {found.fm_dbc:.2f}")
+    print(f"am_dbc = {found.am_dbc:.2f}")
+    print(f"deviation_khz = {found.deviation / 1e3:.2f}")
+    print(f"push_16mhz_mhz_per_v = {found.deviation / RIPPLE / 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -22,6 +22,27 @@ class Spur:
     offset: float
 
 
+@dataclass(frozen=True)
+class Modulation:
+    carrier: float
+    deviation: float
+    amplitude: float
+    amplitude_deviation: float
+    offset: float
+    fm_phase: float
+    am_phase: float
+
+    @property
+    def fm_dbc(self):
+        """Each FM sideband against the carrier, for a deviation small against the offset."""
+        return 20 * math.log10(max(self.deviation, 1e-300) / (2 * self.offset))
+
+    @property
+    def am_dbc(self):
+        """Each AM sideband against the carrier."""
+        return 20 * math.log10(max(self.amplitude_deviation, 1e-300) / (2 * self.amplitude))
+
+
 def read_waveform(path, names):
     """Read an ngspice wrdata file of the vectors `names` into time and a dict of arrays."""
     try:
@@ -298,6 +319,69 @@ def spur(time, signal, offset, start=None, stop=None):
     lower, upper = sidebands
     largest = worst({"lower": lower, "upper": upper}, key=lambda value: value)[1]
     return Spur(level=largest, lower=lower, upper=upper, carrier=float(carrier), offset=float(offset))
+
+
+def tone(time, values, offset):
+    """Mean, peak and phase of values against time, fitted as a tone at offset with an offset level.
+
+    The fit is values = mean + peak * cos(2 pi offset t - phase), by least squares.
+    """
+    phase = 2 * np.pi * offset * time
+    basis = np.column_stack([np.ones(time.size), np.cos(phase), np.sin(phase)])
+    (level, cosine, sine), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(level), float(math.hypot(cosine, sine)), float(math.atan2(sine, cosine))
+
+
+def modulation(time, signal, offset, start=None, stop=None):
+    """FM and AM of a carrier at offset, from its zero crossings and the swing of each cycle.
+
+    Each whole cycle between rising crossings gives a frequency and half its
+    peak-to-peak swing at its midpoint, and each of the two series is fitted
+    with a tone at offset. The window must hold two periods of the offset
+    and ten cycles of the carrier to each of them.
+    """
+    if offset <= 0:
+        raise MeasurementError(f"modulation offset must be positive, not {offset:g} Hz")
+    time, signal = window(time, signal, start, stop)
+    span = time[-1] - time[0]
+    if span * offset < 2:
+        raise MeasurementError(
+            f"{span * 1e9:.1f} ns holds {span * offset:.2f} periods of {offset:g} Hz, two are needed, record too short"
+        )
+
+    # Cut the cycles at the rising crossings of the signal less its mean
+    crossings = rising_crossings(time, signal, mean(time, signal))
+    if crossings.size < 10 * span * offset + 1:
+        raise MeasurementError(f"{crossings.size} rising crossings in {span * 1e9:.1f} ns, too few to sample {offset:g} Hz")
+    periods = np.diff(crossings)
+    typical = float(np.median(periods))
+    if np.max(np.abs(periods / typical - 1)) > 0.05:
+        raise MeasurementError("the cycles vary by more than 5% from their median, not a steady carrier")
+    midpoints = (crossings[:-1] + crossings[1:]) / 2
+
+    # Take half the peak-to-peak swing of each cycle
+    swings = np.empty(periods.size)
+    for k, (first, last) in enumerate(zip(crossings[:-1], crossings[1:])):
+        low = int(np.searchsorted(time, first))
+        high = int(np.searchsorted(time, last, side="right"))
+        if high - low < 3:
+            raise MeasurementError(f"fewer than three samples in the cycle at {first:g} s")
+        inside = slice(low, high)
+        top = low + int(np.argmax(signal[inside]))
+        bottom = low + int(np.argmin(signal[inside]))
+        swings[k] = (peak(time, signal, top, 1) - peak(time, signal, bottom, -1)) / 2
+
+    carrier, deviation, fm_phase = tone(midpoints, 1 / periods, offset)
+    amplitude_level, amplitude_deviation, am_phase = tone(midpoints, swings, offset)
+    return Modulation(
+        carrier=carrier,
+        deviation=deviation,
+        amplitude=amplitude_level,
+        amplitude_deviation=amplitude_deviation,
+        offset=float(offset),
+        fm_phase=fm_phase,
+        am_phase=am_phase,
+    )
 
 
 def worst(values, key):

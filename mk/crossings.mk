@@ -6,7 +6,7 @@ CROSSING_BENCHES := swing tank core_tank tune power wake
 CROSSING_JOBS ?= 6
 comma := ,
 
-.PHONY: crossings crossings-table spur-mismatch tank-mismatch divider-swing bias-range push-split
+.PHONY: crossings crossings-table spur-mismatch tank-mismatch divider-swing bias-range push-split push-ripple
 
 # Run each bench once at each crossing, then tabulate every figure
 crossings: all
@@ -41,3 +41,8 @@ bias-range: all
 push-split: all
 	@mkdir -p build/crossings
 	bash -o pipefail -c 'signoff sim $(CROSSING_CONFIG) push_split --corner tt,ss,ff -j 3 --out build/crossings/push_split 2>&1 | tee build/crossings/push_split.log'
+
+# Split the pushing at 16 MHz by supply at the sign-off corners
+push-ripple: all
+	@mkdir -p build/crossings
+	bash -o pipefail -c 'signoff sim $(CROSSING_CONFIG) push_ripple --corner tt,ss,ff -j 3 --out build/crossings/push_ripple 2>&1 | tee build/crossings/push_ripple.log'

@@ -13,6 +13,7 @@ from colpitts.measure import (
     cycle_mean,
     frequency,
     frequency_track,
+    modulation,
     one_pole,
     read_waveform,
     rising_crossings,
@@ -260,6 +261,93 @@ def test_spur_needs_a_long_enough_record():
     with pytest.raises(MeasurementError, match="too short"):
         spur(time, np.cos(2 * np.pi * CARRIER * time), 16e6)
     print("0.2 us record for a 16 MHz sideband fails")
+
+
+# FM and AM at 16 MHz
+
+RIPPLE_OFFSET = 16e6
+
+
+def carrier_with(time, deviation, depth, frequency_phase=0.0, amplitude_phase=0.0, level=0.9):
+    """Carrier whose frequency swings by deviation and whose amplitude by depth times level, both at 16 MHz."""
+    offset = 2 * np.pi * RIPPLE_OFFSET
+    envelope = level * (1 + depth * np.cos(offset * time - amplitude_phase))
+    phase = 2 * np.pi * CARRIER * time + deviation / RIPPLE_OFFSET * np.sin(offset * time - frequency_phase)
+    return envelope * np.cos(phase)
+
+
+def test_modulation_reads_known_fm_and_am():
+    # Swing the frequency by 80 kHz (-52.04 dBc) and the amplitude by 0.2% (-60 dBc), out of phase
+    time = steps(1.2e-6)
+    found = modulation(time, carrier_with(time, 80e3, 2e-3, 0.3, 2.0), RIPPLE_OFFSET, 0.2e-6, 1.2e-6)
+    print(f"deviation {found.deviation / 1e3:.3f} kHz (80), FM {found.fm_dbc:.3f} dBc (-52.04), "
+          f"amplitude {found.amplitude:.5f} V swinging {found.amplitude_deviation * 1e3:.4f} mV (1.8), AM {found.am_dbc:.3f} dBc (-60)")
+    assert found.carrier == pytest.approx(CARRIER, rel=1e-6)
+    assert found.deviation == pytest.approx(80e3, rel=0.01)
+    assert found.fm_dbc == pytest.approx(-52.04, abs=0.1)
+    assert found.amplitude == pytest.approx(0.9, rel=1e-4)
+    assert found.amplitude_deviation == pytest.approx(1.8e-3, rel=0.01)
+    assert found.am_dbc == pytest.approx(-60.0, abs=0.1)
+    assert found.fm_phase == pytest.approx(0.3, abs=0.02)
+    assert found.am_phase == pytest.approx(2.0, abs=0.02)
+
+
+def test_modulation_keeps_fm_and_am_apart():
+    time = steps(1.2e-6, seed=10)
+    frequency_only = modulation(time, carrier_with(time, 100e3, 0.0), RIPPLE_OFFSET, 0.2e-6, 1.2e-6)
+    amplitude_only = modulation(time, carrier_with(time, 0.0, 5e-3), RIPPLE_OFFSET, 0.2e-6, 1.2e-6)
+    print(f"FM alone reads FM {frequency_only.fm_dbc:.2f} and AM {frequency_only.am_dbc:.2f} dBc, "
+          f"AM alone reads FM {amplitude_only.fm_dbc:.2f} and AM {amplitude_only.am_dbc:.2f} dBc")
+    assert frequency_only.fm_dbc == pytest.approx(20 * math.log10(100e3 / 32e6), abs=0.1)
+    assert frequency_only.am_dbc < -90
+    assert amplitude_only.am_dbc == pytest.approx(20 * math.log10(2.5e-3), abs=0.1)
+    assert amplitude_only.fm_dbc < -90
+
+
+def test_modulation_agrees_with_the_spectrum():
+    # Put FM and AM in phase, so the upper sideband holds their sum and the lower their difference
+    time = steps(1.2e-6, seed=11)
+    signal = carrier_with(time, 64e3, 2e-3)
+    found = modulation(time, signal, RIPPLE_OFFSET, 0.2e-6, 1.2e-6)
+    sidebands = spur(time, signal, RIPPLE_OFFSET, 0.2e-6, 1.2e-6)
+    fm = found.deviation / (2 * RIPPLE_OFFSET)
+    am = found.amplitude_deviation / (2 * found.amplitude)
+    upper, lower = 20 * math.log10(fm + am), 20 * math.log10(abs(fm - am))
+    print(f"FM {found.fm_dbc:.2f} and AM {found.am_dbc:.2f} dBc give {upper:.2f} and {lower:.2f} dBc, "
+          f"the spectrum reads {sidebands.upper:.2f} and {sidebands.lower:.2f} dBc")
+    assert sidebands.upper == pytest.approx(upper, abs=0.3)
+    assert sidebands.lower == pytest.approx(lower, abs=0.3)
+
+
+def test_modulation_of_a_pure_carrier():
+    time = steps(1.2e-6, seed=12)
+    found = modulation(time, 0.9 * np.cos(2 * np.pi * CARRIER * time), RIPPLE_OFFSET, 0.2e-6, 1.2e-6)
+    print(f"pure carrier reads FM {found.fm_dbc:.1f} and AM {found.am_dbc:.1f} dBc at 16 MHz")
+    assert found.fm_dbc < -100
+    assert found.am_dbc < -100
+
+
+def test_modulation_refuses_bad_waves():
+    time = steps(1.2e-6, seed=13)
+    signal = carrier_with(time, 80e3, 2e-3)
+    with pytest.raises(MeasurementError, match="too short"):
+        modulation(time, signal, RIPPLE_OFFSET, 0.2e-6, 0.3e-6)
+    holed = signal.copy()
+    holed[1000] = math.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        modulation(time, holed, RIPPLE_OFFSET, 0.2e-6, 1.2e-6)
+    with pytest.raises(MeasurementError, match="samples"):
+        modulation(time, signal[:-1], RIPPLE_OFFSET)
+    # Dip through zero at a positive peak, which adds a rising crossing mid-cycle
+    glitched = signal.copy()
+    glitched[np.abs(time - 0.5e-6) < PERIOD / 8] = -0.9
+    with pytest.raises(MeasurementError, match="not a steady carrier"):
+        modulation(time, glitched, RIPPLE_OFFSET, 0.2e-6, 1.2e-6)
+    with pytest.raises(MeasurementError, match="too few"):
+        modulation(time, np.cos(2 * np.pi * 100e6 * time), RIPPLE_OFFSET, 0.2e-6, 1.2e-6)
+    with pytest.raises(MeasurementError, match="positive"):
+        modulation(time, signal, 0.0)
+    print("a short window, NaN, unequal lengths, a glitch, a slow carrier and a zero offset fail")
 
 
 # Worst case

@@ -39,3 +39,31 @@ def test_split_deck_needs_the_harness_instance(monkeypatch):
     with pytest.raises(spice.SimulationError, match="0 vco instances"):
         push.split_deck("op", {group: 1.8 for group in push.GROUPS})
     print("a harness without the vco instance fails")
+
+
+def test_ripple_deck_splits_the_tank_supply():
+    supplies = {group: 1.8 for group in push.RIPPLE_GROUPS}
+    supplies["wells"] = "dc 1.8 sin(1.8 0.01 16e+06)"
+    deck = push.split_deck("op", supplies, push.RIPPLE_GROUPS)
+    instance = next(line for line in deck.splitlines() if line.startswith("Xvco "))
+    print(instance)
+    assert instance.split()[1:10] == [f"vdd_{group}" for group in push.RIPPLE_GROUPS] + ["vdd_load", "0"]
+    assert "Vsupply_wells vdd_wells 0 dc 1.8 sin(1.8 0.01 16e+06)" in deck
+    assert "vdd_inductor vdd_core vdd_wells vss tank_split" in deck
+    tank = deck[deck.index(".subckt tank_split"):deck.index(".ends tank_split")]
+    cards = [line.split() for line in tank.splitlines() if line[:1].isalpha()]
+    supplies_of = {card[0]: [word for word in card if word.startswith("vdd")] for card in cards}
+    print(supplies_of)
+    assert supplies_of["Lp"] == supplies_of["Ln"] == ["vdd_inductor"]
+    assert supplies_of["Xcore"] == ["vdd_core"]
+    assert supplies_of["Cpwellp"] == supplies_of["Cpwelln"] == ["vdd_wells"]
+
+
+def test_ripple_deck_refuses_a_tank_it_cannot_split(monkeypatch, tmp_path):
+    tank = (ROOT / "cells" / "tank.sp").read_text().replace("Cpwelln srcn vdd", "Cpwelln vdd srcn")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "tank.sp").write_text(tank)
+    monkeypatch.setattr(push.testbench, "ROOT", tmp_path)
+    with pytest.raises(spice.SimulationError, match="1 wells supply lines, 2 expected"):
+        push.split_tank()
+    print("a p-well junction written the other way round fails")
