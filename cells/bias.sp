@@ -1,6 +1,6 @@
 * bias
 
-.subckt bias ibias bias_en fast vtail_ref vtail_gate vcas vbuf vvar vraw vdd vss
+.subckt bias ibias bias_en fast vtail_ref vtail_gate vcas vbuf vvar vraw vtune vdd vss
 
 * inverters
 xenp bias_en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -105,6 +105,14 @@ xoffvp vp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 + $ 2/0.5, turns the PMOS mirror off, regular threshold so it leaks nothing into vp
 xoffvpc vpc bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + $ matched to xoffvp, turns the PMOS cascodes off
+
+* tuning line capacitor
+* A supply ripple moves the varactor gates of half A, and their wells carry it
+* onto vtune, which the loop filter holds only through its 1 kohm. Half B
+* carries the same ripple onto vvar, which 10 pF holds at the varactors, so
+* without this capacitor the two halves' bias swings apart at 16 MHz.
+xcvtune vtune vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8
++ $ 10 pF, about vvar's decoupling at the varactors, a 16 MHz corner with the loop filter's 1 kohm
 
 * wire loads
 Cwire_vvar vvar vss 30f

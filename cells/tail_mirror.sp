@@ -1,6 +1,6 @@
 * tail mirror
 
-.subckt tail_mirror srcp srcn vtail_ref vtail_gate vcas vss
+.subckt tail_mirror srcp srcn vtail_ref vtail_gate vcas vdd vss
 
 * reference
 xref dref vtail_ref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
@@ -19,6 +19,16 @@ xsinkn sinkn vtail_gate vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=125 ad=73.0
 + $ matched to xsinkp
 xcasn srcn vcas sinkn vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=125 ad=36.54 as=36.54 pd=288.5 ps=288.5
 + $ matched to xcasp
+
+* supply ripple return
+* The sources follow a supply ripple, so the 1.5 pF from each source to vss
+* draws a current at the ripple frequency that the pair would otherwise supply,
+* which moves its amplitude and, through the varactors, its frequency. Each
+* capacitor feeds that current from vdd into the cascode's source instead.
+xsupplyp sinkp vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
++ $ 1.46 pF, the C2 MIMs, the cascode drain and the source wiring to vss, top plate on the cascode source
+xsupplyn sinkn vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
++ $ matched to xsupplyp
 
 * gate filter capacitor
 xfilter1 vtail_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -216,10 +216,21 @@ def operating_point(name, vtune=0.8, code=8):
     return found
 
 
+def tuning_capacitor():
+    """The bias block's capacitor on vtune, as a card of the tank deck."""
+    _, cards = netlist.subcircuits((ROOT / "cells" / "bias.sp").read_text())["bias"]
+    found = [words for words in cards if words[0].lower() == "xcvtune"]
+    if len(found) != 1:
+        raise spice.SimulationError(f"{len(found)} tuning capacitors xcvtune in cells/bias.sp, one expected")
+    words = found[0]
+    return " ".join(["Xcvtune", "vtune", "0"] + words[3:]) + "\n"
+
+
 def tank_deck(analysis, vtune, code, bias, drive):
     """The passive tank: core, inductor, tail off, buffer and bias lines held at their operating point.
 
     drive is "differential" or "common": 1 A into each tank node, in antiphase or in phase.
+    The bias block stays out, so its capacitor on vtune is copied in.
     """
     phase = 180 if drive == "differential" else 0
     return (
@@ -228,11 +239,12 @@ def tank_deck(analysis, vtune, code, bias, drive):
         f".param vtune={vtune} {bits(code)}\n"
         "Vsupply vdd 0 {vdd}\n"
         "Xtank tankp tankn srcp srcn vtune vvar vraw bank0 bank1 bank2 bank3 vdd 0 tank\n"
-        "Xtail srcp srcn 0 0 0 0 tail_mirror\n"
+        "Xtail srcp srcn 0 0 0 vdd 0 tail_mirror\n"
         "Xbuffer tankp tankn outp outn vbuf vdd 0 output_buffer\n"
         "Xdivider outp outn divp divn vdd 0 divider_input\n"
         f"Vvar vvar 0 {bias['vvar']}\nVraw vraw 0 {bias['vraw']}\nVbuf vbuf 0 {bias['vbuf']}\n"
         "Vtune vtune_set 0 {vtune}\nRtune vtune_set vtune 1k\n"
+        + tuning_capacitor()
         + "".join(f"Vbank{k} bank{k}_set 0 {{b{k}*vdd}}\nRbank{k} bank{k}_set bank{k} 1k\n" for k in range(4))
         + f"Itestp 0 tankp dc 0 ac 1\nItestn 0 tankn dc 0 ac 1 {phase}\n"
         f"{TANK_NODESETS}{spice.TRAN_OPTIONS}\n"

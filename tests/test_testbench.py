@@ -30,3 +30,12 @@ def test_corner_supply_and_temperature(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     assert testbench.supply() == 1.62
     assert abs(testbench.kelvin() - 253.15) < 1e-9
+
+
+def test_tank_deck_holds_the_tuning_capacitor(monkeypatch):
+    print("checking that the tank deck copies the bias block's capacitor on vtune")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    deck = testbench.tank_deck("op", 0.8, 8, {"vvar": 1.0, "vraw": 1.0, "vbuf": 0.5}, "common")
+    cards = [line for line in deck.splitlines() if line.startswith("Xcvtune ")]
+    print(cards)
+    assert cards == ["Xcvtune vtune 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8"]
