@@ -107,10 +107,9 @@ xoffvpc vpc bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd
 + $ matched to xoffvp, turns the PMOS cascodes off
 
 * tuning line capacitor
-* A supply ripple moves the varactor gates of half A, and their wells carry it
-* onto vtune, which the loop filter holds only through its 1 kohm. Half B
-* carries the same ripple onto vvar, which 10 pF holds at the varactors, so
-* without this capacitor the two halves' bias swings apart at 16 MHz.
+* Hold vtune at 16 MHz as the bank's 10 pF holds vvar. Half A's wells carry a
+* supply ripple onto vtune and half B's gates onto vvar, and with only the loop
+* filter's 1 kohm on vtune the two halves' bias would swing apart.
 xcvtune vtune vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8
 + $ 10 pF, about vvar's decoupling at the varactors, a 16 MHz corner with the loop filter's 1 kohm
 

@@ -21,10 +21,10 @@ xcasn srcn vcas sinkn vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=125 ad=36.54 as
 + $ matched to xcasp
 
 * supply ripple return
-* The sources follow a supply ripple, so the 1.5 pF from each source to vss
-* draws a current at the ripple frequency that the pair would otherwise supply,
-* which moves its amplitude and, through the varactors, its frequency. Each
-* capacitor feeds that current from vdd into the cascode's source instead.
+* Feed each source's ripple current from vdd into its cascode's source, so that
+* the pair does not supply it. The sources follow a supply ripple, and the 1.5 pF
+* from each to vss would otherwise draw it from the pair and move the amplitude
+* and, through the varactors, the frequency.
 xsupplyp sinkp vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 + $ 1.46 pF, the C2 MIMs, the cascode drain and the source wiring to vss, top plate on the cascode source
 xsupplyn sinkn vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
