@@ -1,7 +1,6 @@
-* Start-up seed
+* Start-up kick
 
-* Seed the start with a few nA of fixed-seed noise into one tank node, so the
-* differential mode starts from an asymmetry and never from symmetry alone.
-* Keep the delay at zero, because ngspice 45 gives no current at all from a
-* trrandom source with a delay.
-Iseed 0 xvco.tankp dc 0 trrandom(2 1n 0 4n 0)
+* Kick one tank node with 1 fC, so the differential mode starts from an
+* asymmetry and never from symmetry alone. ngspice 45 gives no current from a
+* trrandom source with a delay, and a kick is zero at the operating point.
+Ikick 0 xvco.tankp dc 0 pulse(0 10u 1n 10p 10p 100p)

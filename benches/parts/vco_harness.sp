@@ -10,5 +10,5 @@ Xvco vdd 0 ibias vtune bank0 bank1 bank2 bank3 bias_en fast outp outn vco
 
 * Start the operating point at the varactors' bias levels, for the same reason
 * that the benches use source stepping.
-.nodeset v(xvco.vvar)=1 v(xvco.vraw)=1 v(vtune)=0.8
+.nodeset v(xvco.vvar)=1 v(xvco.vraw)=1 v(xvco.xbias.vfilt)=1 v(vtune)=0.8
 .nodeset v(xvco.xtank.wellp)=0.8 v(xvco.xtank.welln)=0.8
