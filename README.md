@@ -156,8 +156,10 @@ You need the tools of the `chip` machine image on your PATH: ngspice 45 with its
 Set up and run the tests:
 
 ```
-python3 -m pip install -r requirements.txt && make && make test
+make setup && make && make test
 ```
+
+`make setup` installs the Python packages of requirements.txt into a virtual environment in build/venv, from whichever python3 comes first on your PATH, and make puts that environment first on PATH for every target. The distribution's python3 refuses `pip install` outside a virtual environment, so you never install into it.
 
 `make` also draws the core, extracts it, merges its parallel units and routes the sequencer. Run the sign-off of the core and of the whole VCO:
 
