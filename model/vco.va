@@ -170,6 +170,11 @@ module vco(tankp, tankn, vdd, vss, vtune, vvar);
         I(pairgaten, vdd) <+ V(pairgaten, vdd) / rg;
         I(srcp, vss) <+ itail;
         I(srcn, vss) <+ itail;
+        // Hold each source to vss through 10 Mohm. With an ideal tail alone, the
+        // operating point could settle at a source near -5e19 V, where the tail
+        // and the saturated tanh balance only in round-off. It draws 50 nA.
+        I(srcp, vss) <+ V(srcp, vss) / 10e6;
+        I(srcn, vss) <+ V(srcn, vss) / 10e6;
 
         // pair transistors
         I(tankp, srcp) <+ ilimit * (1 + tanh((V(pairgatep, srcp) - vt) / vs)) / 2;
