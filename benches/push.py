@@ -94,34 +94,30 @@ def split_deck(analysis, supplies, groups=GROUPS):
     )
 
 
-def split_frequency(name, supplies):
-    """Frequency of the split-supply VCO over the last window, from its operating point."""
+def split_wave(name, supplies, start, stop, groups=GROUPS):
+    """Differential tank wave of the split-supply VCO, required to oscillate from start to stop."""
     wave = "wave.txt"
     analysis = (
-        f"save v(xvco.tankp) v(xvco.tankn)\nop\ntran 1p {STOP} 0 {spice.TRAN_MAXSTEP}\n"
+        f"save v(xvco.tankp) v(xvco.tankn)\nop\ntran 1p {stop} 0 {spice.TRAN_MAXSTEP}\n"
         f"wrdata {wave} v(xvco.tankp) v(xvco.tankn)"
     )
     folder = testbench.run_folder(name)
-    spice.run(split_deck(analysis, supplies), folder)
+    spice.run(split_deck(analysis, supplies, groups), folder)
     time, vectors = measure.read_waveform(folder / wave, ("tankp", "tankn"))
     differential = vectors["tankp"] - vectors["tankn"]
-    start = STOP - WINDOW
-    testbench.require_oscillation(measure.amplitude(time, differential, start, STOP), name)
-    return measure.frequency(time, differential, start=start, stop=STOP)
+    testbench.require_oscillation(measure.amplitude(time, differential, start, stop), name)
+    return time, differential
+
+
+def split_frequency(name, supplies):
+    """Frequency of the split-supply VCO over the last window, from its operating point."""
+    time, differential = split_wave(name, supplies, STOP - WINDOW, STOP)
+    return measure.frequency(time, differential, start=STOP - WINDOW, stop=STOP)
 
 
 def split_modulation(name, supplies):
     """FM of the split-supply VCO over the spur bench's window, as a deviation with its phase."""
-    wave = "wave.txt"
-    analysis = (
-        f"save v(xvco.tankp) v(xvco.tankn)\nop\ntran 1p {RIPPLE_STOP} 0 {spice.TRAN_MAXSTEP}\n"
-        f"wrdata {wave} v(xvco.tankp) v(xvco.tankn)"
-    )
-    folder = testbench.run_folder(name)
-    spice.run(split_deck(analysis, supplies, RIPPLE_GROUPS), folder)
-    time, vectors = measure.read_waveform(folder / wave, ("tankp", "tankn"))
-    differential = vectors["tankp"] - vectors["tankn"]
-    testbench.require_oscillation(measure.amplitude(time, differential, RIPPLE_START, RIPPLE_STOP), name)
+    time, differential = split_wave(name, supplies, RIPPLE_START, RIPPLE_STOP, RIPPLE_GROUPS)
     found = measure.modulation(time, differential, RIPPLE_FREQUENCY, RIPPLE_START, RIPPLE_STOP)
     print(f"push: {name} swings {found.deviation / 1e3:.1f} kHz at {math.degrees(found.fm_phase):+.0f} degrees, "
           f"FM {found.fm_dbc:.1f} dBc, AM {found.am_dbc:.1f} dBc", flush=True)

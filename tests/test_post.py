@@ -93,30 +93,21 @@ def test_vvar_above_vraw_reads_a_positive_offset(tmp_path, capsys):
     assert found["vvar_offset_mv"] == pytest.approx(3.0, abs=0.01)
 
 
-def test_wake_fails_on_a_garbled_vvar(tmp_path):
+@pytest.mark.parametrize("record, column, index", [("vvar", 7, 100), ("tank", 2, 5000)])
+def test_wake_fails_on_a_garbled_record(tmp_path, record, column, index):
     def hole(columns):
-        columns[7][100] = np.nan
+        columns[column][index] = np.nan
 
     write_wake(tmp_path, 0.8, 0.8, garble=hole)
     with pytest.raises(MeasurementError, match="NaN"):
         post.wake(folder=tmp_path)
-    print("a NaN in the vvar record fails")
+    print(f"a NaN in the {record} record fails")
 
 
 def test_wake_fails_without_a_record(tmp_path):
     with pytest.raises(MeasurementError, match="no waveform"):
         post.wake(folder=tmp_path)
     print("an absent wake record fails")
-
-
-def test_wake_fails_on_a_garbled_tank(tmp_path):
-    def hole(columns):
-        columns[2][5000] = np.nan
-
-    write_wake(tmp_path, 0.8, 0.8, garble=hole)
-    with pytest.raises(MeasurementError, match="NaN"):
-        post.wake(folder=tmp_path)
-    print("a NaN in the tank record fails")
 
 
 def test_wake_fails_on_a_short_record(tmp_path):
