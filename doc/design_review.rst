@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete failing cases through it. A second review of the plan added cases S1 to S3, and the review of the first cut added cases from T1 on. Each case below holds for the plan as it was reviewed. The last column says where the case stands in the design as built, and names the bench or test that covers it.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete failing cases through it. A second review of the plan added cases S1 to S3, the review of the first cut added cases from T1 on, and the review of the signed-off VCO added U1 to U6. Each case below holds for the plan as it was reviewed. The last column says where the case stands in the design as built, and names the bench or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With uncoupled inductor halves and a tail on each side, the common mode resonates near 2.3 GHz with more loop gain than the differential mode, so a symmetric enable starts the common mode.
      - serious
      - Each pair gate is AC-coupled to the opposite tank and biased at vdd through poly, so the differential mode is regenerative and the common mode degenerative.
-     - The tank bench prints the differential and common-mode loop gains at codes 0, 8 and 15 at each corner, held by the rows loop_gain_dm (2 or more) and loop_gain_cm (one less the common-mode gain, 0.5 or more). In the sign-off run of commit 99e4fd0 on the extracted core, the lowest differential loop gain read 2.67, 3.05 and 2.27 at tt, ss and ff, and the common-mode loop gains −1.68 or lower. Every oscillating bench is seeded by a fixed-seed trrandom current into tankp and prints vcm_pk_v beside the differential swing (about 0.05 V against about 0.9 V).
+     - The tank bench prints the differential and common-mode loop gains at codes 0, 8 and 15 at each corner, held by the rows loop_gain_dm (2 or more) and loop_gain_cm (one less the common-mode gain, 0.5 or more). In the sign-off run of commit 99e4fd0 on the extracted core, the lowest differential loop gain read 2.67, 3.05 and 2.27 at tt, ss and ff, and the common-mode loop gains −1.68 or lower. Every oscillating bench that starts from an operating point is started by a 1 fC kick into tankp, the wake bench starts from the supply ramp, and every oscillating bench prints vcm_pk_v beside the differential swing (about 0.05 V against about 0.9 V). Until commit 5c022c9 the kick was a trrandom source with a delay, which ngspice 45 runs silent (design notes, The start-up seed gave no current).
    * - R2
      - The enable reached the state only through the synchroniser, so with the reference stopped the core kept running, and with the reference running about ten flops drew 4.8 µA at ff against 2 µA.
      - serious
@@ -102,3 +102,33 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - moderate
      - The wake bench measures the tank amplitude at ready against 1 µs later.
      - Row wake_amplitude, 2% or less at every corner. It read 0.050%, 0.247% and 0.031% at tt, ss and ff in the sign-off run of commit 99e4fd0 on the extracted core.
+   * - U1
+     - Every varactor half is steered by vvar less vtune, so vvar's noise is frequency noise at the full local gain (149 MHz/V at tt). vvar came from the bias block's reference through one RC filter (646 kohm, 14.7 pF, corner 16.7 kHz), and its .noise read 57.8 nV/√Hz at 100 kHz, mostly the flicker noise of xpsink and xref. The FM term was −84.3 dBc/Hz at 100 kHz, 15 dB above the datasheet's −99.5 dBc/Hz there, and the datasheet's loop bandwidth and RMS phase left it out, because the noise bench ran .noise at 1 MHz only.
+     - serious
+     - xref and xpsink are 16/4 fingers, 16 times the unit's area at its density. The filter is 14 Mohm of high poly into 8 pF of MOS capacitor beside the bank's capacitance on vvar, a corner of 0.54 kHz at tt. The four 21 kohm varactor bias resistors stay, because halving them costs Rp that has no margin at ff. The model bench builds the free-running curve from the Leeson term plus the FM term of the control line's .noise through the model's local gain, and takes the crossover and RMS phase from it.
+     - The noise bench sweeps the control line's .noise from 1 kHz to 10 MHz at every corner and prints the control noise, the Leeson term and the FM term at 10 kHz, 100 kHz and 1 MHz. Row close_in_fm, the FM term at 100 kHz at most 3 dB above the Leeson term, read 0.86, −0.62 and 1.39 dB at tt, ss and ff in the sign-off run of commit 76d8c85, with control noise of 9.14 nV/√Hz at 100 kHz at tt. The model bench in the same run gave a crossover of 50.4, 41.4 and 61.7 kHz and an RMS phase of 0.777, 0.701 and 0.865° at tt, ss and ff. Design notes, The datasheet's loop bandwidth left out the noise of vvar.
+   * - U2
+     - The spur was frequency modulation from a pushing at 16 MHz eight times the static one. At tt the zero-crossing frequency swung 83 kHz for 10 mV of ripple at 16 MHz, an FM sideband of −51.7 dBc beside an AM sideband of −60.9 dBc, and the push bench cannot see that path.
+     - moderate
+     - The ripple split (`make push-ripple`) put the pushing at 16 MHz in the tank's own supply paths and not in the p-well junctions. A 1.46 pF MIM from vdd into each cascode source feeds the ripple current of the sources' capacitance to vss from the supply rather than from the pair, and 10 pF on vtune in the bias block makes vtune ripple as vvar does, so the varactor halves cancel.
+     - The spur bench prints spur.fm_dbc, spur.am_dbc and spur.push_16mhz_mhz_per_v beside the spectrum's sidebands at every corner. Row spur_fm, −55 dBc or lower, read −60.39, −64.49 and −56.07 dBc at tt, ss and ff in the sign-off run of commit 76d8c85, with the pushing at 16 MHz 3.06, 1.91 and 5.03 at tt, ss and ff MHz/V. `make spur-mismatch` at ss on commit 76d8c85 read −57.82 to −41.27 dBc for the spectrum and −60.56 to −41.99 dBc for the FM sideband over 8 samples, which stays open in signoff/pending because each merged varactor half shares one mismatch draw. Design notes, The spur was frequency modulation from the tank's own supply paths.
+   * - U3
+     - The specification's model has a tanh transconductor and a varactor polynomial fitted per corner, while the model that tracked used an EKV device each side and the kit's two-tanh C(V). A differential tanh ran 0.64% high, because it makes none of the second harmonic of each side's pulses.
+     - moderate
+     - Each side's device current is a single-ended tanh of its own vgs, scaled to the tail current at the running bias, with the pair's output conductance at that bias from tank to source. Each varactor half is the charge of a polynomial C(V) fitted at the corner over the bias that the tuning and the swing reach. This form is now model/vco.va, the only model.
+     - Three attempts at tt read 0.503%, 0.303% and 0.097% (design notes, The per-side tanh model ran low without the pair's output conductance). Row model_track read 0.185, 0.129 and 0.223% at tt, ss and ff in the sign-off run of commit 76d8c85.
+   * - U4
+     - .ci/run and the README's set-up called `python3 -m pip install`, which the distribution's python3 refuses outside a virtual environment.
+     - minor
+     - `make setup` installs requirements.txt into build/venv from the first python3 on PATH, and every make target runs from it. .ci/run installs python3-venv where the distribution leaves it out.
+     - .ci/run passed on a clean clone of commit 76d8c85 with an empty HOME and a folder holding only /usr/bin/python3 first on PATH, so the virtual environment came from the distribution's Python 3.13. /usr/bin itself was not put first, because it also holds older Icarus Verilog, Verilator and KLayout than the ones that PATH gives.
+   * - U5
+     - A filter corner near 1 kHz behind 646 kohm needs about 250 pF on vvar, which the 200 µA branch cannot charge in the 8-cycle fast phase, and a slow creep afterwards would pass the 0.1%-in-1-µs row with the carrier far off.
+     - serious
+     - The filter takes its corner from 14 Mohm and keeps 21 pF on vvar at tt, so C·ΔV/I is 105 ns within the 0.5 µs fast phase. The fast-charge transmission gate is three times wider, and a second, small one precharges the filter's midpoint. Ready stays at 2.425 µs.
+     - Row wake_vvar, vraw less vvar at ready at most 7 mV, read 1.603, 4.841 and 0.577 mV at tt, ss and ff in the sign-off run of commit 76d8c85, and the power-down current read 0.411 µA at ff. The 20 µs wake run at tt (`make wake-long`, commit 76d8c85) drifted by 0.0144 MHz/µs over the microsecond after ready and by 45 kHz, 0.0025%, in all, and vvar stood 1.60 mV below vraw at ready and 1.53 mV at the end. Design notes, A larger vvar filter could not be charged in the fast phase.
+   * - U6
+     - The clock gate's enable was en, so in READY the sequencer's flops and clock tree toggled at 16 MHz beside the tank for as long as the carrier ran.
+     - moderate
+     - The gate opens only while en is high and the state is not READY with ready high. en's fall clears the state asynchronously, which opens the gate again.
+     - The logic bench holds READY for 200 reference cycles after every wake and fails on any edge of the gated clock, and wakes again through a 5 ns low pulse of en from READY, on the RTL and the gate netlist (row logic_bench, 0 failures in the sign-off run of commit 76d8c85). The planted fault tests/faults/sequencer_clock_in_ready.patch puts the enable back to en and is caught there. `make sequencer-current` read 5.405 µA in READY before, on the routed netlist of commit 39ab377, and 0.114 µA after, on commit 6a4e928, at tt, against 6.658 and 6.653 µA in SETTLE.

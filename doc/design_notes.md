@@ -164,3 +164,115 @@ OpenVAF gave wrong charges when the model's charge() function, which the varacto
 ## The long wake run named nets that the macro and the extraction had renamed
 
 The first kit-cell wake runs on the macro would have failed only at their end, because ngspice's write found no vector v(fast), which became the macro's inner net xmacro.fast, and no xbank.gatep, which the extracted core flattens to xbank_gatep. A 30 ns run of benches/wake_long.py showed both in a minute. The script now probes those names, and each change of the deck's probes gets such a short run before a long one.
+
+## The datasheet's loop bandwidth left out the noise of vvar
+
+The noise bench ran its control line's .noise at 1 MHz alone, and the model bench built its free-running curve from the Leeson term alone, so neither saw the noise of vvar near a PLL's loop bandwidth. Swept from 1 kHz, the noise bench's own control-line deck from the sign-off run of commit b3c7f05 at tt read 2.27 µV/√Hz at 1 kHz, 57.8 nV/√Hz at 100 kHz and 8.50 nV/√Hz at 1 MHz. At 100 kHz, 56% of it was the flicker noise of the bias block's xpsink and 29% that of xref, both 4/1 NMOS units mirrored into the 200 µA vvar branch, and 8% the filter's own resistors. The filter was 646 kohm behind 14.7 pF, a corner of 16.7 kHz. Through the local gain of 149 MHz/V that gave an FM term of −84.3 dBc/Hz at 100 kHz against a Leeson term of −101.1 dBc/Hz, so the datasheet's crossover of 34.0 kHz and RMS phase of 0.653° at tt held for the Leeson term only.
+
+The bias block now cuts the noise at its cause. xref and xpsink are 16/4 fingers, the 4/1 unit's density at 16 times its area, since flicker noise falls with W·L. The filter was first two 5.3 Mohm high-poly strips, 10.4 Mohm in all, into 15 pF of NMOS capacitor (nine 20/10 devices in inversion at vvar, about four times the MIM's density), 27 pF in all with the bank's own capacitance on vvar at tt. The wake budget later moved it to 14 Mohm and 8 pF (A larger vvar filter could not be charged in the fast phase). Its corner was 0.58 kHz at tt. The noise bench now sweeps the control line from 1 kHz to 10 MHz and prints the FM term beside the Leeson term at 10 kHz, 100 kHz and 1 MHz, and the model bench builds its free-running curve from both terms through the model's local gain. The figures at every corner are in the results of the README.
+
+What is left at 100 kHz is the floor that the core sets. The four 21 kohm varactor bias resistors put 4.2, 4.2, 3.7 and 3.7 nV/√Hz on the control line and the 1 kohm vtune source 3.7 nV/√Hz. Halving those resistors would lower the FM term by about 2.4 dB at a cost of about 1% in the core's Rp, which has no margin at ff with high passives (signoff/pending, crossing-core-rp), so the core keeps them.
+
+## A larger vvar filter could not be charged in the fast phase
+
+A corner near 1 kHz behind the old 646 kohm needed about 250 pF on vvar, and the 200 µA varactor branch slews that by only 0.8 V/µs, so the 0.5 µs fast phase would have left vvar about 0.6 V short and the filter would have crept for a millisecond. The filter therefore takes its corner from a large resistance rather than a large capacitance, and the fast phase keeps the branch's own current, sized by C·ΔV/I. The transmission gate is three times wider (12/0.35 NMOS and 48/0.35 PMOS, about 0.2 kohm), so that the branch's own 2 kohm sets the last part of the charge. Three filters were run through the wake bench (`signoff sim signoff/vco.toml wake --corner CORNER` on the extracted core), against the 7 mV of the wake budget.
+
+| Filter | vvar short of vraw at ready, tt | ss |
+|---|---|---|
+| 10.4 Mohm, 15 pF of MOS capacitor, 27 pF on vvar | 3.4 mV | 7.7 mV |
+| 14 Mohm, 8 pF of MOS capacitor, 21 pF on vvar | not run | 6.8 mV |
+| as above, with the filter's midpoint precharged | 0.8 mV | 3.3 mV |
+
+Two causes showed in the waves. When the fast phase ended, vraw and vvar together were still some 5 mV below their final level, settling with a time constant near 100 ns at ss, and the smaller capacitance shortened that. After the fast phase vvar then fell steadily, by about 2.3 mV/µs at ss, while vraw stood still. Between the two 6.9 Mohm strips, the poly's capacitance at the filter's midpoint had lagged through the fast phase and drew about 50 nA from vvar until ready. A small transmission gate now precharges the midpoint with vvar, and vvar stays flat after the fast phase. The filter keeps its corner at 0.54 kHz at tt and 0.47 kHz at ss, C·ΔV/I is 21 pF × 1 V / 200 µA, 105 ns, and the fast-charge time constant is 46 ns at tt and 53 ns at ss (`SIGNOFF_CORNER=CORNER python3 benches/vvar_filter.py`). That midpoint, held only by the strips and two off switches, then stalled the operating point's source stepping in the noise and push benches at tt, where a varactor's cosh overflowed, so the bench harness sets a node set on it as it does on vvar.
+
+A separate precharge from a replica of the branch was left out, because it would switch a second mirror on vp, which also biases the tail, at the fast phase's edges, and its ratio error to the branch would land on vvar.
+
+## The start-up seed gave no current
+
+Every oscillating bench that starts from an operating point took a fixed-seed trrandom current into tankp from benches/parts/seed.sp, written with a delay of 0.37 ns so that its steps kept off the reference's edges. ngspice 45 gives no current at all from a trrandom source whose delay is not zero. A 20 ns transient of that source into 1 kohm read 0 V, and the same source with no delay read 7.2 µV at its largest. The benches had started from the extracted core's own asymmetry. seed.sp now kicks tankp with 1 fC at 1 ns, which is zero at the operating point and the same in every run. The wake bench drives the reference and starts from a supply ramp, so it takes no seed and starts from the core's asymmetry. The model bench starts its symmetric model with the same kick.
+
+## The per-side tanh model ran low without the pair's output conductance
+
+The specification's model form, a single-ended tanh of each side's own vgs limited by the tail current and a polynomial C(V) for each varactor half, was tried at tt with the model bench (`signoff sim signoff/vco.toml model --corner tt --samples 0 -j 1`), bank code 9.
+
+| Attempt | Form | Largest error at tt |
+|---|---|---|
+| 1 | tanh fitted at the running vds and scaled to the tail current, polynomial of degree 15 over −0.91 to 1.31 V | 0.503%, low at every tuning voltage |
+| 2 | as 1, times (1 + clm vds), fitted over the whole vgs and vds sweep | 0.303%, low (0.414% at ss, 0.265% at ff) |
+| 3 | as 1, with the pair's output conductance at the running bias from tank to source | 0.097%, 0.03 to 0.10% high |
+
+A tanh of vgs alone has no output conductance, which the pair's .ac gives as 1.19 mS at the running bias at tt, 1.02 mS at ss and 1.57 mS at ff. Channel-length modulation in the tanh, attempt 2, also weakened the pulses at low vds and lowered the frequency. Attempt 3 puts the conductance beside the tanh as a fixed conductance behind the 1 nF block, so that the tanh alone carries the DC bias. It tracks within 0.164% at every corner and replaced the EKV form as model/vco.va. Changing the polynomial's degree between 10 and 16 moved the frequency by 0.05% at most. Even at degree 16 the polynomial fits the kit's C-V over a side's reach only to 0.78% of its largest value, against 0.07 fF for the kit's two-tanh form, and the fit's bound is 1%.
+
+The tanh fits the kit's DC sweep at the running vds to 4.4% RMS at tt, 3.5% at ss and 5.3% at ff, weighted as the EKV fit was, so its refusal bound is 10% where the EKV fit's was 5%. The row that judges the model is its tracking. The fixed conductance damps the whole cycle, while the transistor's acts only while it conducts, so the model's swing runs 3 to 6% low at tt and 10 to 14% low at ff, and the model's phase noise at ff is pessimistic by about 0.8 dB.
+
+The per-side model also needed two changes to its runs. Source stepping failed on its operating point, so its runs use gmin stepping. That operating point is exactly symmetric, and the trrandom seed gave no current (The start-up seed gave no current), so a 1 fC kick on tankp starts it.
+
+## The logic bench's unused codes needed an edge that READY no longer gives
+
+With the clock gate shut in READY, the logic bench's test of the unused state codes stopped working on the gate netlist. It forced next_state for one edge, and no edge comes while the state reads READY. The bench now forces the state flops' outputs. Bit 2 of the state is the ready flop, which is high in READY as every unused code needs, so the forced code opens the gate and the next edge returns the state to OFF.
+
+## The spur was frequency modulation from the tank's own supply paths
+
+The spur bench's sidebands were met, but the review read them as frequency modulation from a pushing at 16 MHz eight times the static one. The spur bench now fits the zero-crossing frequency and the swing of each cycle with a tone at 16 MHz, and on the design as it stood it read 82.1 kHz of deviation at tt, an FM sideband of −51.82 dBc and an AM sideband of −60.90 dBc, beside the spectrum's −49.19 and −54.89 dBc (`signoff sim signoff/vco.toml spur --corner tt`). With `--ripple`, the push bench ripples one group's supply at a time by 10 mV at 16 MHz through its split copy of the vco level (`make push-ripple`). At tt the inductor's supply, which carries the tank's common mode, gave 4.39 MHz/V and the core's, through the gate resistors, 3.89 MHz/V of the 8.30 MHz/V in all, and the p-well junctions only 0.33 MHz/V against the rest. That run stopped after the p-well part, so the tail, bank, vvar and buffer groups are known only as the rest, 0.73 MHz/V.
+
+Two paths carried it. The pair's sources follow a supply ripple, because the gates are biased at vdd and the tank hangs from vdd, and each source's 1.5 pF to vss then draws about 1.5 µA at 16 MHz from the pair on top of the tail current. The amplitude swings by 0.18%, and the varactors turn that into frequency. A 1.46 pF MIM from vdd into each cascode source in the tail mirror now feeds that current from the supply. The varactor halves also cancel a ripple only while vtune and vvar ripple alike. Half A's wells inject the ripple into vtune, which only the loop filter's 1 kohm held, and half B's gates into vvar, which the bank's 10 pF holds, so at 16 MHz the two lines rippled about 80° apart. The bias block now puts 10 pF on vtune, which the loop filter sees as the vtune pin's capacitance. Returning C2 to vdd worked as well as the tail mirror's MIMs but changes the drawn core, and 10 pF from vvar to vtune in the bank needed about 5000 µm² in the drawn core, so neither was taken.
+
+| Attempt | FM sideband at tt | ff |
+|---|---|---|
+| Design as signed off | −51.82 dBc | −50.36 dBc |
+| 1.46 pF from vdd into each cascode source | −54.07 dBc | −52.21 dBc |
+| as above, with 10 pF from vtune to vss | −60.07 dBc | −56.85 dBc |
+
+Each figure is from `signoff sim signoff/vco.toml spur --corner CORNER` on the extracted core, except the first attempt at tt, which ran the same deck from a scratch copy. The static push bench cannot see either path, because the filters hold vvar, vtune and the tail at DC.
+
+Both paths cancel between matched halves, so they come back with mismatch. With 8 mismatch samples at ss (`make spur-mismatch` on commit 76d8c85) the pushing at 16 MHz read 3.0 to 25.4 MHz/V against 1.91 MHz/V without mismatch, and the FM sideband −60.56 to −41.99 dBc, six samples above −55 dBc. Each varactor half is one instance of 170 units with one mismatch draw, which overstates the spread (Crossing runs, Mismatch breaks the cancellation of supply ripple). The spread stays an open item in signoff/pending.
+
+## The sequencer's clock ran in READY
+
+The clock gate's enable was en, so the sequencer's flops and clock tree toggled at 16 MHz beside the tank for as long as the carrier ran. The gate now opens only while en is high and the state is not READY with ready high. Only en's fall leaves READY, and it clears the state at once, which opens the gate again for the next rise of en. `make sequencer-current` runs the routed netlist as kit cells from a supply ramp through a wake at tt and averages its supply current over 16 whole reference cycles on each side of the edge into READY.
+
+| Routed netlist | READY | SETTLE |
+|---|---|---|
+| Before the change (flow of commit 39ab377, in a scratch copy) | 5.405 µA | 6.658 µA |
+| After (flow of commit 76d8c85) | 0.114 µA | 6.653 µA |
+
+## The model's operating point settled at a source near −5e19 V
+
+In the sign-off run of commit a27e950 the model bench stopped at tt and ss on its first model run, with a timestep too small at 10 fs. Its operating point had the sources at −5.3e19 V and 69 mA in the supply, where the ideal tail and the saturated tanh balance only in round-off. Newton had reached it directly, with no gmin stepping. Each source now returns to vss through 10 Mohm, which draws 50 nA beside the 1.25 mA tail and removes that solution, and the same deck then started from the tank at 1.796 V.
+
+## Two mismatch samples overflowed a varactor's cosh in source stepping
+
+In the same run, sample 3 of the swing bench and samples 3 and 5 of the tank bench at ss stopped on "out of range for cosh" in a half-B varactor, during the source stepping of the operating point, which then completed. With the filter at 14 Mohm, vvar is held so weakly in a source step that one Newton step moved it by tens of volts. The benches' options now tie every node to ground through 1 Tohm (`rshunt`), which moves vvar by about 14 µV, and the failing decks of swing sample 3 and tank sample 3 then ran with no error.
+
+## Runs recorded on the design before the close-in noise work
+
+These runs were made on the design before the bias block's filter, the spur capacitors and the sequencer's clock gate changed, and only the long wake run and the push split at tt have been rerun since, as the paragraphs after each old figure give. They stay here as a record.
+
+In a wake run of 20 µs at tt on the schematic core (`make wake-long` on commit 0d394f4), the carrier drifted by −0.0088 MHz/µs over the microsecond after ready and by −0.0033 MHz/µs 14 µs later. At 0.7 V of tuning, near the steepest varactor gain, the wake bench on the schematic core read a frequency error of 0.0002% at tt, 0.0001% at ss and under 0.0001% at ff (`signoff sim signoff/vco.toml wake --corner CORNER --at vtune=0.7`, commit 0d394f4), with vvar 0.8 mV below vraw at ready at tt and 2.6 mV at ss.
+
+The same long run on the extracted core of commit 76d8c85 read a rise of 0.0144 MHz/µs over the microsecond after ready, and 45 kHz in all before the carrier stood still about 8 µs after ready. vvar stood 1.60 mV below vraw at ready and 1.53 mV at the end. The run took 45 minutes on one core. The doc/wake_tt.png curve now comes from it, in place of the kit-cell run of commit 94147d1.
+
+`make wake-cells` runs the wake bench's deck on the macro with the sequencer as the kit cells of its routed netlist, stopped at 3.75 µs, and took 81 to 85 minutes a corner on one core. On commit 94147d1 it read the figures below, within 2 ns and 0.1 MHz of the wake bench of that commit's sign-off run. The ff corner's make step then exited non-zero, because `signoff sim --corner ff` judged the carrier against the band that the specification sets at tt. benches/wake_long.py now gives each run a copy of the limits without the rows that are set at other corners only, and a d_cosim run at ff with that change (`make wake-long WAKE_LONG_CORNER=ff WAKE_LONG_STOP=3.75u`) exited 0 with its four rows met.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Time from en to ready (µs) | 2.4234 | 2.4241 | 2.4232 |
+| Frequency error at ready against 1 µs later (%) | 0.0001 | 0.0001 | 0.0001 |
+| Tank amplitude error at ready against 1 µs later (%) | 0.051 | 0.248 | 0.032 |
+| Carrier 1 µs after ready, code 8 and 0.8 V (GHz) | 1.7762 | 1.7329 | 1.8258 |
+| Carrier at the divider input 1 µs after ready (V peak) | 0.704 | 0.670 | 0.715 |
+| Drift over the microsecond after ready (MHz/µs) | −0.0015 | −0.0012 | +0.0025 |
+
+The push bench's split by group (`make push-split`) read the table below in the sign-off run of commit de01ffd, in which CI still ran the split, and the split bench's own command at tt (commit d83f2c8) read the same.
+
+| Group (MHz/V) | tt | ss | ff |
+|---|---|---|---|
+| Pair, inductor and the tank's DC level | 1.19 | 1.60 | 0.76 |
+| Tail bias | 0.17 | 0.11 | 0.27 |
+| Bank, through vraw | 0.02 | 0.01 | 0.01 |
+| vvar | −0.54 | −0.68 | −0.83 |
+| Output buffer and its bias | 0.26 | 0.17 | 0.48 |
+| Not accounted for | −0.03 | −0.03 | 0.24 |
+| Total | 1.07 | 1.18 | 0.92 |
+
+On the current design the split at tt (`signoff sim benches/crossings.toml push_split --corner tt` on commit 6a4e928) read 1.19 MHz/V for the pair group, 0.159 for the tail bias, 0.006 for the bank, −0.594 for vvar, 0.252 for the buffer and −0.04 not accounted for, 0.973 MHz/V in all.
