@@ -1,5 +1,6 @@
 """VCO bench runs"""
 
+import importlib.util
 import os
 import re
 from pathlib import Path
@@ -41,6 +42,14 @@ def kelvin():
     """The corner's temperature in kelvin, from signoff where it runs the bench."""
     given = os.environ.get("SIGNOFF_TEMP")
     return (float(given) if given else spice.CORNERS[corner()]["temp"]) + 273.15
+
+
+def load_bench(name):
+    """The module of benches/NAME.py, which is a script rather than a package."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def run_folder(name):

@@ -1,14 +1,10 @@
 # Crossing figure table
 
-import importlib.util
-
 import pytest
 
 from colpitts import testbench
 
-SPEC = importlib.util.spec_from_file_location("crossings", testbench.ROOT / "benches" / "crossings.py")
-crossings = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(crossings)
+crossings = testbench.load_bench("crossings")
 
 LOG = """\
 swing ss_hot: vdiff_pk_v=0.7706, vcm_pk_v=0.0419

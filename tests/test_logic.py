@@ -1,22 +1,13 @@
 """Logic bench runner tests"""
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from colpitts import testbench
+
+ROOT = testbench.ROOT
 PASSING = "reset: en low from X\nfailures = 0\nunknown_outputs = 0\n"
 
-
-def load_logic():
-    spec = importlib.util.spec_from_file_location("logic", ROOT / "benches" / "logic.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-logic = load_logic()
+logic = testbench.load_bench("logic")
 
 
 def test_results_read():

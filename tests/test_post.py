@@ -1,30 +1,18 @@
 """Wake bench figures from a known waveform"""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from colpitts import spice
+from colpitts import spice, testbench
 from colpitts.measure import MeasurementError
 
-ROOT = Path(__file__).resolve().parent.parent
 CARRIER = 1.76e9
 ENABLED = 20e-9
 READY = 60e-9
 STOP = 1.11e-6
 SUPPLY = 1.8
 
-
-def load_post():
-    spec = importlib.util.spec_from_file_location("post", ROOT / "benches" / "post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-post = load_post()
+post = testbench.load_bench("post")
 
 
 def edge(time, at):

@@ -1,6 +1,5 @@
 """Split-supply push bench deck"""
 
-import importlib.util
 from pathlib import Path
 
 import pytest
@@ -9,15 +8,7 @@ from colpitts import spice, testbench
 
 ROOT = Path(__file__).resolve().parent.parent
 
-
-def load_push():
-    spec = importlib.util.spec_from_file_location("push", ROOT / "benches" / "push.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-push = load_push()
+push = testbench.load_bench("push")
 
 
 def test_split_deck_replaces_the_vco_level():

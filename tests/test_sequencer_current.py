@@ -1,26 +1,16 @@
 """Sequencer supply current measurement"""
 
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from colpitts import measure
+from colpitts import measure, testbench
 
-ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
 
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("sequencer_current", ROOT / "benches" / "sequencer_current.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-current = load_bench()
+current = testbench.load_bench("sequencer_current")
 PERIOD = current.PERIOD
 DELAY = current.CLOCK_DELAY
 EN_RISE = current.EN_RISE
