@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from colpitts import measure, netlist, spice
+from colpitts import budget, measure, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("colpitts_pair", "varactor_bank", "tail_mirror", "bias", "output_buffer")
@@ -321,14 +321,11 @@ def control_contributions(name, offset, vtune=0.8, code=8):
 
 def density_at(frequency, density, offset):
     """A noise density at one offset, interpolated on log scales between the swept points."""
-    frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
-        raise measure.MeasurementError("a noise spectrum needs two points or more, one density a frequency")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
-        raise measure.MeasurementError("the noise spectrum holds a value that is not a number")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or np.any(density <= 0):
-        raise measure.MeasurementError("the noise spectrum must rise in frequency and hold positive densities")
-    if not frequency[0] * (1 - 1e-9) <= offset <= frequency[-1] * (1 + 1e-9):
-        raise measure.MeasurementError(f"{offset:g} Hz lies outside the swept {frequency[0]:g} to {frequency[-1]:g} Hz")
-    return float(np.exp(np.interp(np.log(offset), np.log(frequency), np.log(density))))
+    if np.any(density <= 0):
+        raise measure.MeasurementError("the noise spectrum must hold positive densities")
+    try:
+        level = budget.curve_level(frequency, 10 * np.log10(density), offset)
+    except ValueError as error:
+        raise measure.MeasurementError(f"noise spectrum: {error}") from error
+    return 10 ** (level / 10)

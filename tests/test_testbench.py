@@ -56,7 +56,7 @@ def test_density_at_refuses_garbled_spectra():
     print("checking that a short, unsorted, negative or NaN spectrum, or an offset outside it, is refused")
     with pytest.raises(MeasurementError, match="two points"):
         testbench.density_at([1e3], [1e-12], 1e3)
-    with pytest.raises(MeasurementError, match="rise in frequency"):
+    with pytest.raises(MeasurementError, match="positive and rising"):
         testbench.density_at([1e4, 1e3], [1e-12, 1e-14], 5e3)
     with pytest.raises(MeasurementError, match="positive"):
         testbench.density_at([1e3, 1e4], [1e-12, 0.0], 5e3)
