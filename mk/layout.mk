@@ -1,13 +1,16 @@
 # Core layout
 
-.PHONY: layout
+.PHONY: layout layout-core
 
 all: build/layout/vco_core.gds
 
-layout:
+# Draw every block, each block's make file adding its own target
+layout: layout-core
+
+layout-core:
 	$(PYTHON) layout/vco_core.py
 
-build/layout/vco_core.gds: layout/vco_core.py
+build/layout/vco_core.gds: layout/vco_core.py layout/drawing.py
 	$(PYTHON) layout/vco_core.py
 
 # Extracted core with its parallel units merged, for the benches
