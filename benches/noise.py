@@ -65,9 +65,7 @@ def main():
     factor = 1 + (injected - tank) * parallel / (4 * budget.BOLTZMANN * temperature)
 
     print("noise: two runs for the local gain", flush=True)
-    below = testbench.oscillate("gain_below", VTUNE - GAIN_STEP, CODE, stop=100e-9)["f_hz"]
-    above = testbench.oscillate("gain_above", VTUNE + GAIN_STEP, CODE, stop=100e-9)["f_hz"]
-    gain = abs(above - below) / (2 * GAIN_STEP)
+    gain = testbench.local_gain(VTUNE, CODE, GAIN_STEP)
 
     print("noise: .noise of the varactor control from 1 kHz to 10 MHz", flush=True)
     frequency, density = testbench.control_noise("control_noise", VTUNE, CODE)

@@ -6,6 +6,8 @@ import math
 import re
 import sys
 
+import numpy as np
+
 from colpitts import measure, spice, testbench
 from colpitts.measure import MeasurementError
 
@@ -44,6 +46,18 @@ SPLIT_TANK = re.compile(r"^(Xtank .* )vdd_pair( vss) tank$", re.M)
 SPLIT_HEADER = re.compile(r"^(\.subckt vco_split )vdd_pair\b", re.M)
 RIPPLE_GROUPS = ("inductor", "core", "wells", "tail", "bank", "var", "buffer")
 RIPPLE_FIGURE = dict(FIGURE, inductor="inductor", core="core", wells="wells")
+
+# Supply ripple band of the control line's .ac, with the points that the datasheet gives
+BAND = (100e3, 100e6)
+BAND_POINTS = {100e3: "100khz", 1e6: "1mhz", 4e6: "4mhz", 16e6: "16mhz", 48e6: "48mhz", 100e6: "100mhz"}
+GAIN_STEP = 0.05
+
+# Transient checks of the .ac, outside CI: ripple frequencies and the tuning source
+TRANSIENT_FREQUENCIES = (1e6, 16e6)
+TRANSIENT_CYCLES = 3
+TUNING_SOURCES = {"1k": "1k", "10k": "10k"}
+BENCH_SOURCES = re.compile(r"^\.include (\S*/benches/parts/bench_sources\.sp)$", re.M)
+TUNING_RESISTOR = re.compile(r"^Rtune vtune_set vtune 1k$", re.M)
 
 
 def substitute(pattern, replacement, text, expected, what):
@@ -172,11 +186,100 @@ def split(pushing):
     print(f"residual_mhz_per_v = {residual / 1e6:.3f}")
 
 
+def with_tuning_source(deck, resistance, folder):
+    """The deck with its bench sources copied into the run folder and vtune fed through another resistance."""
+    sources = substitute(TUNING_RESISTOR, f"Rtune vtune_set vtune {resistance}", testbench.part("bench_sources.sp"), 1,
+                         "tuning resistors in the bench sources")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench_sources.sp").write_text(sources)
+    return substitute(BENCH_SOURCES, f".include {folder / 'bench_sources.sp'}", deck, 1, "bench source includes in the deck")
+
+
+def control_transfer(name, resistance="1k"):
+    """Frequency, the varactors' mean control voltage and vvar less vtune, each per volt of supply, by .ac."""
+    analysis = (
+        f"ac dec 20 {BAND[0]:g} {BAND[1]:g}\nlet lines = v(xvco.vvar) - v(vtune)\n"
+        "wrdata transfer.txt mag(v(control)) mag(lines)"
+    )
+    folder = testbench.run_folder(name)
+    deck = testbench.control_deck(analysis, VTUNE, CODE, vdd="dc {vdd} ac 1")
+    if resistance != "1k":
+        deck = with_tuning_source(deck, resistance, folder)
+    spice.run(deck, folder)
+    frequency, (control, lines) = spice.read_wrdata(folder / "transfer.txt", 2)
+    return frequency, control, lines
+
+
+def at_frequency(frequency, values, point):
+    """A swept value at one frequency, interpolated on a log frequency scale."""
+    return float(np.interp(math.log10(point), np.log10(frequency), values))
+
+
+def ripple_sweep():
+    """Print the supply pushing through the control line over the ripple band, and write it for the datasheet."""
+    print(f"push: .ac of the control line per volt of supply, {BAND[0] / 1e3:g} kHz to {BAND[1] / 1e6:g} MHz", flush=True)
+    frequency, control, lines = control_transfer("ripple_ac")
+    print("push: two runs for the local gain", flush=True)
+    gain = testbench.local_gain(VTUNE, CODE, GAIN_STEP)
+    worst, where = measure.ripple_pushing(frequency, control, gain, *BAND)
+    lines_worst, lines_where = measure.ripple_pushing(frequency, lines, gain, *BAND)
+
+    # Write the curve beside the run
+    table = testbench.run_folder("ripple_ac") / "ripple.csv"
+    rows = ["frequency_hz,control_per_v,lines_per_v,pushing_mhz_per_v"]
+    rows += [f"{f:.6g},{c:.6g},{v:.6g},{c * gain / 1e6:.6g}" for f, c, v in zip(frequency, control, lines)]
+    table.write_text("\n".join(rows) + "\n")
+    print(f"push: the control line ripples by {worst / gain * 100:.3f}% of the supply at worst, at {where / 1e6:.3g} MHz, "
+          f"and vvar less vtune by {lines_worst / gain * 100:.3f}% at {lines_where / 1e6:.3g} MHz, wrote {table}")
+    print(f"local_gain_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"ripple_ac_mhz_per_v = {worst / 1e6:.3f}")
+    print(f"ripple_ac_at_mhz = {where / 1e6:.4g}")
+    print(f"lines_ac_mhz_per_v = {lines_worst / 1e6:.3f}")
+    for point, label in BAND_POINTS.items():
+        print(f"ripple_ac_{label}_mhz_per_v = {at_frequency(frequency, control, point) * gain / 1e6:.3f}")
+    return gain
+
+
+def ripple_transients(gain):
+    """Check the .ac figure against transients with 10 mV of supply ripple, with two tuning sources."""
+    for source, resistance in TUNING_SOURCES.items():
+        frequency, control, _ = control_transfer(f"ripple_ac_{source}", resistance)
+        for ripple_frequency in TRANSIENT_FREQUENCIES:
+            name = f"ripple_{ripple_frequency / 1e6:g}mhz_{source}"
+            stop = RIPPLE_START + TRANSIENT_CYCLES / ripple_frequency if ripple_frequency < 3e6 else RIPPLE_STOP
+            print(f"push: {RIPPLE * 1e3:.0f} mV at {ripple_frequency / 1e6:g} MHz on the supply, vtune through {resistance}, "
+                  f"{stop * 1e6:.2f} us", flush=True)
+            supply = f"dc {{vdd}} sin({{vdd}} {RIPPLE} {ripple_frequency:g})"
+            wave = "wave.txt"
+            analysis = (
+                f"save v(xvco.tankp) v(xvco.tankn)\nop\ntran 1p {stop} 0 {spice.TRAN_MAXSTEP}\n"
+                f"wrdata {wave} v(xvco.tankp) v(xvco.tankn)"
+            )
+            folder = testbench.run_folder(name)
+            deck = testbench.vco_deck(analysis, VTUNE, CODE, vdd=supply)
+            if resistance != "1k":
+                deck = with_tuning_source(deck, resistance, folder)
+            spice.run(deck, folder)
+            time, vectors = measure.read_waveform(folder / wave, ("tankp", "tankn"))
+            differential = vectors["tankp"] - vectors["tankn"]
+            testbench.require_oscillation(measure.amplitude(time, differential, RIPPLE_START, stop), name)
+            found = measure.modulation(time, differential, ripple_frequency, RIPPLE_START, stop)
+            label = f"{ripple_frequency / 1e6:g}mhz_{source}"
+            print(f"push: at {ripple_frequency / 1e6:g} MHz with {resistance}, the transient pushes "
+                  f"{found.deviation / RIPPLE / 1e6:.3f} MHz/V, the control line's .ac "
+                  f"{at_frequency(frequency, control, ripple_frequency) * gain / 1e6:.3f} MHz/V")
+            print(f"transient_{label}_mhz_per_v = {found.deviation / RIPPLE / 1e6:.3f}")
+            print(f"ac_{label}_mhz_per_v = {at_frequency(frequency, control, ripple_frequency) * gain / 1e6:.3f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Supply pushing of the VCO at one corner.")
     parser.add_argument("--split", action="store_true", help="also split the pushing by group of blocks (six more runs)")
     parser.add_argument(
         "--ripple", action="store_true", help="with --split, ripple each group's supply by 10 mV at 16 MHz instead of stepping it"
+    )
+    parser.add_argument(
+        "--transient", action="store_true", help="also check the ripple sweep with transients at 1 and 16 MHz and two tuning sources"
     )
     arguments = parser.parse_args()
     if arguments.ripple and not arguments.split:
@@ -198,6 +301,9 @@ def main():
     print(f"dvvar_dvdd = {vvar_slope:.5f}")
     print(f"vdiff_pk_v = {runs['low']['vdiff_pk_v']:.4f}")
     print(f"vcm_pk_v = {max(run['vcm_pk_v'] for run in runs.values()):.4f}")
+    gain = ripple_sweep()
+    if arguments.transient:
+        ripple_transients(gain)
     if arguments.split:
         split(pushing)
 

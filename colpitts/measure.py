@@ -404,3 +404,27 @@ def worst(values, key):
         if score > scores[best]:
             best = position
     return items[best]
+
+
+def ripple_pushing(frequency, transfer, gain, start, stop):
+    """Worst supply pushing over a band, from the control line's transfer per volt of supply.
+
+    transfer holds the control voltage's magnitude per volt of supply at each
+    frequency, and gain is the local tuning gain in Hz/V. Return the worst
+    pushing in Hz/V and the frequency where it lies.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    transfer = np.asarray(transfer, dtype=float)
+    if frequency.shape != transfer.shape or frequency.size < 2:
+        raise MeasurementError("the ripple sweep needs two or more frequencies, each with its transfer")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(transfer)) and math.isfinite(gain)):
+        raise MeasurementError("the ripple sweep holds a value that is not a number")
+    if np.any(transfer < 0) or gain <= 0:
+        raise MeasurementError("a transfer magnitude or a tuning gain is negative or zero")
+    if frequency[0] > start * (1 + 1e-9) or frequency[-1] < stop * (1 - 1e-9):
+        raise MeasurementError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz misses the band {start:g} to {stop:g} Hz")
+
+    # Take the worst point inside the band
+    inside = (frequency >= start * (1 - 1e-9)) & (frequency <= stop * (1 + 1e-9))
+    worst_index = int(np.argmax(np.where(inside, transfer, -np.inf)))
+    return float(transfer[worst_index] * gain), float(frequency[worst_index])

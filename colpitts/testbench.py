@@ -64,6 +64,29 @@ def cells():
     return "".join(f".include {ROOT / 'cells' / leaf}.sp\n" for leaf in LEAVES)
 
 
+def use_core(path):
+    """Simulate the vco_core subcircuit of path in place of the one in signoff's netlist.
+
+    The copy goes beside the run folders, and every later deck of the bench
+    includes it. Runs outside CI use it for the varactors' scaled mismatch,
+    whose vm form signoff cannot compare with the schematic.
+    """
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if not given:
+        raise spice.SimulationError("a core can only be swapped into signoff's netlist, and SIGNOFF_NETLIST is unset")
+    core = re.search(r"(?ims)^\.subckt\s+vco_core\b.*?^\.ends\b[^\n]*$", Path(path).read_text())
+    if core is None:
+        raise spice.SimulationError(f"{path} holds no vco_core subcircuit")
+    text, count = re.subn(r"(?ims)^\.subckt\s+vco_core\b.*?^\.ends\b[^\n]*$", lambda _: core.group(0), Path(given).read_text())
+    if count != 1:
+        raise spice.SimulationError(f"signoff's netlist holds {count} vco_core subcircuits, one expected")
+    swapped = run_folder("netlist") / "cells.spice"
+    swapped.parent.mkdir(parents=True, exist_ok=True)
+    swapped.write_text(text)
+    os.environ["SIGNOFF_NETLIST"] = str(swapped)
+    print(f"testbench: simulating the vco_core of {path}", flush=True)
+
+
 def levels(*names):
     """Includes of the cells/ levels above the leaves that signoff's netlist does not define."""
     given = given_subcircuits()
@@ -166,6 +189,13 @@ def oscillate(name, vtune=0.8, code=8, vdd=None, stop=100e-9, window=50e-9, extr
         "vvar_v": float(np.mean(vvar[keep])),
         "probes": highest,
     }
+
+
+def local_gain(vtune=0.8, code=8, step=0.05):
+    """Tuning gain in Hz/V from two oscillating runs a step either side of vtune."""
+    below = oscillate("gain_below", vtune - step, code, stop=100e-9)["f_hz"]
+    above = oscillate("gain_above", vtune + step, code, stop=100e-9)["f_hz"]
+    return abs(above - below) / (2 * step)
 
 
 def simulated_library():
@@ -290,7 +320,7 @@ def resonance(frequency, impedance_values):
 NOISE_INPUT = "Vnoise_input noise_input 0 dc 0 ac 1\nRnoise_input noise_input 0 1k\n"
 
 
-def control_deck(analysis, vtune=0.8, code=8):
+def control_deck(analysis, vtune=0.8, code=8, vdd=None):
     """The VCO bench with a source that follows the varactors' mean control voltage.
 
     Half A is controlled by its gate less vtune and half B by vvar less its well.
@@ -299,7 +329,7 @@ def control_deck(analysis, vtune=0.8, code=8):
     terms = [f"v({core_node('xbank.' + gate)}) - v(vtune)" for gate in ("gatep", "gaten")]
     terms += [f"v(xvco.vvar) - v(xvco.xtank.{well})" for well in ("wellp", "welln")]
     extra = f"Econtrol control 0 vol = '({' + '.join(f'({term})' for term in terms)}) / 4'\n{NOISE_INPUT}"
-    return vco_deck(analysis, vtune, code, extra=extra)
+    return vco_deck(analysis, vtune, code, vdd=vdd, extra=extra)
 
 
 def control_noise(name, vtune=0.8, code=8, start=1e3, stop=10e6, per_decade=10):

@@ -16,6 +16,7 @@ from colpitts.measure import (
     modulation,
     one_pole,
     read_waveform,
+    ripple_pushing,
     rising_crossings,
     slope,
     spur,
@@ -484,3 +485,42 @@ def test_one_pole_rejects_bad_input():
     with pytest.raises(MeasurementError, match="samples"):
         one_pole(frequency, magnitude[:-1])
     print("a record that never falls 3 dB, a slope at the low end, NaN, falling or zero frequencies and unequal lengths fail")
+
+
+# Supply pushing over the ripple's frequency
+
+def test_ripple_pushing_takes_the_worst_point_in_the_band():
+    # A 7% plateau that falls above 5 MHz, at a gain of 150 MHz/V
+    frequency = np.logspace(5, 8, 31)
+    transfer = 0.07 / np.sqrt(1 + (frequency / 5e6) ** 2)
+    pushing, where = ripple_pushing(frequency, transfer, 150e6, 1e5, 1e8)
+    print(f"worst {pushing / 1e6:.3f} MHz/V at {where / 1e3:.0f} kHz")
+    assert pushing == pytest.approx(0.07 * 150e6 / math.sqrt(1 + (1e5 / 5e6) ** 2), rel=1e-9)
+    assert where == pytest.approx(1e5)
+
+    # Turn the curve round so that the worst lies at the top of the band
+    pushing, where = ripple_pushing(frequency, transfer[::-1], 150e6, 1e5, 1e8)
+    assert where == pytest.approx(1e8)
+    assert pushing == pytest.approx(transfer[0] * 150e6, rel=1e-9)
+    print("the worst is found at either end of the band")
+
+
+def test_ripple_pushing_ignores_points_outside_the_band():
+    frequency = np.array([1e4, 1e5, 1e6, 1e8, 1e9])
+    transfer = np.array([0.5, 0.01, 0.02, 0.01, 0.9])
+    pushing, where = ripple_pushing(frequency, transfer, 100e6, 1e5, 1e8)
+    assert (pushing, where) == (pytest.approx(2e6), pytest.approx(1e6))
+    print("points below and above the band are left out")
+
+
+def test_ripple_pushing_refuses_bad_sweeps():
+    frequency = np.logspace(5, 8, 4)
+    with pytest.raises(MeasurementError, match="misses the band"):
+        ripple_pushing(frequency[1:], np.ones(3) * 0.01, 150e6, 1e5, 1e8)
+    with pytest.raises(MeasurementError, match="not a number"):
+        ripple_pushing(frequency, np.array([0.01, math.nan, 0.01, 0.01]), 150e6, 1e5, 1e8)
+    with pytest.raises(MeasurementError, match="two or more"):
+        ripple_pushing(frequency, np.ones(3), 150e6, 1e5, 1e8)
+    with pytest.raises(MeasurementError, match="negative or zero"):
+        ripple_pushing(frequency, np.ones(4) * 0.01, 0.0, 1e5, 1e8)
+    print("a short, garbled or unmatched sweep and a zero gain fail")

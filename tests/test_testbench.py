@@ -38,7 +38,7 @@ def test_tank_deck_holds_the_tuning_capacitor(monkeypatch):
     deck = testbench.tank_deck("op", 0.8, 8, {"vvar": 1.0, "vraw": 1.0, "vbuf": 0.5}, "common")
     cards = [line for line in deck.splitlines() if line.startswith("Xcvtune ")]
     print(cards)
-    assert cards == ["Xcvtune vtune 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8"]
+    assert cards == ["Xcvtune vtune 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=56"]
 
 
 # Noise density between swept points
@@ -64,3 +64,33 @@ def test_density_at_refuses_garbled_spectra():
         testbench.density_at([1e3, 1e4], [1e-12, float("nan")], 5e3)
     with pytest.raises(MeasurementError, match="outside"):
         testbench.density_at([1e3, 1e4], [1e-12, 1e-14], 2e4)
+
+
+def test_use_core_swaps_the_core_subcircuit(monkeypatch, tmp_path):
+    given = tmp_path / "cells.spice"
+    given.write_text(".subckt vco_core a b\nX0 a b old\n.ends vco_core\n.subckt bias a\nR1 a 0 1k\n.ends bias\n")
+    copy = tmp_path / "scaled.spice"
+    copy.write_text("* scaled\n.subckt vco_core a b\nX0 a b new\nC1 a 0 1f\n.ends vco_core\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
+    testbench.use_core(copy)
+    swapped = open(testbench.os.environ["SIGNOFF_NETLIST"]).read()
+    print(swapped)
+    assert "X0 a b new\nC1 a 0 1f" in swapped and "old" not in swapped
+    assert ".subckt bias a\nR1 a 0 1k" in swapped
+    assert given.read_text().count("old") == 1
+
+
+def test_use_core_refuses_a_netlist_without_the_core(monkeypatch, tmp_path):
+    given = tmp_path / "cells.spice"
+    given.write_text(".subckt vco_core a b\nX0 a b old\n.ends vco_core\n")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt bias a\n.ends bias\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
+    with pytest.raises(testbench.spice.SimulationError, match="no vco_core"):
+        testbench.use_core(other)
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(testbench.spice.SimulationError, match="SIGNOFF_NETLIST is unset"):
+        testbench.use_core(given)
+    print("a copy without the core and a run without signoff's netlist fail")
