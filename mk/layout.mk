@@ -33,3 +33,12 @@ PYTHON_EXE ?= python3
 
 picture: build/layout/vco_core.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/vco_core.gds doc/vco_core.png
+
+# Simulation copy of the merged core with the varactors' mismatch scaled by vm
+# Use it for mismatch runs only, because LVS reads vm as a size.
+.PHONY: core-vm
+
+core-vm: build/layout/vco_core_vm.spice
+
+build/layout/vco_core_vm.spice: build/layout/vco_core.spice layout/varactor_scale.py
+	$(PYTHON) layout/varactor_scale.py $< $@
