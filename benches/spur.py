@@ -1,5 +1,6 @@
 # Supply-ripple spur bench
 
+import argparse
 import math
 import sys
 
@@ -12,6 +13,12 @@ START = 0.2e-6
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Supply-ripple spur bench at one corner.")
+    parser.add_argument("--core", help="simulate the vco_core of this netlist, such as the varactors' scaled copy")
+    arguments = parser.parse_args()
+    if arguments.core:
+        testbench.use_core(arguments.core)
+
     supply = f"dc {{vdd}} sin({{vdd}} {RIPPLE} {REFERENCE:g})"
     print(f"spur: {RIPPLE * 1e3:.0f} mV at {REFERENCE / 1e6:.0f} MHz on the supply for {STOP * 1e6:.1f} us", flush=True)
     wave = "wave.txt"

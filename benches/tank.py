@@ -1,5 +1,6 @@
 # Tank and loop-gain bench
 
+import argparse
 import sys
 
 import numpy as np
@@ -45,6 +46,12 @@ def loop_gain(bias, code, drive):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Tank and loop-gain bench at one corner.")
+    parser.add_argument("--core", help="simulate the vco_core of this netlist, such as the varactors' scaled copy")
+    arguments = parser.parse_args()
+    if arguments.core:
+        testbench.use_core(arguments.core)
+
     bias = testbench.operating_point("bias")
     print(f"tank: bias lines vvar {bias['vvar']:.3f} V and vbuf {bias['vbuf']:.3f} V", flush=True)
 

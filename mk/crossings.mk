@@ -6,7 +6,8 @@ CROSSING_BENCHES := swing tank core_tank tune power wake
 CROSSING_JOBS ?= 6
 comma := ,
 
-.PHONY: crossings crossings-table spur-mismatch tank-mismatch divider-swing bias-range push-split push-ripple
+.PHONY: crossings crossings-table spur-mismatch tank-mismatch divider-swing bias-range push-split push-ripple \
+	mismatch-scaled ripple-transients ripple-passives
 
 # Run each bench once at each crossing, then tabulate every figure
 crossings: all
@@ -46,3 +47,18 @@ push-split: all
 push-ripple: all
 	@mkdir -p build/crossings
 	bash -o pipefail -c 'signoff sim $(CROSSING_CONFIG) push_ripple --corner tt,ss,ff -j 3 --out build/crossings/push_ripple 2>&1 | tee build/crossings/push_ripple.log'
+
+# Run the spur and loop-gain benches with 8 samples of the varactors' scaled mismatch at ss and ff
+mismatch-scaled: all build/layout/vco_core_vm.spice
+	@mkdir -p build/crossings
+	bash -o pipefail -c 'signoff sim $(CROSSING_CONFIG) spur_scaled tank_scaled --corner ss,ff --samples 8 -j $(CROSSING_JOBS) --out build/crossings/mismatch_scaled 2>&1 | tee build/crossings/mismatch_scaled.log'
+
+# Check the ripple sweep with transients at 1 and 16 MHz, with 1 and 10 kohm on vtune, at the sign-off corners
+ripple-transients: all
+	@mkdir -p build/crossings
+	bash -o pipefail -c 'signoff sim $(CROSSING_CONFIG) push_transient --corner tt,ss,ff -j 3 --out build/crossings/ripple_transients 2>&1 | tee build/crossings/ripple_transients.log'
+
+# Run the spur and the ripple sweep where the passives fall against the transistors
+ripple-passives: all
+	@mkdir -p build/crossings
+	bash -o pipefail -c 'signoff sim $(CROSSING_CONFIG) spur push --corner ss_low_passives,ff_high_passives --samples 0 -j 4 --out build/crossings/ripple_passives 2>&1 | tee build/crossings/ripple_passives.log'
