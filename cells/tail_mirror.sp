@@ -40,12 +40,4 @@ xfilter3 vtail_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xfilter4 vtail_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 + $ matched to xfilter1
 
-* wire loads
-Cwire_srcp srcp vss 10f
-+ $ the source line from the pair's island to the cascode drains
-Cwire_srcn srcn vss 10f
-+ $ matched to Cwire_srcp
-Cwire_vcas vcas vss 15f
-+ $ the cascode gate line across both sinks
-
 .ends tail_mirror

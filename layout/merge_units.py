@@ -8,10 +8,22 @@ from pathlib import Path
 
 VARACTOR = re.compile(r"sky130_fd_pr__cap_var_(lvt|hvt)$")
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+KINDS = {"varactor": VARACTOR, "transistor": TRANSISTOR}
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 
 # Junction geometry of one finger, averaged over a merged group
 JUNCTIONS = ("ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+def number(text):
+    """Read a SPICE number with or without its scale letter."""
+    found = NUMBER.match(text)
+    if found is None:
+        raise ValueError(f"unreadable number {text!r}")
+    return float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1.0)
 
 
 def join_continuations(lines):
@@ -40,7 +52,7 @@ def split_instance(line):
             continue
         key, value = word.split("=", 1)
         if key.lower() == "m":
-            count = int(round(float(value)))
+            count = int(round(number(value)))
         else:
             parameters[key.lower()] = value
     return words[0], tuple(positional[:-1]), positional[-1], parameters, count
@@ -81,7 +93,7 @@ def merge(text):
         groups[key] += count
         if TRANSISTOR.match(model):
             for junction in JUNCTIONS:
-                junctions[key][junction] += float(parameters[junction]) * count
+                junctions[key][junction] += number(parameters[junction]) * count
 
     # Write each group where its first unit stood
     merged = {}
@@ -100,20 +112,26 @@ def merge(text):
     return "\n".join(out) + "\n", {key: groups[key] for key in first}
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="Merge identical parallel varactor and transistor units of an extracted netlist.")
     parser.add_argument("extracted", type=Path)
     parser.add_argument("merged", type=Path)
-    arguments = parser.parse_args()
+    parser.add_argument("--require", choices=sorted(KINDS), default="varactor", help="device kind that the extraction must hold")
+    arguments = parser.parse_args(argv)
 
     try:
         text, groups = merge(arguments.extracted.read_text())
     except ValueError as error:
         print(f"merge_units: {error}", file=sys.stderr)
         return 1
-    units = sum(count for (_, model, _), count in groups.items() if VARACTOR.match(model))
+
+    # Refuse a netlist that folds nothing, since its simulation would run every finger
+    units = sum(count for (_, model, _), count in groups.items() if KINDS[arguments.require].match(model))
     if not units:
-        print(f"merge_units: no varactor in {arguments.extracted}", file=sys.stderr)
+        print(f"merge_units: no {arguments.require} in {arguments.extracted}", file=sys.stderr)
+        return 1
+    if all(count == 1 for count in groups.values()):
+        print(f"merge_units: no parallel units to merge in {arguments.extracted}", file=sys.stderr)
         return 1
     for (nodes, model, _), count in groups.items():
         print(f"merge_units: {count} units of {model} on {' '.join(nodes)}")

@@ -1,4 +1,4 @@
-# Simulation time of drawn varactors
+# Simulation time of drawn devices
 
 import argparse
 import subprocess
@@ -90,6 +90,32 @@ quit
 """
 
 
+TAIL_SCHEMATIC = """* Tail mirror transistors
+
+.subckt tail_fingers srcp srcn vtail_ref vtail_gate vcas vss
+{devices}
+.ends tail_fingers
+"""
+
+TAIL_DECK = """* Tail mirror transistors, {name}
+{header}
+{include}
+Vdd vdd 0 {{vdd}}
+Iref vdd vtail_ref 50u
+Rgate vtail_ref vtail_gate 214k
+Vcas vcas 0 1.01
+Vsrcp srcp 0 sin(0.5 0.2 1.76g)
+Vsrcn srcn 0 sin(0.5 0.2 1.76g 0 0 180)
+Xtail srcp srcn vtail_ref vtail_gate vcas 0 tail_fingers
+{options}
+.control
+tran 1p 20n 0 {maxstep}
+quit
+.endc
+.end
+"""
+
+
 def timed(deck, name):
     """Run one deck and return its wall-clock time in seconds."""
     started = time.monotonic()
@@ -133,13 +159,37 @@ def core(netlist):
         print(f"core_{name}_s = {seconds:.2f}", flush=True)
 
 
+def tail():
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    cards = (ROOT / "cells" / "tail_mirror.sp").read_text().splitlines()
+    devices = [line for line in cards if line.lower().startswith("x") and "nfet" in line]
+    (FOLDER / "tail_fingers.sp").write_text(TAIL_SCHEMATIC.format(devices="\n".join(devices)))
+    (FOLDER / "tail_fingers.toml").write_text(HALF_CONFIG.replace("varactor_half", "tail_fingers"))
+    print("simulation time: drawing and extracting the tail mirror's transistors", flush=True)
+    subprocess.run([sys.executable, str(ROOT / "layout" / "tail_mirror.py"), "--fingers"], cwd=ROOT, check=True)
+    subprocess.run(["signoff", "extract", "build/simulation_time/tail_fingers.toml", "tail_fingers"], cwd=ROOT, check=True)
+    extracted = ROOT / "build" / "extracted" / "tail_fingers.spice"
+    merged = FOLDER / "tail_fingers_merged.spice"
+    subprocess.run([sys.executable, str(ROOT / "layout" / "merge_units.py"), "--require", "transistor", str(extracted), str(merged)], cwd=ROOT, check=True)
+    units = sum(1 for line in extracted.read_text().splitlines() if "fet_01v8" in line)
+    print(f"simulation time: the extraction holds {units} transistor instances", flush=True)
+
+    header = spice.header("tt")
+    for name, netlist in (("unmerged", extracted), ("merged", merged)):
+        deck = TAIL_DECK.format(name=name, header=header, include=f".include {netlist}", options=spice.TRAN_OPTIONS, maxstep=spice.TRAN_MAXSTEP)
+        seconds = timed(deck, f"tail_{name}")
+        print(f"tail_{name}_s = {seconds:.2f}", flush=True)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Time 20 ns transients of drawn varactors against the schematic.")
-    parser.add_argument("part", choices=("half", "core"))
+    parser = argparse.ArgumentParser(description="Time 20 ns transients of drawn varactors and transistors against the schematic.")
+    parser.add_argument("part", choices=("half", "core", "tail"))
     parser.add_argument("netlist", nargs="?", default="build/layout/vco_core.spice", help="merged core netlist")
     arguments = parser.parse_args()
     if arguments.part == "half":
         half()
+    elif arguments.part == "tail":
+        tail()
     else:
         core(arguments.netlist)
     return 0

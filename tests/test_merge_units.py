@@ -1,10 +1,10 @@
-# Varactor unit merge
+# Parallel unit merge
 
 from pathlib import Path
 
 import pytest
 
-from layout.merge_units import merge
+from layout.merge_units import main, merge, number
 
 CASES = Path(__file__).parent / "cases"
 
@@ -39,3 +39,46 @@ def test_a_finger_without_junctions_stops_the_merge():
     text = ".subckt core tank gate src\nX0 tank gate src src sky130_fd_pr__nfet_01v8 w=10 l=0.15\n.ends core\n"
     with pytest.raises(ValueError, match="has no ad, as, pd, ps"):
         merge(text)
+
+
+def test_parallel_fingers_of_a_transistor_block_merge(tmp_path):
+    merged = tmp_path / "tail.spice"
+    assert main(["--require", "transistor", str(CASES / "extracted_tail.sp"), str(merged)]) == 0
+    lines = merged.read_text().splitlines()
+    print("\n".join(lines))
+    assert "X0 sinkp vtail_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.773333 as=0.58 pd=5.72 ps=4.29 m=3 mult=3" in lines
+    assert "X5 sinkp vcas srcp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.29 pd=2.29 ps=2.29 m=2 mult=2" in lines
+    assert "X7 dref vtail_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29 m=1 mult=1" in lines
+    assert "X8 sinkp vdd sky130_fd_pr__cap_mim_m3_1 l=27 w=27" in lines
+    assert "C0 vtail_gate vss 2.1f" in lines
+
+
+def test_dummies_stay_on_vss_alone(tmp_path):
+    merged = tmp_path / "tail.spice"
+    main(["--require", "transistor", str(CASES / "extracted_tail.sp"), str(merged)])
+    dummies = [line for line in merged.read_text().splitlines() if " vss vss vss vss " in line]
+    assert dummies == ["X3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=83.23 pd=4.29 ps=615.615 m=2 mult=2"]
+
+
+def test_a_netlist_without_the_required_kind_is_refused(tmp_path):
+    merged = tmp_path / "tail.spice"
+    assert main([str(CASES / "extracted_tail.sp"), str(merged)]) == 1
+    assert not merged.exists()
+
+
+def test_a_netlist_with_nothing_to_merge_is_refused(tmp_path):
+    extracted = tmp_path / "passive.spice"
+    extracted.write_text(".subckt passive a b vss\nX0 a b sky130_fd_pr__cap_mim_m3_1 l=30 w=30\nC0 a vss 1f\n.ends passive\n")
+    merged = tmp_path / "merged.spice"
+    assert main(["--require", "transistor", str(extracted), str(merged)]) == 1
+    lone = tmp_path / "lone.spice"
+    lone.write_text(".subckt lone a g vss\nX0 a g vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1\n.ends lone\n")
+    assert main(["--require", "transistor", str(lone), str(merged)]) == 1
+    assert not merged.exists()
+
+
+def test_scale_letters_of_magic_values():
+    assert number("1.22694k") == pytest.approx(1226.94)
+    assert number("0.58") == pytest.approx(0.58)
+    with pytest.raises(ValueError, match="unreadable number"):
+        number("1.2x")
