@@ -16,6 +16,16 @@ Xbias_var var_ibias bias_en fast var_vtail_ref var_vtail_gate var_vcas var_vbuf 
 Xbias_buffer buffer_ibias bias_en fast buffer_vtail_ref buffer_vtail_gate buffer_vcas vbuf buffer_vvar buffer_vraw
 + vss vdd_buffer vss bias
 
+* lines between blocks, as cells/vco.sp estimates them
+Cline_srcp srcp vss 10f
+Cline_srcn srcn vss 10f
+Cline_vvar vvar vss 30f
+Cline_vtail_ref vtail_ref vss 20f
+Cline_vcas vcas vss 20f
+Cline_vbuf vbuf vss 20f
+Cline_outp outp vss 30f
+Cline_outn outn vss 30f
+
 * bench currents of the copies
 Xsource_bank bank_ibias vdd_load vss bias_source
 Xsource_var var_ibias vdd_load vss bias_source
