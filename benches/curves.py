@@ -111,14 +111,37 @@ def noise(folder, output, source):
     save(figure, output, source)
 
 
+def ripple(folder, output, source):
+    """Supply pushing through the control line against the ripple's frequency at each corner, from the push bench's tables."""
+    figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT))
+    for corner, colour in (("tt", "C0"), ("ss", "C1"), ("ff", "C2")):
+        tables = sorted((Path(folder) / corner).rglob("ripple.csv"))
+        if len(tables) != 1:
+            raise SystemExit(f"curves: {len(tables)} ripple.csv under {Path(folder) / corner}, one is needed")
+        print(f"curves: reading {tables[0]}")
+        rows = list(csv.DictReader(tables[0].open()))
+        if len(rows) < 2:
+            raise SystemExit(f"curves: {tables[0]} holds {len(rows)} rows")
+        frequency = np.array([float(row["frequency_hz"]) for row in rows])
+        pushing = np.array([float(row["pushing_mhz_per_v"]) for row in rows])
+        axes.semilogx(frequency, pushing, color=colour, label=corner)
+    axes.axhline(5, color="0.5", linestyle="--", linewidth=0.8, label="limit of the own row")
+    axes.set_xlabel("ripple frequency (Hz)")
+    axes.set_ylabel("pushing (MHz/V)")
+    axes.set_ylim(bottom=0)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    save(figure, output, source)
+
+
 def main():
     parser = argparse.ArgumentParser(description="draw the datasheet's curves from recorded runs")
-    parser.add_argument("curve", choices=("tuning", "wake", "noise"))
-    parser.add_argument("record", help="the sweep's output folder, a long wake run's raw file, or the model bench's folder of corners")
+    parser.add_argument("curve", choices=("tuning", "wake", "noise", "ripple"))
+    parser.add_argument("record", help="the sweep's output folder, a long wake run's raw file, or the model or push bench's folder of corners")
     parser.add_argument("output", type=Path)
     parser.add_argument("--source", required=True, help="the run that made the record, printed under the curve")
     arguments = parser.parse_args()
-    {"tuning": tuning, "wake": wake, "noise": noise}[arguments.curve](arguments.record, arguments.output, arguments.source)
+    {"tuning": tuning, "wake": wake, "noise": noise, "ripple": ripple}[arguments.curve](arguments.record, arguments.output, arguments.source)
 
 
 if __name__ == "__main__":
