@@ -19,7 +19,7 @@ xenable vcas bias_en_b ibias vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=
 
 * reference branch
 * Rcas lifts vcas above nbias, so every NMOS sink in this block and in the tail sits at 0.21 to 0.27 V of drain.
-xrcas vcas nbias vss sky130_fd_pr__res_high_po w=1.41 l=70.4
+xrcas vcas nbias vss sky130_fd_pr__res_high_po_1p41 l=70.4
 + $ 70.4/1.41 high poly, 16.5 kohm, 0.33 V at 20 uA
 xrefcas nbias vcas nref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 + $ 2 fingers of 2/0.5, 10 uA a finger, the cascode unit
@@ -35,7 +35,7 @@ xpsink psink nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=5 ad=13.92 as=13.
 xpsinkcas vpc vcas psink vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 + $ 5 fingers of 2/1, L 1 for gain against vdd, narrow so its VGS and psink's drain match the reference cascode's
 * Rpcas sets vpc 0.3 V below vp, so every PMOS unit in this block has 0.22 to 0.27 V across it.
-xrpcas vp vpc vss sky130_fd_pr__res_high_po w=5.73 l=104.8
+xrpcas vp vpc vss sky130_fd_pr__res_high_po_5p73 l=104.8
 + $ 104.8/5.73 high poly, 6 kohm
 xpref pref vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7
 + $ 5 PMOS units of 20/1 lvt, gm/ID 11.3, lvt because the regular PMOS needs 1.25 V of gate at ss
@@ -65,7 +65,7 @@ xpvarcas vraw vpc pvar vdd sky130_fd_pr__pfet_01v8_lvt w=1200 l=1 nf=60 ad=174 a
 * within 1 mV of vraw in 0.5 us. The branch's 600 uA slews it most of the way
 * in about 150 ns, and its 0.6 kohm source resistance settles the rest.
 * Trim vvar with Rvar's length alone. Each micrometre moves vvar by about 36 mV.
-xrvar vraw vdiode vss sky130_fd_pr__res_high_po w=5.73 l=7.08
+xrvar vraw vdiode vss sky130_fd_pr__res_high_po_5p73 l=7.08
 + $ 7.08/5.73 high poly, 0.47 kohm with its contacts, 0.28 V
 xvardiode vdiode vdiode vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98
 + $ 60 NMOS units, most of the 1.0 V at 0.13 kohm
@@ -74,9 +74,9 @@ xvardiode vdiode vdiode vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=60 ad=34.8 
 * The filter's corner sits near 500 Hz, so that the reference's noise and the
 * resistors' own noise stay below the varactor bias resistors' floor near a
 * PLL's loop bandwidth.
-xrfilt1 vraw vfilt vss sky130_fd_pr__res_high_po w=0.35 l=2040
+xrfilt1 vraw vfilt vss sky130_fd_pr__res_high_po_0p35 l=2040
 + $ 2040/0.35 high poly, 2 Mohm, half of the filter's resistance
-xrfilt2 vfilt vvar vss sky130_fd_pr__res_high_po w=0.35 l=2040
+xrfilt2 vfilt vvar vss sky130_fd_pr__res_high_po_0p35 l=2040
 + $ matched to xrfilt1
 * Hold vvar with 83 pF in all, so that the supply ripple that the half-A
 * coupling MIMs feed through their bias resistors moves it by under 2% of the
@@ -85,7 +85,7 @@ xcfilt vss vvar vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=42 ad=5.8 as=5.8 pd=
 + $ MOS capacitor, 42 of 20/10 in inversion at vvar, 70 pF beside the bank's 12 pF at four times the MIM's density
 
 * tail gate filter resistor
-xrtail vtail_ref vtail_gate vss sky130_fd_pr__res_high_po w=0.35 l=214
+xrtail vtail_ref vtail_gate vss sky130_fd_pr__res_high_po_0p35 l=214
 + $ 214/0.35 high poly, 214 kohm, its capacitor is in the tail mirror
 
 * fast-charge transmission gates
@@ -127,15 +127,5 @@ xoffvpc vpc bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd
 * above a few megahertz only this capacitor keeps the two lines alike.
 xcvtune vtune vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=56
 + $ 70 pF, about vvar's 83 pF, a 2.3 MHz corner with the loop filter's 1 kohm
-
-* wire loads
-Cwire_vvar vvar vss 30f
-+ $ the vvar line from the bias block to the bank
-Cwire_vtail_ref vtail_ref vss 20f
-+ $ the reference line to the tail mirror's diode
-Cwire_vcas vcas vss 20f
-+ $ the cascode gate line to the tail mirror
-Cwire_vbuf vbuf vss 20f
-+ $ the sink gate line to the output buffer
 
 .ends bias
