@@ -244,6 +244,40 @@ In the sign-off run of commit a27e950 the model bench stopped at tt and ss on it
 
 In the same run, sample 3 of the swing bench and samples 3 and 5 of the tank bench at ss stopped on "out of range for cosh" in a half-B varactor, during the source stepping of the operating point, which then completed. With the filter at 14 Mohm, vvar is held so weakly in a source step that one Newton step moved it by tens of volts. The benches' options now tie every node to ground through 1 Tohm (`rshunt`), which moves vvar by about 14 µV, and the failing decks of swing sample 3 and tank sample 3 then ran with no error.
 
+## Supply ripple moved vvar less vtune by 7% below a few megahertz
+
+The pushing depended on the ripple's frequency, and the static push bench saw none of it. An .ac of the varactors' mean control voltage per volt of supply, at the operating point of the schematic VCO at tt, read 7.10% from 100 kHz up to about 1 MHz, falling to 2.5% at 10 MHz and 0.6% at 100 MHz, with vtune itself under 0.8% up to 1 MHz. Each half-A coupling MIM feeds the tank's supply ripple through its 21 kohm bias resistor into vvar, which only its 20 pF held, and each half-B MIM into vtune, which the loop filter's 1 kohm holds. So vvar rippled by about 2 × 0.72 pF / 20 pF of the supply and vtune barely at all, and at the local gain of 151 MHz/V that was 10.7 MHz/V, against the 8.9 MHz/V that the review measured at 1 MHz by transient.
+
+The ripple on vvar is a capacitive divider, so only more capacitance on vvar lowers it, and vtune must then be held as firmly, or the lines part again above the loop filter's corner. With extra capacitance added to vvar and to vtune in the same deck, the worst transfer read 2.44% for 40 pF on each, 1.84% for 60 pF on each and 1.47% for 80 pF on each, and 2.65% for 60 pF on vvar alone, whose worst moved up to 6 MHz. The bias block now holds vvar with 70 pF of MOS capacitor beside the bank's 12 pF, and vtune with 70 pF of MIM. The push bench runs the .ac from 100 kHz to 100 MHz at every corner, and the row ripple_pushing holds its worst times the local gain at 5 MHz/V. A filter of 83 pF needs no 14 Mohm for its corner near 0.5 kHz, so the two filter strips are now 2 Mohm each.
+
+## The PMOS gate lines were still settling when the fast phase ended
+
+The 83 pF on vvar needs about four times the charge in the same 0.5 µs fast phase, so the vvar branch went from 20 to 60 PMOS units (600 µA) into a third of the resistance. In a quick transient of the enables from power-down at tt, without the sequencer, vraw then stood 53 mV below its final level when the fast phase ended, and vvar was 56 mV short at ready. The PMOS gate lines vp and vpc, about 11 pF of gate with the new units, were still falling from vdd through the whole fast phase, because the one 10 µA PMOS diode slewed them. The PMOS reference now runs at 50 µA (xpsink, xpref and xprefcas at five units each), and vp settles within the bias phase. The same transient then read vraw less vvar at ready of 2.1, 3.1 and 1.2 mV at tt, ss and ff, and the wake bench read 0.756 mV at tt on the extracted core with the other blocks as schematics (`signoff sim signoff/vco.toml wake --corner tt` on the bias block of commit 90de5b2, with the tail mirror's and buffer's wire loads already taken out). The power at tt rose from 6.126 to 6.92 mW.
+
+## A stiffer vvar let the bias resistors' noise through
+
+With vvar held by 83 pF, the FM term at 100 kHz rose towards the Leeson term. The noise bench at tt read the control line at 9.83 nV/√Hz at 100 kHz against 9.14 nV/√Hz before, and the row close_in_fm read 1.53 dB at tt and 2.09 dB at ff against its 3 dB (`signoff sim signoff/vco.toml noise --corner tt` and `--corner ff` on the bias block of commit 90de5b2). The largest parts at 100 kHz are now the four 21 kohm varactor bias resistors, 4.3 to 4.5 nV/√Hz each, and the 1 kohm vtune source, 3.97 nV/√Hz, while the filtered reference fell below them. By reading the netlist, a soft vvar moved with the half-A resistors' noise currents and carried part of that noise onto the half-B gates, which steer the other way, so the old figure sat below the resistors' own floor. The row still holds, and the floor is the core's, as the note on the datasheet's loop bandwidth says.
+
+## The vvar filter's resistor did not set the bias block's size
+
+The filter first needed 14 Mohm, about 14 mm of 0.35 µm high poly, because its capacitance had to stay small for the fast phase. Three kinds of resistor were weighed for it. The kit's extra-high poly is about six times as resistive a square, but in ngspice it loses its temperature coefficient, runs slowly and can give a false operating point of hundreds of volts. A MOS device in triode is small but nonlinear, and its value follows the process and the gate drive. High poly is linear, has a known temperature coefficient and makes only thermal noise, which the filter's own corner removes above it. Once vvar took 83 pF for the supply rejection, 4 Mohm gave the same corner, and the filter is drawn as 68 straight strips of 60 µm in 3672 µm², beside a MOS capacitor of 9561 µm². The bias block is 52771 µm² against the core's 42901 µm², and its size is set by the 70 pF of MIM on vtune, laid over its lower rows, and by the 142 PMOS units.
+
+## The circuit faults moved to the levels that stay schematic
+
+With every leaf block drawn, signoff simulates each block's extraction, so a planted fault that patches a block's schematic no longer matches its layout and voids the run instead of moving a row. The two circuit faults now patch the levels that stay schematic. tests/faults/inductor_loss_tenfold.patch writes the tankp inductor's loss as 35.4 ohm, which dropped the differential loop gain to 0.784 at tt, and tests/faults/buffer_bias_on_cascode_line.patch wires the buffer's bias pin to vcas, which raised the power at tt to 14.82 mW (`signoff sim signoff/vco.toml tank` and `power --corner tt` on patched copies of the design as it stood at commit 351dd2b, with the bias block still a schematic). A patch that gave the buffer's sinks a short channel in both the schematic and the layout broke the drawn row's metal spacing and LVS, so no layout-consistent sizing fault was kept.
+
+## The tail mirror's odd finger counts
+
+Fingers that share a drain come in twos, and the tail mirror's reference (5) and each sink (125) are odd. Each device therefore has one diffusion that ends on its own drain, the lone finger at the end of each segment of the centre row and the reference's last stripe, and no dummy can sit at such an end. Magic's latch-up rule LU.2 then flagged 332 n-diffusions more than 15 µm from a p-tap, since the only taps were the ring and two side strips, so tap strips now run below and above the array and above the cascodes. KLayout's psdm.1 found 0.35 µm of implant gap between the side tap strips and the ring, where 0.38 µm is needed, and the side strips now start 1.3 µm inside the ring with psdm bridging the joins. Before the MIMs were drawn, a 20 ns transient of the extracted mirror at tt took 30.39 s with its 520 instances and 0.38 s with its fingers merged (`PYTHONPATH=. python3 layout/simulation_time.py tail`).
+
+## The output buffer's first drawing
+
+A 1.6 µm square met5 pad at each tank entry failed the minimum metal-5 area of 4 µm² in both KLayout (m5.4) and Magic (met5.4), and the pads are now 2 µm square. The schematic's junction perimeters (pd=2 and ps=15 for a follower, pd=9 and ps=26 for a sink) were far below the drawn stripes', and the schematic now carries the drawn fingers' totals, which moved the buffer's gain by 0.0003 at tt.
+
+## The bias block's first drawing
+
+The separately generated resistor strips and their dummies left their psdm 0.26 µm apart, under KLayout's 0.38 µm (psdm.1), and one implant cover now spans each bank with its dummies. In the rows of small devices the only tap sat above the gate lines, more than 15 µm from the lowest diffusion (Magic's LU.2 and LU.3), and a vertical tap strip now stands before every small device. The two NMOS rows' straps ran into each other and now share one grid, and the vtune MIM array's met3 overlapped the PMOS rows' met3 until the rows moved 3.5 µm up.
+
 ## Runs recorded on the design before the close-in noise work
 
 These runs were made on the design before the bias block's filter, the spur capacitors and the sequencer's clock gate changed, and only the long wake run and the push split at tt have been rerun since, as the paragraphs after each old figure give. They stay here as a record.
