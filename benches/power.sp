@@ -8,7 +8,7 @@ Vload vdd_load 0 {vdd}
 .include parts/seed.sp
 .include parts/enabled.sp
 
-.options method=trap gminsteps=0 rshunt=1e11
+.options method=trap gminsteps=0 rshunt=1e12
 .control
 save v(vdd) i(vsupply) i(vbias_sense) v(xvco.tankp) v(xvco.tankn)
 op

@@ -26,10 +26,11 @@ set numdgt=12
 # Every bench that measures frequency uses these, so trapezoidal error stays at 0.033% (T/100 at 1.76 GHz).
 # Source stepping replaces gmin stepping, because gmin steps carry a varactor's
 # node far enough to overflow the kit model's charge expression.
-# Tie every node to ground through 100 Gohm, so that vvar and the filter's strip
-# joins, held only by the 4 Mohm filter in the operating point, cannot swing far
-# in a source step. It moves vvar by about 40 uV.
-TRAN_OPTIONS = ".options method=trap gminsteps=0 rshunt=1e11"
+# Tie every node to ground through 1 Tohm, so that vvar, held only by the 4 Mohm
+# filter in the operating point, cannot swing far in a source step. It moves vvar
+# by about 4 uV, and lowers the passive tank's Rp by about 1% (100 Gohm lowered
+# it by 9%), so keep it no lower.
+TRAN_OPTIONS = ".options method=trap gminsteps=0 rshunt=1e12"
 TRAN_MAXSTEP = "5.7p"
 
 # Bench parameters that only some corners set, with the value that the others take

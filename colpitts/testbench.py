@@ -265,11 +265,26 @@ def tuning_capacitor():
     return " ".join(["Xcvtune", "vtune", "0"] + words[3:]) + "\n"
 
 
+# Nets of the tank deck that the vco level's line loads reach, the rest being held by sources
+TANK_LINES = ("srcp", "srcn", "outp", "outn")
+
+
+def line_loads():
+    """The vco level's estimated loads of the lines between blocks on the tank deck's nets, as its cards."""
+    _, cards = netlist.subcircuits((ROOT / "cells" / "vco.sp").read_text())["vco"]
+    found = [words for words in cards if words[0].lower().startswith("cline")]
+    lines = [words for words in found if words[1] in TANK_LINES]
+    if len(lines) != len(TANK_LINES) or any(words[2] != "vss" for words in lines):
+        raise spice.SimulationError(f"cells/vco.sp loads {sorted(words[1] for words in lines)} to vss, the tank deck needs {list(TANK_LINES)}")
+    return "".join(" ".join([words[0], words[1], "0"] + words[3:]) + "\n" for words in lines)
+
+
 def tank_deck(analysis, vtune, code, bias, drive):
     """The passive tank: core, inductor, tail off, buffer and bias lines held at their operating point.
 
     drive is "differential" or "common": 1 A into each tank node, in antiphase or in phase.
-    The bias block stays out, so its capacitor on vtune is copied in.
+    The bias block and the vco level stay out, so the capacitor on vtune and the
+    estimated loads of the source and output lines are copied in.
     """
     phase = 180 if drive == "differential" else 0
     return (
@@ -284,6 +299,7 @@ def tank_deck(analysis, vtune, code, bias, drive):
         f"Vvar vvar 0 {bias['vvar']}\nVraw vraw 0 {bias['vraw']}\nVbuf vbuf 0 {bias['vbuf']}\n"
         "Vtune vtune_set 0 {vtune}\nRtune vtune_set vtune 1k\n"
         + tuning_capacitor()
+        + line_loads()
         + "".join(f"Vbank{k} bank{k}_set 0 {{b{k}*vdd}}\nRbank{k} bank{k}_set bank{k} 1k\n" for k in range(4))
         + f"Itestp 0 tankp dc 0 ac 1\nItestn 0 tankn dc 0 ac 1 {phase}\n"
         f"{TANK_NODESETS}{spice.TRAN_OPTIONS}\n"

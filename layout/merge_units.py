@@ -13,6 +13,9 @@ KINDS = {"varactor": VARACTOR, "transistor": TRANSISTOR}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 
+RESISTOR = re.compile(r"sky130_fd_pr__res_\w+$")
+LENGTH = re.compile(r"\bl=(\S+)", re.IGNORECASE)
+
 # Junction geometry of one finger, averaged over a merged group
 JUNCTIONS = ("ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
@@ -67,9 +70,89 @@ def orient(nodes, parameters):
     return (source, gate, drain, body), flipped
 
 
+def resistor(words):
+    """The two ends, model and length of a kit poly resistor instance, or None."""
+    positional = [word for word in words[1:] if "=" not in word]
+    if words[0][0].upper() != "X" or len(positional) != 4 or not RESISTOR.match(positional[-1]):
+        return None
+    lengths = [word for word in words[1:] if LENGTH.fullmatch(word)]
+    if len(lengths) != 1 or any(word.lower().startswith(("m=", "w=")) for word in words[1:]):
+        return None
+    return positional[0], positional[1], positional[3], number(LENGTH.fullmatch(lengths[0]).group(1))
+
+
+def fold_series(lines):
+    """Fold chains of series strips of one kit resistor into one instance of their total length.
+
+    A joint that only two strips of the same model reach, apart from plain
+    capacitors, and that is no port, is removed, and its capacitors move to the
+    chain's first end. LVS compares series strips as one resistor in the same way.
+    """
+    ports = set()
+    for line in lines:
+        if line.lower().startswith(".subckt"):
+            ports.update(line.split()[2:])
+    strips = {}
+    users = {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or line.startswith(("*", ".")):
+            continue
+        found = resistor(words)
+        if found is not None:
+            strips[index] = [words[0], found[0], found[1], words[3], found[2], found[3]]
+            for node in found[:2]:
+                users.setdefault(node, []).append(index)
+        elif words[0][0].upper() != "C":
+            for node in (word for word in words[1:] if "=" not in word):
+                users.setdefault(node, []).append(None)
+
+    # Remove one joint at a time until no joint is left
+    moved = {}
+    folding = True
+    while folding:
+        folding = False
+        for node, using in users.items():
+            if node in ports or len(using) != 2 or None in using or using[0] == using[1]:
+                continue
+            first, second = (strips[index] for index in using)
+            if first[4] != second[4]:
+                continue
+            near = first[1] if first[2] == node else first[2]
+            far = second[1] if second[2] == node else second[2]
+            strips[using[0]] = [first[0], near, far, first[3], first[4], first[5] + second[5]]
+            del strips[using[1]]
+            users[far] = [using[0] if index == using[1] else index for index in users[far]]
+            del users[node]
+            moved[node] = near
+            folding = True
+            break
+
+    def end(node):
+        while node in moved:
+            node = moved[node]
+        return node
+
+    out = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if index in strips:
+            name, near, far, body, model, length = strips[index]
+            out.append(f"{name} {near} {far} {body} {model} l={length:.6g}")
+        elif words and not line.startswith(("*", ".")) and resistor(words) is not None:
+            continue
+        elif words and words[0][0].upper() == "C" and len(words) >= 4:
+            first, second = end(words[1]), end(words[2])
+            if first != second:
+                out.append(" ".join([words[0], first, second] + words[3:]))
+        else:
+            out.append(line)
+    return out, len(moved)
+
+
 def merge(text):
-    """Return the netlist with identical parallel units as one instance each, and the unit counts."""
-    lines = join_continuations(text.splitlines())
+    """Return the netlist with series strips folded and identical parallel units as one instance each, and the unit counts."""
+    lines, _ = fold_series(join_continuations(text.splitlines()))
     groups = Counter()
     first = {}
     junctions = {}

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from layout.merge_units import main, merge, number
+from layout.merge_units import fold_series, main, merge, number
 
 CASES = Path(__file__).parent / "cases"
 
@@ -82,3 +82,40 @@ def test_scale_letters_of_magic_values():
     assert number("0.58") == pytest.approx(0.58)
     with pytest.raises(ValueError, match="unreadable number"):
         number("1.2x")
+
+
+# Series strips
+
+CHAIN = """.subckt filter vraw vvar vss
+X1 vraw j1 vss sky130_fd_pr__res_high_po_0p35 l=60
+X2 j1 j2 vss sky130_fd_pr__res_high_po_0p35 l=60
+X3 j2 vvar vss sky130_fd_pr__res_high_po_0p35 l=60
+C1 j1 vss 2e-15
+C2 j2 bias_en 1e-16
+C3 j1 vraw 5e-17
+X4 vss vss vss sky130_fd_pr__res_high_po_0p35 l=60
+.ends filter
+"""
+
+
+def test_series_strips_fold_into_one_resistor():
+    lines, removed = fold_series(CHAIN.splitlines())
+    print("\n".join(lines))
+    assert removed == 2
+    assert "X1 vraw vvar vss sky130_fd_pr__res_high_po_0p35 l=180" in lines
+    assert not any(line.startswith(("X2 ", "X3 ")) for line in lines)
+    assert "C1 vraw vss 2e-15" in lines and "C2 vraw bias_en 1e-16" in lines
+    assert not any(line.startswith("C3 ") for line in lines)
+    assert "X4 vss vss vss sky130_fd_pr__res_high_po_0p35 l=60" in lines
+
+
+def test_joints_that_reach_a_device_a_port_or_another_model_stay():
+    text = CHAIN.replace("X3 j2 vvar vss sky130_fd_pr__res_high_po_0p35 l=60",
+                         "X3 j2 vvar vss sky130_fd_pr__res_high_po_5p73 l=60\nX5 j1 fast vraw vss sky130_fd_pr__nfet_01v8 w=1 l=0.35")
+    lines, removed = fold_series(text.splitlines())
+    print("\n".join(lines))
+    assert removed == 0
+    assert "X1 vraw j1 vss sky130_fd_pr__res_high_po_0p35 l=60" in lines
+    lines, removed = fold_series(CHAIN.replace(".subckt filter vraw vvar vss", ".subckt filter vraw j1 vvar vss").splitlines())
+    assert removed == 1 and "X2 j1 vvar vss sky130_fd_pr__res_high_po_0p35 l=120" in lines
+    print("a joint on a transistor, between two models or at a port is kept")

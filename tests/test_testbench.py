@@ -41,6 +41,25 @@ def test_tank_deck_holds_the_tuning_capacitor(monkeypatch):
     assert cards == ["Xcvtune vtune 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=56"]
 
 
+def test_tank_deck_holds_the_line_loads(monkeypatch):
+    print("checking that the tank deck copies the vco level's loads on the source and output lines")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    deck = testbench.tank_deck("op", 0.8, 8, {"vvar": 1.0, "vraw": 1.0, "vbuf": 0.5}, "common")
+    cards = [line for line in deck.splitlines() if line.startswith("Cline_")]
+    print(cards)
+    assert cards == ["Cline_srcp srcp 0 10f", "Cline_srcn srcn 0 10f", "Cline_outp outp 0 30f", "Cline_outn outn 0 30f"]
+
+
+def test_line_loads_refuse_a_missing_line(monkeypatch, tmp_path):
+    (tmp_path / "cells").mkdir()
+    text = (testbench.ROOT / "cells" / "vco.sp").read_text().replace("Cline_outn outn vss 30f", "")
+    (tmp_path / "cells" / "vco.sp").write_text(text)
+    monkeypatch.setattr(testbench, "ROOT", tmp_path)
+    with pytest.raises(testbench.spice.SimulationError, match="the tank deck needs"):
+        testbench.line_loads()
+    print("a vco level without the outn line's load fails")
+
+
 # Noise density between swept points
 
 def test_density_at_follows_a_power_law():

@@ -10,7 +10,7 @@ islecolpittsvco is a power-gated differential Colpitts LC VCO hard macro for SKY
  │ colpitts_pair   varactor_bank   │<─ vtune, bank[3:0], vvar, vraw│
  └───── srcp ──────── srcn ────────┘                               │
       tail_mirror (cascoded sinks, RC gate filter) <─ vtail_gate, vcas
-      bias (ibias in, fast-charge switches, 10 pF on vtune) ──> vtail_ref, vtail_gate, vcas, vbuf, vvar, vraw
+      bias (ibias in, fast-charge switches, 70 pF on vtune) ──> vtail_ref, vtail_gate, vcas, vbuf, vvar, vraw
          ^ bias_en, fast
  wake_sequencer <─ clk (16 MHz), en            ──> ready
  (islecolpittsvco: all of the above, pins vdd vss clk en ibias vtune bank[3:0] outp outn ready)
@@ -98,11 +98,24 @@ The carrier is settled at ready and stays so. In a wake run of 20 µs at tt on t
 
 ## Layout
 
-layout/vco_core.py draws the core with gdstk from the kit's own device generators, run in Magic and written as GDS, and `make layout` writes build/layout/vco_core.gds. The pair is a cross-quad of four isolated p-well islands over one deep n-well with dummies. The divider and gate MIMs are mirrored about the centre line, the four varactor halves stand in a mirrored row, and the bank bits are mirrored with their switches on the centre line. The core is 42901 µm².
+Each analog block is drawn by its own short script in layout/, which places, mirrors and wires devices from the kit's own generators (Magic's sky130 device generators, written as GDS) through the shared helpers of layout/drawing.py. `make layout` draws every block into build/layout/, and `make` also extracts each block through signoff and folds its parallel units into one instance a group with layout/merge_units.py, so that the benches simulate build/layout/BLOCK.spice.
+
+| Block | Script | Arrangement | Size (µm) | Area (µm²) |
+|---|---|---|---|---|
+| vco_core | layout/vco_core.py | the pair as a cross-quad of four isolated p-well islands over one deep n-well with dummies, the divider and gate MIMs mirrored about the centre line, the four varactor halves in one mirrored row, the bank bits mirrored with their switches on the centre line | 212.3 × 202.1 | 42901 |
+| tail_mirror | layout/tail_mirror.py | the reference and both sinks in one common-centroid array of the 4/1 unit with dummies at both row ends, the cascodes in rows above it, the filter MIMs beside the array on the gate line, the supply feed MIMs above the cascodes | 148.6 × 78.2 | 11624 |
+| bias | layout/bias.py | the 142 PMOS units in one common-centroid row and their cascodes in a symmetric row, the seven 16/4 NMOS units in one row, both with dummies, the vvar filter as 68 straight high-poly strips with dummy strips beside its MOS capacitor at vvar's exit, the 70 pF of vtune MIM over the lower rows | 247.0 × 213.7 | 52771 |
+| output_buffer | layout/output_buffer.py | the followers and their sinks mirrored about the centre line, each side on its tank track's axis | 90.3 × 16.3 | 1467 |
+
+The areas are the figures BLOCK.area_um2 of each block's sign-off run. The vvar filter's two 2 Mohm resistors take 3672 µm² and its MOS capacitor 9561 µm², so neither sets the bias block's size, which the vtune MIMs and the PMOS rows do (design notes, The vvar filter's resistor did not set the bias block's size).
 
 ![The drawn core](doc/vco_core.png)
 
-The picture comes from `make picture` (layout/picture.py). `make merged` extracts the core through signoff and merges its parallel units into build/layout/vco_core.spice, the netlist that the benches simulate.
+| Tail mirror | Bias | Output buffer |
+|---|---|---|
+| ![The drawn tail mirror](doc/tail_mirror.png) | ![The drawn bias block](doc/bias.png) | ![The drawn output buffer](doc/output_buffer.png) |
+
+The pictures come from `make picture` (layout/picture.py). Each block is signed off alone in its own configuration (signoff/vco_core.toml, signoff/tail_mirror.toml, signoff/bias.toml and signoff/output_buffer.toml), which judges its DRC in KLayout and Magic, its LVS, its extraction and one row on the block alone.
 
 ## Model
 
@@ -163,18 +176,21 @@ make setup && make && make test
 
 `make setup` installs the Python packages of requirements.txt into a virtual environment in build/venv, from whichever python3 comes first on your PATH, and make puts that environment first on PATH for every target. The distribution's python3 refuses `pip install` outside a virtual environment, so you never install into it.
 
-`make` also draws the core, extracts it, merges its parallel units and routes the sequencer. Run the sign-off of the core and of the whole VCO:
+`make` also draws every analog block, extracts it, merges its parallel units and routes the sequencer. Run the sign-off of each drawn block and of the whole VCO:
 
 ```
 signoff run signoff/vco_core.toml
+signoff run signoff/tail_mirror.toml
+signoff run signoff/bias.toml
+signoff run signoff/output_buffer.toml
 signoff run signoff/vco.toml
 ```
 
 `bash .ci/run` does all of this, then prints signoff/pending and the time of each bench run. On a clean clone of commit 76d8c85 with 8 cores and nothing else running, with an empty HOME and only the distribution's python3 put ahead on PATH, it took 914 s. The wake bench took 606 to 617 s a corner, tune 149 to 175 s, spur 164 to 172 s, model 136 to 172 s, powerdown 159 s, flow 86 s, push 75 to 77 s, noise 51 s, and every other run 21 s or less. The tests took 198 s beside the sign-off runs.
 
-The datasheet's curves come from recorded runs. `make sweep` runs the tuning bench at every bank code at tt (benches/datasheet.toml), `make wake-long` runs the wake bench for 20 µs at tt, and the phase-noise curves come from the sign-off run's model bench. `make curves SWEEP_COMMIT=... MODEL_COMMIT=... WAKE_COMMIT=...` then draws doc/tuning_tt.png, doc/phase_noise.png and doc/wake_tt.png with benches/curves.py and prints each run's commit under its curve, and `make curve-tuning`, `make curve-noise` and `make curve-wake` draw one each.
+The datasheet's curves come from recorded runs. `make sweep` runs the tuning bench at every bank code at tt (benches/datasheet.toml), `make wake-long` runs the wake bench for 20 µs at tt, and the phase-noise curves come from the sign-off run's model bench. `make curves SWEEP_COMMIT=... MODEL_COMMIT=... WAKE_COMMIT=...` then draws doc/tuning_tt.png, doc/phase_noise.png, doc/wake_tt.png and doc/ripple.png with benches/curves.py and prints each run's commit under its curve (the ripple curve comes from the push bench of the same sign-off run as the phase-noise curves), and `make curve-tuning`, `make curve-noise`, `make curve-wake` and `make curve-ripple` draw one each.
 
-The crossing runs, outside CI, run each block's shortest bench where supply, temperature, passives and the bench current fall against the process (`make crossings`, with `make tank-mismatch` and `make spur-mismatch` for the mismatch runs, `make push-split` for the pushing by group and `make push-ripple` for the pushing at 16 MHz by supply). The document Crossing runs lists the crossings, their figures and what is still open. `make sequencer-current` measures the routed sequencer's supply current in SETTLE and in READY.
+The crossing runs, outside CI, run each block's shortest bench where supply, temperature, passives and the bench current fall against the process (`make crossings`, with `make tank-mismatch` and `make spur-mismatch` for the mismatch runs, `make push-split` for the pushing by group and `make push-ripple` for the pushing at 16 MHz by supply). `make mismatch-scaled` runs the spur and loop-gain benches with 8 mismatch samples at ss and ff on a copy of the merged core whose varactor halves mismatch as their 170 units do (`make core-vm`), `make ripple-passives` runs the spur and the ripple sweep at the passives crossings, and `make ripple-transients` checks the ripple sweep against transients at 1 and 16 MHz with 1 and 10 kohm on vtune. The document Crossing runs lists the crossings, their figures and what is still open. `make sequencer-current` measures the routed sequencer's supply current in SETTLE and in READY.
 
 ## Ports
 
@@ -186,7 +202,7 @@ The hard macro is cells/islecolpittsvco.sp. It holds the analog part (cells/vco.
 | clk | input | 16 MHz reference, counted only while en is high |
 | en | input | wakes the macro when high, powers it down when low, and must be low while vdd ramps |
 | ibias | input | 20 µA bench current into the macro |
-| vtune | input | fine tuning, 0.2 to 1.4 V, from a source of 1 kohm or less, with 10 pF to vss inside the macro |
+| vtune | input | fine tuning, 0.2 to 1.4 V, from a source of 1 kohm or less, with about 74 pF to vss inside the macro |
 | bank0 to bank3 | input | static coarse-bank code, frequency falls as the code rises |
 | outp, outn | output | buffered carrier, to be AC-coupled into the divider |
 | ready | output | high once frequency and amplitude have settled |
@@ -205,8 +221,8 @@ The outputs sit one NMOS gate-source voltage below vdd. Their mean level while r
 | colpitts/ | phase-noise budget, measurements, gm/ID tables, ngspice runs, the model's fits |
 | model/ | the Verilog-A model of the VCO |
 | flow/ | synthesis of the sequencer to kit cells, its OpenROAD flow, constraints and routed netlist writer |
-| layout/ | the core's drawing, the merge of its extracted units, its picture |
+| layout/ | one drawing script a block, their shared placing and wiring helpers, the merge of extracted units, the varactors' scaled copy, the pictures |
 | mk/ | make targets for the layout, the sequencer, the gm/ID tables, the model and the runs outside CI |
-| signoff/ | locked limits, configuration, pending list |
+| signoff/ | locked limits, one configuration for the VCO and one for each drawn block, pending list |
 | tests/ | pytest, and the planted faults in tests/faults/ |
 | doc/ | datasheet and its curves, design review table, design notes, crossing runs |

@@ -25,7 +25,7 @@ Hold en low while vdd ramps. The macro has no power-on reset, because a circuit 
 
 Feed ibias with 20 µA from a high-impedance source, such as a cascoded PMOS mirror (benches/parts/bias_source.sp is the one that every bench uses). The tail, buffer and varactor bias currents are all scaled from it.
 
-Drive vtune from the PLL's loop filter through 1 kohm or less. The macro holds 10 pF from vtune to vss, which your loop filter sees, so that vtune and vvar ripple alike with the supply. Frequency rises with vtune, steepest near 0.8 V, and keeps its sign out to both rails.
+Drive vtune from the PLL's loop filter through 1 kohm or less. The macro holds about 74 pF from vtune to vss (70 pF of MIM and 3.5 pF of the drawn plates' wiring, from the bias block's extraction), which your loop filter sees as a pole at 2.2 MHz through 1 kohm, so that vtune is held as firmly as the macro's inner varactor bias vvar when the supply ripples. Frequency rises with vtune, steepest near 0.8 V, and keeps its sign out to both rails.
 
 Set the bank code once, statically. Frequency falls as the code rises, by 10.5 to 16.4 MHz a code at tt and 0.8 V. Codes 8 and 9 cover 1.73 to 1.79 GHz at tt, and the tuning bench chose 9 at tt, 5 at ss and 14 at ff, so your PLL must search the code at start-up (for example with vtune held at 0.8 V).
 
@@ -115,6 +115,6 @@ The model bench fits every part at its corner from simulations of the extracted 
 
 The phase noise at 1 MHz in the table is a Leeson estimate from .noise and the tank Q, since ngspice has no periodic noise analysis and its devices are silent in transient. Its noise factor comes from the shorted-tank .noise of the running circuit, and the noise of the control line is added through the varactor gain. The phase-noise curves, the crossover and the RMS phase come from the model's swing and Q with the 10 dB noise factor of the phase-noise budget, plus the FM term of the control line's .noise, flicker included. The flicker noise of the pair and the tail, which the tank converts to phase noise near the carrier, is not in them.
 
-These are not simulated: the inductor's own layout, its coupling to the core and its parasitics beyond the series resistance, the pads, ESD and package, substrate coupling from the chip's logic, the sequencer's layout joined to the core (the flow's LVS does not run as installed), the tail mirror, bias and output buffer as drawn, and the quadrature outputs, which come later.
+These are not simulated: the inductor's own layout, its coupling to the core and its parasitics beyond the series resistance, the pads, ESD and package, substrate coupling from the chip's logic, the sequencer's layout joined to the core (the flow's LVS does not run as installed), the lines between the drawn blocks beyond their estimated loads in cells/vco.sp, the resistance of the blocks' wiring (signoff extracts capacitance only), and the quadrature outputs, which come later.
 
 The design holds no feedback amplifier and no self-biased block, because the bias takes the bench current. No stability or start-up row applies beyond the oscillator's own loop gains, which the table gives at codes 0, 8 and 15 in both the differential and the common mode.

@@ -278,6 +278,10 @@ A 1.6 µm square met5 pad at each tank entry failed the minimum metal-5 area of 
 
 The separately generated resistor strips and their dummies left their psdm 0.26 µm apart, under KLayout's 0.38 µm (psdm.1), and one implant cover now spans each bank with its dummies. In the rows of small devices the only tap sat above the gate lines, more than 15 µm from the lowest diffusion (Magic's LU.2 and LU.3), and a vertical tap strip now stands before every small device. The two NMOS rows' straps ran into each other and now share one grid, and the vtune MIM array's met3 overlapped the PMOS rows' met3 until the rows moved 3.5 µm up.
 
+## The drawn filter's strips stopped the operating point at ss
+
+The first sign-off run with every block drawn (`signoff run signoff/vco.toml` in the working tree of commit 8069c28) failed every bench at ss that starts from an operating point, on "out of range for cosh" in a half-B varactor during source stepping. The extracted bias block carries the vvar filter as its 68 drawn strips, with 66 joints between them, and the same deck with the bias block's schematic in place of its extraction ran clean. The explicit op of each deck converged, and the transient's own op after it overflowed. Lowering the benches' shunt from 1 Tohm to 100 Gohm cleared the overflow, but it also lowered the passive tank's Rp per side at code 8, 0.8 V and tt from 323.5 to 296.8 ohm (300 Gohm gave 316.1, 1 Tohm 323.5, and no shunt 326.6 ohm, in the same .ac deck), so the shunt stays at 1 Tohm. layout/merge_units.py now folds each chain of series strips of one kit resistor into one instance of their total length, as LVS compares them, and moves the joints' wiring capacitance to the chain's first end. The failing deck then ran clean at ss with the 1 Tohm shunt.
+
 ## Runs recorded on the design before the close-in noise work
 
 These runs were made on the design before the bias block's filter, the spur capacitors and the sequencer's clock gate changed, and only the long wake run and the push split at tt have been rerun since, as the paragraphs after each old figure give. They stay here as a record.
