@@ -1,4 +1,4 @@
-# Core layout
+# Block layouts
 
 .PHONY: layout layout-core
 
@@ -26,13 +26,37 @@ build/extracted/vco_core.spice: build/layout/vco_core.gds cells/vco_core.sp cell
 build/layout/vco_core.spice: build/extracted/vco_core.spice layout/merge_units.py
 	$(PYTHON) layout/merge_units.py $< $@
 
-# Picture of the core for the documents
+# Drawn blocks beside the core, one script each
+BLOCKS := tail_mirror bias output_buffer
+
+
+all: $(BLOCKS:%=build/layout/%.spice)
+
+layout: $(BLOCKS:%=layout-%)
+
+layout-%:
+	$(PYTHON) layout/$*.py
+
+build/layout/%.gds: layout/%.py layout/drawing.py
+	$(PYTHON) layout/$*.py
+
+# Extract a block, then fold its parallel fingers and series strips for the benches
+build/extracted/%.spice: build/layout/%.gds cells/%.sp
+	signoff extract -D merged= signoff/$*.toml $*
+
+build/layout/%.spice: build/extracted/%.spice layout/merge_units.py
+	$(PYTHON) layout/merge_units.py --require transistor $< $@
+
+# Pictures of the blocks for the documents
 .PHONY: picture
 
 PYTHON_EXE ?= python3
 
-picture: build/layout/vco_core.gds
+picture: build/layout/vco_core.gds $(BLOCKS:%=picture-%)
 	$(PYTHON_EXE) layout/picture.py build/layout/vco_core.gds doc/vco_core.png
+
+picture-%: build/layout/%.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/$*.png
 
 # Simulation copy of the merged core with the varactors' mismatch scaled by vm
 # Use it for mismatch runs only, because LVS reads vm as a size.
