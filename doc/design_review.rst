@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete failing cases through it. A second review of the plan added cases S1 to S3, the review of the first cut added cases from T1 on, and the review of the signed-off VCO added U1 to U6. Each case below holds for the plan as it was reviewed. The last column says where the case stands in the design as built, and names the bench or test that covers it.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete failing cases through it. A second review of the plan added cases S1 to S3, the review of the first cut added cases from T1 on, the review of the signed-off VCO added U1 to U6, and the review of the close-in noise work added V1 to V3. Each case below holds for the plan as it was reviewed. The last column says where the case stands in the design as built, and names the bench or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,18 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - moderate
      - The gate opens only while en is high and the state is not READY with ready high. en's fall clears the state asynchronously, which opens the gate again.
      - The logic bench holds READY for 200 reference cycles after every wake and fails on any edge of the gated clock, and wakes again through a 5 ns low pulse of en from READY, on the RTL and the gate netlist (row logic_bench, 0 failures in the sign-off run of commit 76d8c85). The planted fault tests/faults/sequencer_clock_in_ready.patch puts the enable back to en and is caught there. `make sequencer-current` read 5.405 µA in READY before, on the routed netlist of commit 39ab377, and 0.114 µA after, on commit 6a4e928, at tt, against 6.658 and 6.653 µA in SETTLE.
+   * - V1
+     - Each merged varactor half was one instance with m=170, which leaves the kit varactor's own multiplier vm at 1, and the kit scales the varactor's mismatch by 1/sqrt(vm), so every half mismatched as one unit, about 13 times too widely. The spur-mismatch item (1 of 8 samples at −41.3 dBc at ss) judged a spread that the drawn array does not have.
+     - serious
+     - The netlist that signoff compares keeps m=170, because signoff reads a vm half as one unit of w=2. `make core-vm` writes a simulation copy of the merged core (layout/varactor_scale.py) with vm=170 and 25.35 fF from each terminal to the substrate terminal, the fixed capacitors that vm leaves out. The spur and tank benches take that copy with `--core`, and `make mismatch-scaled` runs them with 8 samples at ss and at ff.
+     - tests/test_varactor_scale.py compares one half with m=170 and in the vm form at 1.76 GHz and tt: 289.010 fF and Q 193.05 at −0.6 V, 407.021 fF and Q 23.23 at 0.2 V, 699.666 fF and Q 37.11 at 0.8 V in both. `make mismatch-scaled` (working tree of commit 1bbfe5d, the extracted core with the varactors' scaled mismatch) read the FM sideband at −63.12 dBc or lower at ss and −59.73 dBc or lower at ff, the spectrum's worst sideband at −53.59 dBc or lower, and the differential loop gain at 2.210 or more, over 16 samples. The spur-mismatch item is closed on these figures. signoff/pending keeps a tool: item that says why the CI mismatch rows still use the shared draw.
+   * - V2
+     - The pushing depended steeply on the ripple's frequency: 0.97 MHz/V static but 8.9 at 1 MHz and 6.6 at 4 MHz at tt, so 10 mV of ripple at 1 MHz from the shared rail gave an FM sideband near −27 dBc. The half-A coupling MIMs fed the supply ripple through their 21 kohm bias resistors into vvar, which only 20 pF held, while the half-B ones fed vtune, which the loop filter holds.
+     - serious
+     - An .ac of the control line per volt of supply confirmed the path: 7.10% from 100 kHz to about 1 MHz at tt on the schematic, vvar nearly all of it. vvar now holds 83 pF (70 pF of MOS capacitor in the bias block and the bank's 12 pF) and vtune 70 pF of MIM. The larger filter is charged in the fast phase by a 600 µA vvar branch behind a 50 µA PMOS reference, which settles the gate lines within the bias phase (U5), and its resistance fell to 4 Mohm for the same corner near 0.5 kHz (U1).
+     - The push bench prints the worst pushing through the control line from 100 kHz to 100 MHz at every corner, held at 5 MHz/V by the own row ripple_pushing: 3.026, 2.734 and 3.155 MHz/V at tt, ss and ff in the sign-off run of the working tree of commit 1bbfe5d, with the curve in the datasheet. `make ripple-transients` on the same tree read 1.889 to 3.354 MHz/V at 1 and 16 MHz with 1 kohm on vtune and 0.665 to 2.647 MHz/V with 10 kohm. Row close_in_fm read 1.60, 0.08 and 2.12 dB and wake_vvar 1.288, 3.412 and 0.392 mV in the same run. Design notes, Supply ripple moved vvar less vtune by 7% below a few megahertz, and The PMOS gate lines were still settling when the fast phase ended.
+   * - V3
+     - The cancellation of the 16 MHz ripple rested on matching MIM against MOS, junction and wiring capacitance, and the kit moves MIM density by about 11% against the others. At ff the FM sideband read −56.07 dBc against the own row's −55.
+     - moderate
+     - With vvar and vtune each held by 70 pF or more (V2), the control line carries little of the ripple at 16 MHz, and an 11% change in one side of that balance moves little: in the .ac of the schematic at tt, 40 and 80 pF added to vtune beside 60 pF added to vvar gave 0.41% and 0.16% of the supply at 10 MHz. The feed MIMs at the cascode sources still balance against C2's MIM with the cascode drains and wiring, which were not rebuilt from like devices, and signoff/pending says so.
+     - `make ripple-passives` (working tree of commit 1bbfe5d) read the FM sideband at −58.26 dBc at ss_low_passives and −60.16 dBc at ff_high_passives, and ripple_pushing at 2.296 and 3.613 MHz/V. With the scaled varactor mismatch of V1 the FM sideband stayed at −59.73 dBc or lower at ss and ff. Row spur_fm read −62.33, −64.56 and −59.59 dBc at tt, ss and ff in the sign-off run.

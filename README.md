@@ -20,38 +20,58 @@ The pair's gates are AC-coupled to the opposite tank, so the differential mode i
 
 ## Results
 
-Every figure below comes from one sign-off run, `signoff run signoff/vco.toml`, started by .ci/run on a clean clone of commit 76d8c85, which ended SIGNOFF PASS. Each bench simulated the drawn core as Magic extracted it with its capacitance (`parasitics = "c"`), its parallel units merged by layout/merge_units.py, the tank tracks as kit met5 resistors of their drawn size, and the tail mirror, bias and output buffer as transistor netlists. The wake bench drives the macro's own pins, with the sequencer in d_cosim (Icarus) under the name of its kit-cell subcircuit. The powerdown bench runs the macro with the sequencer as the kit cells of its routed netlist. The Source column says E (extracted core) or M (the model), in the specification's terms. The bank code is the one that the tuning bench chose at each corner, 9 at tt, 5 at ss and 14 at ff.
+Every figure below comes from one sign-off run, `signoff run signoff/vco.toml`, in the working tree of commit 1bbfe5d, which ended SIGNOFF PASS with all 32 rows and 4 planted faults. Each bench simulated all four analog blocks as drawn, each as Magic extracted it with its capacitance (`parasitics = "c"`) with its parallel units and series strips folded by layout/merge_units.py, the tank tracks as kit met5 resistors of their drawn size, and the lines between the blocks as the estimated loads of cells/vco.sp. The wake bench drives the macro's own pins, with the sequencer in d_cosim (Icarus) under the name of its kit-cell subcircuit. The powerdown bench runs the macro with the sequencer as the kit cells of its routed netlist. The Source column says E (extracted blocks) or M (the model), in the specification's terms. The bank code is the one that the tuning bench chose at each corner, 8 at tt, 5 at ss and 13 at ff.
 
 | Row | Limit | Source | tt (1.8 V, 27 C) | ss (1.62 V, −20 C) | ff (1.98 V, 85 C) |
 |---|---|---|---|---|---|
-| Frequency at 0.2 V tuning (GHz) | 1.73 or less | E | 1.71498 | 1.72141 | 1.71578 |
-| Frequency at 1.4 V tuning (GHz) | 1.79 or more | E | 1.79809 | 1.80459 | 1.79583 |
-| Differential tank swing (V peak) | 0.4 or more at ss | E | | 0.9570, and 0.9099 lowest of 8 mismatch samples | |
-| Phase noise at 1 MHz, Leeson and FM terms (dBc/Hz) | −104 or less, stretch −110 at tt | E | −117.90 | −119.18 | −116.59 |
-| FM term above the Leeson term at 100 kHz (dB), own row | 3 or less | E | 0.86 | −0.62 | 1.39 |
-| Supply pushing (MHz/V) | 15 or less | E | 0.973 | 1.520 | 0.612 |
-| Spur from 10 mV at 16 MHz (dBc), stretch | −45 or less | E | −55.92 | −59.01 | −52.04 |
-| FM sideband of that spur (dBc), own row | −55 or less | E | −60.39 | −64.49 | −56.07 |
+| Frequency at 0.2 V tuning (GHz) | 1.73 or less | E | 1.72249 | 1.71760 | 1.72254 |
+| Frequency at 1.4 V tuning (GHz) | 1.79 or more | E | 1.80698 | 1.80042 | 1.80388 |
+| Differential tank swing (V peak) | 0.4 or more at ss | E | | 0.9647, and 0.9141 lowest of 8 mismatch samples | |
+| Phase noise at 1 MHz, Leeson and FM terms (dBc/Hz) | −104 or less, stretch −110 at tt | E | −117.57 | −118.97 | −116.20 |
+| FM term above the Leeson term at 100 kHz (dB), own row | 3 or less | E | 1.60 | 0.08 | 2.12 |
+| Supply pushing (MHz/V) | 15 or less | E | 0.939 | 0.907 | 0.456 |
+| Pushing through the control line, worst from 100 kHz to 100 MHz (MHz/V), own row | 5 or less | E | 3.026 | 2.734 | 3.155 |
+| Spur from 10 mV at 16 MHz (dBc), stretch | −45 or less | E | −56.75 | −59.05 | −53.63 |
+| FM sideband of that spur (dBc), own row | −55 or less | E | −62.33 | −64.56 | −59.59 |
 | Time from en to ready (µs) | 4 or less | E | 2.4252 | 2.4253 | 2.4251 |
-| Frequency error at ready against 1 µs later (%) | 0.1 or less | E | 0.0008 | 0.0019 | 0.0008 |
-| Tank amplitude error at ready against 1 µs later (%) | 2 or less | E | 0.084 | 0.376 | 0.063 |
-| vraw less vvar at ready (mV), own row | 7 or less | E | 1.603 | 4.841 | 0.577 |
-| Carrier 1 µs after ready, code 8 and 0.8 V (GHz) | 1.73 to 1.79 at tt | E | 1.77502 | | |
-| Carrier at the divider input 1 µs after ready (V peak) | 0.2 or more | E | 0.7055 | 0.6760 | 0.7083 |
-| Power (mW) | 7.6 or less at tt | E | 6.126 | | |
-| Power-down current (µA) | 2 or less at ff | E | | | 0.4110 |
-| Model against the transistors, largest frequency error (%) | 0.5 or less | M against E | 0.1849 | 0.1291 | 0.2233 |
-| Differential loop gain, lowest of codes 0, 8, 15 | 2 or more | E | 2.642 | 3.027 | 2.229, and 2.189 lowest of 8 mismatch samples |
-| One less the common-mode loop gain | 0.5 or more | E | 2.770 | 2.981 | 2.613, and 2.583 lowest of 8 mismatch samples |
-| Off bank switch margin (V) | 0 or more | E | 0.5753 | 0.6182 | 0.5113 |
-| Largest gate-to-terminal voltage in the core less the supply (V) | 0.1 or less | E | 0.0307 | 0.0372 | 0.0249 |
-| Swing with vtune at 0 V and at vdd (V peak) | 0.4 or more | E | 0.9199 | 0.9685 | 0.8548 |
+| Frequency error at ready against 1 µs later (%) | 0.1 or less | E | 0.0006 | 0.0013 | 0.0005 |
+| Tank amplitude error at ready against 1 µs later (%) | 2 or less | E | 0.059 | 0.303 | 0.039 |
+| vraw less vvar at ready (mV), own row | 7 or less | E | 1.288 | 3.412 | 0.392 |
+| Carrier 1 µs after ready, code 8 and 0.8 V (GHz) | 1.73 to 1.79 at tt | E | 1.77079 | | |
+| Carrier at the divider input 1 µs after ready (V peak) | 0.2 or more | E | 0.6204 | 0.5926 | 0.6301 |
+| Power (mW) | 7.6 or less at tt | E | 6.939 | | |
+| Power-down current (µA) | 2 or less at ff | E | | | 0.7171 |
+| Model against the transistors, largest frequency error (%) | 0.5 or less | M against E | 0.1945 | 0.1292 | 0.2525 |
+| Differential loop gain, lowest of codes 0, 8, 15 | 2 or more | E | 2.670 | 3.046, and 2.929 lowest of 8 mismatch samples | 2.259, and 2.205 lowest of 8 mismatch samples |
+| One less the common-mode loop gain | 0.5 or more | E | 2.796 | 3.003, and 2.938 lowest of 8 mismatch samples | 2.642, and 2.598 lowest of 8 mismatch samples |
+| Off bank switch margin (V) | 0 or more | E | 0.5722 | 0.6173 | 0.5066 |
+| Largest gate-to-terminal voltage in the core less the supply (V) | 0.1 or less | E | 0.0308 | 0.0374 | 0.0244 |
+| Swing with vtune at 0 V and at vdd (V peak) | 0.4 or more | E | 0.9465 | 0.9770 | 0.8849 |
 | Frequency beyond the tuning range keeps the gain's sign | held | E | held | held | held |
-| Passive Rp per side, code 8 and 0.8 V (ohm) | 300 or more | E | 321.3 | 318.9 | 324.6 |
 
-The sequencer's rows ran once in the same sign-off run. The logic bench read 0 failures (row logic_bench) and 0 unknown outputs (row logic_reset), and the flow read 0 violations, a worst setup slack of 8.6503 ns and a worst hold slack of 0.1725 ns (rows flow_routed, flow_setup and flow_hold). The loop-gain rows also ran 8 mismatch samples at ss, where the differential loop gain read 2.941 and one less the common-mode loop gain 2.933 at the least. The passive Rp row belongs to the core's own configuration (`signoff run signoff/vco_core.toml`, same CI run), which also judges the core's DRC and LVS. All four planted faults of signoff/vco.toml and the layout fault of signoff/vco_core.toml were caught in that run.
+The sequencer's rows ran once in the same sign-off run. The logic bench read 0 failures (row logic_bench) and 0 unknown outputs (row logic_reset), and the flow read 0 violations, a worst setup slack of 8.6503 ns and a worst hold slack of 0.1725 ns (rows flow_routed, flow_setup and flow_hold). All four planted faults of signoff/vco.toml were caught.
 
-The phase-noise figure is a Leeson estimate from .noise and the tank Q, because ngspice has no periodic noise analysis, plus the FM term of the varactors' control line. Its noise factor counts the active circuit alone, since the tank's own loss noise, about 13% of the shorted-tank .noise, is already the 1 in the noise factor. The core's configuration ended SIGNOFF OPEN, because Magic's rule licon.16 flags every varactor unit, which KLayout's deck passes. That item and the other open items are listed with their reasons in signoff/pending, which CI prints. doc/datasheet.md gives the macro's characteristics and curves for you as a user.
+Each drawn block is also signed off alone, on its DRC in KLayout and Magic, its LVS, its extraction and one row that its drawing can move. The core's run (`signoff run signoff/vco_core.toml` in the working tree of commit 8069c28, whose core is the one above) ended SIGNOFF OPEN, because Magic's rule licon.16 flags every varactor unit, which KLayout's deck passes. The other three (`signoff run signoff/BLOCK.toml`, working tree of commit 1bbfe5d) ended SIGNOFF PASS, and the tail mirror's layout fault was caught by LVS there.
+
+| Block row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Core, passive Rp per side at code 8 and 0.8 V (ohm) | 300 or more | 321.3 | 318.9 | 324.6 |
+| Tail mirror, larger side's error against 25 times the reference at 0.5 V (%) | 1 or less | 0.155 | 0.109 | 0.285 |
+| Bias, vraw less vvar 24 cycles after the fast phase (mV) | −3 to 3 | −0.628 | −0.180 | −0.724 |
+| Bias, vvar against the schematic's level (mV) | −10 to 10 | 0.167 | 0.461 | −0.245 |
+| Output buffer, differential gain at 1.76 GHz into the divider input | 0.818 or more | 0.8272 | 0.8221 | 0.8208 |
+
+The phase-noise figure is a Leeson estimate from .noise and the tank Q, because ngspice has no periodic noise analysis, plus the FM term of the varactors' control line. Its noise factor counts the active circuit alone, since the tank's own loss noise, about 13% of the shorted-tank .noise, is already the 1 in the noise factor. The open items are listed with their reasons in signoff/pending, which CI prints. doc/datasheet.md gives the macro's characteristics and curves for you as a user.
+
+Drawing the tail mirror, bias and output buffer moved some figures against the same design with those three as schematics with estimated wire loads (a partial sign-off run of commit 41dc914, stopped after the tank, tune, model, noise, push, spur, swing and wake benches had run). Each cause below was found by running the bench with one block back as its schematic (`signoff sim` on a copy of signoff/vco.toml without that block's layout key, working tree of commit 1bbfe5d).
+
+| Figure | Schematic blocks | Drawn blocks | Cause |
+|---|---|---|---|
+| Carrier at the divider input 1 µs after ready, tt (V peak) | 0.7061 | 0.6204 | the drawn output buffer. The swing bench at ss read 0.5989, 0.6899 and 0.5957 V at the outputs with the bias, the buffer and the tail mirror back as schematics, against 0.6002 V all drawn. The buffer's own gain at 1.76 GHz moved only from 0.838 to 0.827, and what else in the drawn buffer lowers the output inside the VCO is not yet found |
+| FM sideband of the spur, ff (dBc) | −63.45 | −59.59 | all three blocks, the tail mirror most. With one block back as its schematic it read −60.31 (bias), −61.49 (buffer) and −62.26 dBc (tail mirror) |
+| Model against the transistors, ff (%) | 0.2341 | 0.2525 | the model's fit of the source node's capacitance, which the drawn tail mirror raises |
+
+At ss, where the tuning bench kept code 5, the carrier at 0.8 V fell by 0.23%, from 1.77502 to 1.77093 GHz (the model bench's transistor runs), and its cause was not isolated. At tt and ff the tuning bench chose code 8 and 13 where it had chosen 9 and 14. The phase noise at 1 MHz moved by less than 0.2 dB and the differential loop gain by less than 2% at every corner.
 
 ### Close-in noise
 
@@ -59,12 +79,36 @@ Every varactor half is steered by vvar less vtune, so the noise of that control 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Local gain (MHz/V) | 151.4 | 124.7 | 175.0 |
-| Control line noise at 10 kHz, 100 kHz and 1 MHz (nV/√Hz) | 29.944, 9.139 and 8.549 | 26.877, 8.733 and 8.211 | 34.380, 9.509 and 8.812 |
-| Leeson term at 10 kHz, 100 kHz and 1 MHz (dBc/Hz) | −81.05, −101.05 and −121.05 | −81.65, −101.65 and −121.65 | −79.98, −99.98 and −119.98 |
-| FM term at 10 kHz, 100 kHz and 1 MHz (dBc/Hz) | −69.88, −100.19 and −120.77 | −72.51, −102.27 and −122.81 | −67.43, −98.59 and −119.25 |
+| Local gain (MHz/V) | 150.5 | 124.4 | 172.2 |
+| Control line noise at 100 kHz (nV/√Hz) | 9.831 | 9.334 | 10.310 |
+| Leeson term at 100 kHz (dBc/Hz) | −101.21 | −101.80 | −100.15 |
+| FM term at 100 kHz (dBc/Hz) | −99.61 | −101.71 | −98.02 |
 
-Below about 100 kHz the control line's noise is the bias block's reference, flicker and all, behind a filter of 14 Mohm and 21 pF with its corner at 0.54 kHz at tt (`SIGNOFF_CORNER=tt PYTHONPATH=. python3 benches/vvar_filter.py` on the schematic core of commit 76d8c85). Above it the four 21 kohm varactor bias resistors and the 1 kohm vtune source set a floor near 9 nV/√Hz, which is why the FM term nearly equals the Leeson term at 1 MHz.
+Below about 100 kHz the control line's noise is the bias block's reference, flicker and all, behind a filter of 4 Mohm and 83 pF with its corner near 0.5 kHz. Above it the four 21 kohm varactor bias resistors and the 1 kohm vtune source set a floor near 9.5 nV/√Hz, which is why the FM term nearly equals the Leeson term at 100 kHz and 1 MHz (design notes, A stiffer vvar let the bias resistors' noise through).
+
+### Supply rejection against the ripple's frequency
+
+Each coupling MIM of the varactors feeds the tank's supply ripple through its bias resistor into vvar or vtune, so below a few megahertz the two lines ripple with the supply in the ratio of that MIM to their own capacitance. vvar holds 83 pF (70 pF of MOS capacitor in the bias block and the bank's 12 pF of MIM) and vtune 70 pF of MIM, so the control line ripples by about 2% of the supply where it rippled by 7% with 20 pF. The push bench runs an .ac of the mean control voltage of the four varactor halves per volt of supply from 100 kHz to 100 MHz and multiplies it by the local gain, and the own row ripple_pushing holds its worst at 5 MHz/V. doc/ripple.png in the datasheet gives the curves.
+
+| Pushing through the control line (MHz/V) | tt | ss | ff |
+|---|---|---|---|
+| 100 kHz | 3.026 | 2.734 | 3.155 |
+| 1 MHz | 2.555 | 2.234 | 2.748 |
+| 4 MHz | 0.440 | 0.279 | 0.682 |
+| 16 MHz | 2.265 | 2.115 | 2.181 |
+| 48 MHz | 2.635 | 2.413 | 2.597 |
+| 100 MHz | 2.680 | 2.449 | 2.648 |
+
+`make ripple-transients` checked the .ac against transients with 10 mV of ripple (working tree of commit 1bbfe5d), with the loop filter's 1 kohm and with 10 kohm on vtune. The transient counts every path from the supply to the frequency, while the .ac counts the control line alone.
+
+| Pushing (MHz/V), transient and .ac | tt | ss | ff |
+|---|---|---|---|
+| 1 MHz, 1 kohm | 2.189 and 2.555 | 1.889 and 2.234 | 2.328 and 2.748 |
+| 16 MHz, 1 kohm | 2.447 and 2.265 | 1.894 and 2.115 | 3.354 and 2.181 |
+| 1 MHz, 10 kohm | 1.331 and 0.521 | 1.266 and 0.444 | 1.706 and 0.678 |
+| 16 MHz, 10 kohm | 1.614 and 2.342 | 0.665 and 2.166 | 2.647 and 2.292 |
+
+With 10 kohm on vtune the control line itself ripples less at 1 MHz, and what the transient reads there comes from the paths outside it. Every figure stays under the row's 5 MHz/V.
 
 ### Spur
 
@@ -72,12 +116,21 @@ The spur bench fits the zero-crossing frequency and the swing of each cycle with
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Spectrum's lower and upper sideband (dBc) | −66.78 and −55.92 | −82.62 and −59.01 | −61.07 and −52.04 |
-| FM sideband (dBc) | −60.39 | −64.49 | −56.07 |
-| AM sideband (dBc) | −63.41 | −65.51 | −60.11 |
-| Pushing at 16 MHz (MHz/V) | 3.060 | 1.908 | 5.032 |
+| Spectrum's lower and upper sideband (dBc) | −61.09 and −56.75 | −61.85 and −59.05 | −60.96 and −53.63 |
+| FM sideband (dBc) | −62.33 | −64.56 | −59.59 |
+| AM sideband (dBc) | −60.93 | −62.43 | −58.66 |
+| Pushing at 16 MHz (MHz/V) | 2.447 | 1.894 | 3.354 |
 
-The pushing at 16 MHz is set by the tank's own supply paths rather than by the filtered bias lines. A 1.46 pF MIM from vdd into each cascode source supplies the ripple current of the sources' capacitance to vss, which the pair would otherwise carry, and 10 pF on vtune makes vtune ripple as vvar does, so that the varactor halves cancel. With 8 mismatch samples at ss (`make spur-mismatch`, commit 76d8c85), the spectrum's worst sideband read −57.82 to −41.27 dBc, one sample beyond the stretch −45 dBc, and the FM sideband −60.56 to −41.99 dBc, six samples above −55 dBc. Each varactor half is simulated as one instance of 170 units that share one mismatch draw, so the halves mismatch as single units would and the run overstates the spread. signoff/pending keeps the row open.
+A 1.46 pF MIM from vdd into each cascode source supplies the ripple current of the sources' capacitance to vss, which the pair would otherwise carry, and vvar and vtune are each held by 70 pF or more, so the varactor halves see little of the ripple. Where the passives fall against the transistors (`make ripple-passives`, working tree of commit 1bbfe5d), the FM sideband read −58.26 dBc at ss_low_passives and −60.16 dBc at ff_high_passives, and the pushing through the control line 2.296 and 3.613 MHz/V.
+
+Each merged varactor half in the netlist that signoff simulates is one instance of 170 units with m=170, which share one mismatch draw, so the mismatch rows in CI overstate the halves' spread. `make mismatch-scaled` runs the spur and tank benches on a copy of the merged core with the kit's own multiplier vm=170 in its place (`make core-vm`), whose mismatch is that of 170 units, with 8 samples at ss and at ff (working tree of commit 1bbfe5d). It is the extracted core with the varactors' scaled mismatch.
+
+| Figure, 8 samples each | ss | ff | Limit |
+|---|---|---|---|
+| Spectrum's worst sideband (dBc) | −60.92 to −57.50 | −55.49 to −53.59 | −45 or less, stretch |
+| FM sideband (dBc) | −67.16 to −63.12 | −62.27 to −59.73 | −55 or less |
+| Differential loop gain, lowest of codes 0, 8, 15 | 2.944 to 3.070 | 2.210 to 2.277 | 2 or more |
+| One less the common-mode loop gain | 2.958 to 3.015 | 2.612 to 2.652 | 0.5 or more |
 
 ### Sequencer logic
 
