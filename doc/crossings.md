@@ -189,9 +189,14 @@ The fixed 0.29 V is therefore 59% of the full swing at tt and 72% at ff_low_supp
 
 Each varactor half is simulated as one instance with m=170, on the extracted core as on the schematic, because the merge step writes the 170 drawn units that way. m copies share one mismatch draw, so a half mismatches like a single 2 by 0.18 µm unit, where the drawn half averages 170. The split halves cancel the supply ripple that reaches them only as well as they match. On the schematic, a copy of the project whose halves read vm=170, which scales the mismatch as that of 170 units, read −46.75 to −44.57 dBc over the same 8 samples against −48.72 to −34.14 dBc with m=170. The extracted core cannot be run that way, because signoff refuses a netlist with vm as an extraction of the cell (design notes). The spur with mismatch on the extracted core is therefore an upper bound. After the spur capacitors were added, the same run on commit 76d8c85 read −57.82 to −41.27 dBc, one sample beyond −45 dBc, and the FM sideband −60.56 to −41.99 dBc, where the run without mismatch reads −59.01 and −64.49 dBc.
 
+The extracted core can now be run with the varactors' scaled mismatch. `make core-vm` writes a simulation copy of the merged core with vm=170 and the fixed capacitors that vm leaves out, and `make mismatch-scaled` swaps it into the spur and tank benches, whose netlist signoff has already compared in its m=170 form. On the design with every block drawn (working tree of commit 1bbfe5d), 8 samples each at ss and ff read the spectrum's worst sideband at −53.59 dBc or lower and the FM sideband at −59.73 dBc or lower, so the finding is closed there.
+
+### Supply ripple at the passives crossings
+
+The spur and the push bench's ripple sweep ran at ss_low_passives and ff_high_passives on the same tree (`make ripple-passives`). The FM sideband read −58.26 and −60.16 dBc, the spectrum's worst sideband −52.65 and −57.12 dBc, and the worst pushing through the control line 2.296 and 3.613 MHz/V, against −55 dBc and 5 MHz/V.
+
 ## What is left open
 
-- The spur with mismatch misses the stretch row at ss by up to 3.73 dB in 1 of 8 samples on commit 76d8c85, with the varactor halves' mismatch overstated (fourth finding).
 - The core's Rp budget does not hold at ff_high_passives (second finding), with no row missed because of it.
 - The divider check's margin at ff_low_supply is 4 mV (third finding), with the check met.
 - The bank has no code left below the band at ss_low_passives (first finding), with no row missed because of it.
