@@ -75,6 +75,7 @@ The conditions are those of the specification's corners: tt (1.8 V, 27 C, typica
 | FM sideband of that spur | code 8, 0.8 V | −64.56 (ss) | −62.33 | −59.59 (ff) | dBc | −55 or less (own row) | E | spur |
 | AM sideband of that spur | code 8, 0.8 V | −62.43 (ss) | −60.93 | −58.66 (ff) | dBc | | E | spur |
 | Pushing at 16 MHz | code 8, 0.8 V | 1.894 (ss) | 2.447 | 3.354 (ff) | MHz/V | | E | spur |
+| FM sideband of that spur with the varactors' scaled mismatch | 8 samples each at ss and ff | −67.16 (ss) | | −59.73 (ff) | dBc | −55 or less (own row, judged without mismatch) | E, varactors with vm | `make mismatch-scaled`, working tree of commit 1bbfe5d |
 | Time from en to ready | code 8, 0.8 V, from a supply ramp | 2.4251 (ff) | 2.4252 | 2.4253 (ss) | µs | 4 or less | E, sequencer in Icarus | wake |
 | Frequency at ready against 1 µs later | code 8, 0.8 V | 0.0005 (ff) | 0.0006 | 0.0013 (ss) | % | 0.1 or less | E, sequencer in Icarus | wake |
 | Tank amplitude at ready against 1 µs later | code 8, 0.8 V | 0.039 (ff) | 0.059 | 0.303 (ss) | % | 2 or less | E, sequencer in Icarus | wake |
