@@ -32,6 +32,9 @@ BLOCKS := tail_mirror bias output_buffer
 
 all: $(BLOCKS:%=build/layout/%.spice)
 
+# Keep each block's drawing and extraction, which the rules below only chain through
+.SECONDARY: $(BLOCKS:%=build/layout/%.gds) $(BLOCKS:%=build/extracted/%.spice)
+
 layout: $(BLOCKS:%=layout-%)
 
 layout-%:
