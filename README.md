@@ -239,7 +239,7 @@ signoff run signoff/output_buffer.toml
 signoff run signoff/vco.toml
 ```
 
-`bash .ci/run` does all of this, then prints signoff/pending and the time of each bench run. On a clean clone of commit 76d8c85 with 8 cores and nothing else running, with an empty HOME and only the distribution's python3 put ahead on PATH, it took 914 s. The wake bench took 606 to 617 s a corner, tune 149 to 175 s, spur 164 to 172 s, model 136 to 172 s, powerdown 159 s, flow 86 s, push 75 to 77 s, noise 51 s, and every other run 21 s or less. The tests took 198 s beside the sign-off runs.
+`bash .ci/run` does all of this, then prints signoff/pending and the time of each bench run. On a clean clone of commit a24cc6a with 8 cores and nothing else running, with an empty HOME, it took 1432 s and ended SIGNOFF PASS for vco, tail_mirror, bias and output_buffer and SIGNOFF OPEN for vco_core on its licon.16 tool item, with 310 tests passed and 16 expected misses. The wake bench took 934 to 962 s a corner, powerdown 381 s, spur 298 to 314 s, model 197 to 297 s, tune 244 to 290 s, push 177 to 183 s, flow 113 s, noise 86 to 87 s, every other run 35 s or less, and the tests 424 s beside the sign-off runs.
 
 The datasheet's curves come from recorded runs. `make sweep` runs the tuning bench at every bank code at tt (benches/datasheet.toml), `make wake-long` runs the wake bench for 20 µs at tt, and the phase-noise curves come from the sign-off run's model bench. `make curves SWEEP_COMMIT=... MODEL_COMMIT=... WAKE_COMMIT=...` then draws doc/tuning_tt.png, doc/phase_noise.png, doc/wake_tt.png and doc/ripple.png with benches/curves.py and prints each run's commit under its curve (the ripple curve comes from the push bench of the same sign-off run as the phase-noise curves), and `make curve-tuning`, `make curve-noise`, `make curve-wake` and `make curve-ripple` draw one each.
 
